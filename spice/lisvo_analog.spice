@@ -1,0 +1,44 @@
+* ----------------------------------------------------------------------------
+* lisvo_analog.spice   LISVO analog blocks with estimated wire loads
+* ----------------------------------------------------------------------------
+
+.subckt lisvo_analog vcc gnd vddl iref vtune thn thp band0 band1 band2
++ code0 code1 code2 code3 code4 cmp outp outn
+
+* ----------------------------------------------------------------------------
+* Tank and core
+* ----------------------------------------------------------------------------
+
+xcoils   c1  c2  b1  b2  vcc                                   coils
+xcore    c1  c2  b1  b2  tail  gnd                             core_pair
+xbank    c1  c2  band0  band1  band2  vddl  gnd                band_bank
+xvar     c1  c2  vtune  vddl  gnd                              varactor
+
+* ----------------------------------------------------------------------------
+* Tail
+* ----------------------------------------------------------------------------
+
+xdac     tail  iref  nbias  code0  code1  code2  code3  code4
++        band0  band1  band2  vcc  vddl  gnd                   tail_dac
+
+* ----------------------------------------------------------------------------
+* Buffer
+* ----------------------------------------------------------------------------
+
+xbuf     b1  b2  outp  outn  vcc  gnd                          buffer
+
+* ----------------------------------------------------------------------------
+* Estimated wire loads
+* ----------------------------------------------------------------------------
+* Tank nodes carry the longest runs, from the pair to the bank, varactor,
+* detector and coil ports.
+
+xwc1     c1     gnd   cparasitic   c=12f
+xwc2     c2     gnd   cparasitic   c=12f
+xwb1     b1     gnd   cparasitic   c=4f
+xwb2     b2     gnd   cparasitic   c=4f
+xwtail   tail   gnd   cparasitic   c=8f
+xwoutp   outp   gnd   cparasitic   c=6f
+xwoutn   outn   gnd   cparasitic   c=6f
+
+.ends lisvo_analog

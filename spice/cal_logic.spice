@@ -1,0 +1,59 @@
+* ----------------------------------------------------------------------------
+* cal_logic.spice   calibration FSM behind kit logic cells
+* ----------------------------------------------------------------------------
+
+.subckt cal_logic clk rst_n en cmp code0 code1 code2 code3 code4 done vddl gnd
+
+* ----------------------------------------------------------------------------
+* Inputs
+* ----------------------------------------------------------------------------
+
+* input buffers
+xin_clk    clk_buf    clk    vddl gnd sg13g2_buf_1
+xin_rst_n  rst_n_buf  rst_n  vddl gnd sg13g2_buf_1
+xin_en     en_buf     en     vddl gnd sg13g2_buf_1
+xin_cmp    cmp_buf    cmp    vddl gnd sg13g2_buf_1
+
+* One threshold at half the logic supply, so that no input is ever unknown.
+* The buffers carry the real delay, so the bridge adds the least it allows.
+ain [clk_buf rst_n_buf en_buf cmp_buf] [clk_d rst_n_d en_d cmp_d] cal_logic_in
+.model cal_logic_in adc_bridge
++ in_low     = {vddl/2}
++ in_high    = {vddl/2}
++ rise_delay = 1p
++ fall_delay = 1p
+
+* ----------------------------------------------------------------------------
+* FSM
+* ----------------------------------------------------------------------------
+* Icarus maps the module's ports in declaration order, code[4] first. The
+* model keeps the one-line form in which the sign-off tool replaces $ROOT.
+* The delay stands for the clock-to-output time of a kit flip-flop with a
+* light load at the slow corner.
+
+afsm [clk_d rst_n_d en_d cmp_d]
++ [code4_d code3_d code2_d code1_d code0_d done_d] cal_fsm_cosim
+.model cal_fsm_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/cal_fsm.vvp"] delay=300p
+
+* ----------------------------------------------------------------------------
+* Outputs
+* ----------------------------------------------------------------------------
+
+aout [code0_d code1_d code2_d code3_d code4_d done_d]
++ [code0_a code1_a code2_a code3_a code4_a done_a] cal_logic_out
+.model cal_logic_out dac_bridge
++ out_low   = 0
++ out_high  = {vddl}
++ out_undef = {vddl/2}
++ t_rise    = 50p
++ t_fall    = 50p
+
+* code drivers for the DAC switch gates
+xout_code0  code0  code0_a  vddl gnd sg13g2_buf_4
+xout_code1  code1  code1_a  vddl gnd sg13g2_buf_4
+xout_code2  code2  code2_a  vddl gnd sg13g2_buf_4
+xout_code3  code3  code3_a  vddl gnd sg13g2_buf_4
+xout_code4  code4  code4_a  vddl gnd sg13g2_buf_4
+xout_done   done   done_a   vddl gnd sg13g2_buf_2
+
+.ends cal_logic

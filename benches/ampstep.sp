@@ -1,0 +1,202 @@
+* ----------------------------------------------------------------------------
+* ampstep.sp   tank amplitude per tail code in bands 0 and 7
+* ----------------------------------------------------------------------------
+
+.include ../spice/lisvo_analog.spice
+
+* ----------------------------------------------------------------------------
+* Supplies and bias
+* ----------------------------------------------------------------------------
+
+vcc      vcc_s    0        {vdd}
+rcc      vcc_s    vcc      0.2
+vddl     vddl_s   0        {vddl}
+rddl     vddl_s   vddl     0.5
+iref     vcc      iref     100u
+rref     vcc      iref     200k
+vtune    vtune_s  0        0.7
+rtune    vtune_s  vtune    1k
+vthn     thn_s    0        {vdd - 0.435}
+rthn     thn_s    thn      1k
+vthp     thp_s    0        {vdd - 0.1}
+rthp     thp_s    thp      1k
+
+* ----------------------------------------------------------------------------
+* Band and code inputs
+* ----------------------------------------------------------------------------
+
+vband0   band0_s  0        {vddl * (band_sel % 2)}
+vband1   band1_s  0        {vddl * (floor(band_sel / 2) % 2)}
+vband2   band2_s  0        {vddl * (floor(band_sel / 4) % 2)}
+rband0   band0_s  band0    100
+rband1   band1_s  band1    100
+rband2   band2_s  band2    100
+
+vcode0   code0_s  0        {vddl * (code_sel % 2)}
+vcode1   code1_s  0        {vddl * (floor(code_sel / 2) % 2)}
+vcode2   code2_s  0        {vddl * (floor(code_sel / 4) % 2)}
+vcode3   code3_s  0        {vddl * (floor(code_sel / 8) % 2)}
+vcode4   code4_s  0        {vddl * (floor(code_sel / 16) % 2)}
+rcode0   code0_s  code0    100
+rcode1   code1_s  code1    100
+rcode2   code2_s  code2    100
+rcode3   code3_s  code3    100
+rcode4   code4_s  code4    100
+
+* ----------------------------------------------------------------------------
+* Macro and load
+* ----------------------------------------------------------------------------
+
+xdut     vcc 0 vddl iref vtune thn thp band0 band1 band2
++        code0 code1 code2 code3 code4 cmp outp outn     lisvo_analog
+xloadp   outp     0        cap_cmim     w=4.4u  l=4.4u
+xloadn   outn     0        cap_cmim     w=4.4u  l=4.4u
+xcmpload cmp_b    cmp      vddl   0     sg13g2_buf_1
+xcmpwire cmp_b    0        cparasitic   c=2f
+
+.param band_sel = 0
+.param code_sel = 0
+
+* ----------------------------------------------------------------------------
+* Tank seed
+* ----------------------------------------------------------------------------
+* Kick the inner tank nodes with 21 fC at 20 ps, a bench stimulus. A seed on
+* the varactor gates starts band 0 at 8 mV with the detector on the tank, and
+* code 0 then needs 2 ns to settle.
+
+ikick    xdut.c2  xdut.c1  pulse(0 3m 20p 2p 2p 5p 1)
+
+.control
+set num_threads=1
+option noinit
+
+* Integrate by the trapezoidal rule. Gear at 0.4 ps damps the tank numerically
+* and reads the amplitude at code 0 4% low.
+option method=trap reltol=1e-3
+
+* ----------------------------------------------------------------------------
+* Codes and results
+* ----------------------------------------------------------------------------
+
+* Adjacent pairs across both carries
+compose codes values 0 1 7 8 15 16 23 24 30 31
+
+* Band 0 in slots 0 to 9, band 7 in 10 to 19
+let amps       = vector(20) * 0
+let failed     = vector(2) * 0
+let settle_max = 0
+let pass       = 0
+
+* ----------------------------------------------------------------------------
+* Amplitude per band and code
+* ----------------------------------------------------------------------------
+
+while pass < 2
+  let band = 7 * pass
+  alterparam band_sel = $&band
+  let slot = 0
+  while slot < 10
+    let code = codes[slot]
+    alterparam code_sel = $&code
+    reset
+    tran 0.4p 1.0n 0 0.4p
+
+* Read the swing from 0.6 ns, when the kicked tank has settled, and compare
+* the window's halves to show what settling is left. Preset each measure to
+* -1, because a failed measure keeps any earlier value.
+    let swing       = -1
+    let swing_early = -1
+    let swing_late  = -1
+    meas tran swing       pp v(xdut.c1) from=0.6n to=1.0n
+    meas tran swing_early pp v(xdut.c1) from=0.6n to=0.8n
+    meas tran swing_late  pp v(xdut.c1) from=0.8n to=1.0n
+    let amp   = -1
+    let drift = 0
+    if swing > 0
+      if swing_early > 0
+        if swing_late > 0
+          let amp   = swing / 2
+          let drift = 500 * abs(swing_late - swing_early)
+        end
+      end
+    end
+    set measured = "$&amp"
+    set drifted  = "$&drift"
+
+* Results are kept in the constants plot, which outlives each transient.
+    destroy all
+    let amps[10 * pass + slot] = $measured
+    if $measured < 0
+      let failed[pass] = 1
+    end
+    if $drifted > settle_max
+      let settle_max = $drifted
+    end
+    set band_name = $&band
+    set code_name = $&code
+    echo "amp_b{$band_name}_c{$code_name}_v = $measured"
+    let slot = slot + 1
+  end
+  let pass = pass + 1
+end
+
+* ----------------------------------------------------------------------------
+* Steps between adjacent codes
+* ----------------------------------------------------------------------------
+
+let steps = vector(2) * 0
+let pass  = 0
+while pass < 2
+  let band = 7 * pass
+  set band_name = $&band
+  let pair = 0
+  while pair < 5
+
+* Step per pair
+    let low  = amps[10 * pass + 2 * pair]
+    let high = amps[10 * pass + 2 * pair + 1]
+    let step = 1000 * (high - low)
+    if failed[pass] > 0
+      let step = -1
+    end
+    let code_low  = codes[2 * pair]
+    let code_high = codes[2 * pair + 1]
+    set low_name  = $&code_low
+    set high_name = $&code_high
+    echo "step_b{$band_name}_c{$low_name}_c{$high_name}_mv = $&step"
+
+* Largest by magnitude
+    if abs(step) > steps[pass]
+      let steps[pass] = abs(step)
+    end
+    let pair = pair + 1
+  end
+  if failed[pass] > 0
+    let steps[pass] = -1
+  end
+  let pass = pass + 1
+end
+
+* ----------------------------------------------------------------------------
+* Figures
+* ----------------------------------------------------------------------------
+
+let figure = steps[0]
+echo "step_max_b0_mv = $&figure"
+let figure = steps[1]
+echo "step_max_b7_mv = $&figure"
+let figure = amps[0]
+echo "amp_code0_b0_v = $&figure"
+let figure = amps[5]
+echo "amp_code16_b0_v = $&figure"
+let figure = amps[15]
+echo "amp_code16_b7_v = $&figure"
+let figure = amps[19]
+echo "amp_code31_b7_v = $&figure"
+let figure = settle_max
+if failed[0] + failed[1] > 0
+  let figure = -1
+end
+echo "settle_max_mv = $&figure"
+.endc
+.end

@@ -6,11 +6,40 @@ IVERILOG  ?= iverilog
 VVP       ?= vvp
 NGSPICE   ?= ngspice
 YOSYS     ?= yosys
+PYTHON    ?= python3
+SIGNOFF   ?= signoff
 
 RTL_DIR   := build/rtl
 COSIM_DIR := build/cosim
 
-.PHONY: rtl test-rtl test-cosim synth-check
+.PHONY: setup main test test-python signoff pending rtl test-rtl test-cosim synth-check
+
+# ----------------------------------------------------------------------------
+# Set-up, main job and tests
+# ----------------------------------------------------------------------------
+
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+# The whole macro calibrating itself at the typical corner, bands 0 and 7.
+main: setup rtl
+	$(SIGNOFF) sim signoff/lisvo.toml cal --corner tt
+
+test: setup rtl test-python test-rtl test-cosim pending signoff
+
+test-python:
+	$(PYTHON) -m pytest -q tests
+
+# Every configuration but the locked limits, whole.
+signoff: rtl
+	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	    echo "signoff run $$config"; \
+	    $(SIGNOFF) run $$config || exit 1; \
+	done
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
 
 # ----------------------------------------------------------------------------
 # Calibration FSM

@@ -16,9 +16,10 @@ iref     vcc      iref     100u
 rref     vcc      iref     200k
 vtune    vtune_s  0        {tune_sel}
 rtune    vtune_s  vtune    1k
-vth      th_s     0        {vdd-0.25}
-rthn     th_s     thn      1k
-rthp     th_s     thp      1k
+vthn     thn_s    0        {vdd - 0.431}
+rthn     thn_s    thn      1k
+vthp     thp_s    0        {vdd - 0.1}
+rthp     thp_s    thp      1k
 
 * ----------------------------------------------------------------------------
 * Band and code inputs
@@ -59,6 +60,12 @@ xcmpwire cmp_b    0        cparasitic   c=2f
 
 .control
 set num_threads=1
+option noinit
+
+* Trapezoidal integration at reltol 1e-3 gave the settled amplitude within
+* 0.2 % of gear at 1e-4 in 0.6 of the time. Gear damps the tank numerically.
+option method=trap reltol=1e-3
+
 let lows   = vector(8) * 0
 let highs  = vector(8) * 0
 let failed = 0

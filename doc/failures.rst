@@ -34,3 +34,38 @@ The configuration named the kit's standard-cell netlist under ``[spice]``
 while the sign-off tool already supplies every kit cell that a deck uses.
 ngspice warned of redefined cells and kept the first. The extra include was
 removed.
+
+4 Comparator gain stage saturated in idle
+=========================================
+
+With the detector and comparator on the tank, every transient of the whole
+macro stopped at its first step, with a time step too small on a comparator
+input transistor. In idle the followers carry no current, so the detector
+node sits at vcc and the gain device on that side takes the whole tail. Its
+PMOS diode load held the collector near vcc - 0.85 V, which left it saturated
+by 0.8 V. That side now has a 700 ohm kit resistor load, which drops 0.25 V at
+the whole tail, and the output is taken from the other side's current against
+a fixed half of the tail.
+
+5 Time step collapsed at FSM output events
+==========================================
+
+The cal deck stopped with a time step too small at 1.42 ns and later at
+17.47 ns, each time exactly at an output event of the co-simulated FSM. It
+did so with trapezoidal integration at reltol 1e-3, which the oscillator
+decks use for speed. At reltol 1e-4 the same deck ran through the events, so
+the decks with the FSM keep 1e-4. The event at 1.42 ns also fell inside the
+comparator's settling after the supply ramp and failed at reltol 1e-4 as
+well. The FSM's output delay was moved from 300 ps to 350 ps, inside the
+0.29 to 0.37 ns that the kit's Liberty gives for a flip-flop's clock to
+output.
+
+6 FSM reset not taken at power-up
+=================================
+
+The first cal deck released rst_n at the end of the supply ramp, before the
+first clock edge. The co-simulated flip-flops take their asynchronous reset
+on an edge of rst_n or clk, and rst_n started low with no edge, so the FSM
+left its outputs at 0 and never reached done. rst_n is now held low over one
+rising clock edge after the supplies are in range, which the port table
+states as a rule, and en rises with its release.

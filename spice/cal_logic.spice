@@ -28,12 +28,14 @@ ain [clk_buf rst_n_buf en_buf cmp_buf] [clk_d rst_n_d en_d cmp_d] cal_logic_in
 * ----------------------------------------------------------------------------
 * Icarus maps the module's ports in declaration order, code[4] first. The
 * model keeps the one-line form in which the sign-off tool replaces $ROOT.
-* The delay stands for the clock-to-output time of a kit flip-flop with a
-* light load at the slow corner.
+* The delay stands for the clock-to-output time of a kit flip-flop, which
+* its Liberty gives as 0.29 to 0.37 ns. 350 ps is used because an output
+* event at 300 ps fell inside the comparator's settling after the supply ramp
+* and stopped the transient with a time step too small.
 
 afsm [clk_d rst_n_d en_d cmp_d]
 + [code4_d code3_d code2_d code1_d code0_d done_d] cal_fsm_cosim
-.model cal_fsm_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/cal_fsm.vvp"] delay=300p
+.model cal_fsm_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/cal_fsm.vvp"] delay=350p
 
 * ----------------------------------------------------------------------------
 * Outputs

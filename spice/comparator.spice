@@ -38,17 +38,23 @@ xqb2   load_b  replica   tail  gnd  npn13G2  Nx=1               $ two units, les
 xmt    tail  nbias  gnd  gnd  sg13_lv_nmos  w=7u  l=0.5u  ng=2  $ 350 uA for speed
 
 * ----------------------------------------------------------------------------
-* Mirrors to a single-ended output
+* Loads and single-ended output
 * ----------------------------------------------------------------------------
-* Wide PMOS diodes hold the load nodes high enough that the gain stage stays
-* out of saturation at balance at every corner.
+* Side a takes a resistor load, because it carries the whole tail in idle,
+* when the followers are off and its bases sit at vcc. A diode load there
+* left it saturated by 0.8 V, and the transient of the whole macro stopped.
+* Side b's current is copied onto decide against a fixed half tail, so decide
+* rises once the replica side takes more than half of the tail.
 
-xpa    load_a  load_a  vcc  vcc  sg13_lv_pmos  w=8u  l=0.2u  ng=2  $ low vsg load
-xpb    load_b  load_b  vcc  vcc  sg13_lv_pmos  w=8u  l=0.2u  ng=2  $ low vsg load
-xpa2   sink    load_a  vcc  vcc  sg13_lv_pmos  w=8u  l=0.2u  ng=2  $ copy of side a
-xpb2   decide  load_b  vcc  vcc  sg13_lv_pmos  w=8u  l=0.2u  ng=2  $ copy of side b
-xnm    sink    sink    gnd  gnd  sg13_lv_nmos  w=4u  l=0.4u  ng=1  $ vgs near inverter threshold
-xnm2   decide  sink    gnd  gnd  sg13_lv_nmos  w=4u  l=0.4u  ng=1  $ vgs near inverter threshold
+xra_load  vcc     load_a  gnd  rppd  w=1u  l=2.6u                  $ 700 ohm, 0.25 V at full tail
+xpb       load_b  load_b  vcc  vcc  sg13_lv_pmos  w=40u  l=0.2u  ng=8  $ low vsg load
+xpb2      decide  load_b  vcc  vcc  sg13_lv_pmos  w=40u  l=0.2u  ng=8  $ copy of side b
+xnhalf    decide  nbias   gnd  gnd  sg13_lv_nmos  w=3.7u l=0.5u  ng=1  $ half of the tail, and the bleed
+
+* The bleed keeps 10 uA in side b's diode when its npn pair is off. Without it
+* load_b floated, and the transient stopped at FSM output events at the fast
+* corner. decide's reference carries the same 10 uA, so the trip is unchanged.
+xbleed    load_b  nbias   gnd  gnd  sg13_lv_nmos  w=0.2u l=0.5u  ng=1  $ 10 uA
 
 * ----------------------------------------------------------------------------
 * Output stage on vddl
@@ -65,7 +71,6 @@ xwd    detector  gnd  cparasitic  c=2f
 xwr    replica   gnd  cparasitic  c=2f
 xwa    load_a    gnd  cparasitic  c=1f
 xwb    load_b    gnd  cparasitic  c=1f
-xws    sink      gnd  cparasitic  c=1f
 xwo    decide    gnd  cparasitic  c=1f
 
 .ends comparator

@@ -22,6 +22,13 @@ xdac     tail  iref  nbias  code0  code1  code2  code3  code4
 +        band0  band1  band2  vcc  vddl  gnd                   tail_dac
 
 * ----------------------------------------------------------------------------
+* Amplitude detection
+* ----------------------------------------------------------------------------
+
+xdet     c1  c2  thn  thp  detector  replica  nbias  vcc  gnd     peak_detector
+xcmp     detector  replica  nbias  vcc  vddl  gnd  cmp          comparator
+
+* ----------------------------------------------------------------------------
 * Buffer
 * ----------------------------------------------------------------------------
 

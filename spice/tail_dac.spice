@@ -8,21 +8,26 @@
 * Input reference
 * ----------------------------------------------------------------------------
 
-xnref      iref    iref    gnd     gnd   sg13_lv_nmos  w=2u     l=0.5u   ng=1   $ 100 uA at 50 uA/um
+* l = 0.25 um keeps the gate area on iref near 2.3 um^2, so that 100 uA
+* settles the node and everything mirrored from it within the supply ramp.
+* At l = 0.5 um the node still crept 0.1 V after the ramp at the fast corner.
+
+xnref      iref    iref    gnd     gnd   sg13_lv_nmos  w=1u     l=0.25u  ng=1   $ 100 uA
 
 * ----------------------------------------------------------------------------
-* Band scaling, I_ref = (286 + 52 band) uA
+* Band scaling, I_ref = 3.2 (235 + 68.5 band) uA
 * ----------------------------------------------------------------------------
 * The band bits add binary legs to a base leg, so that the DAC's unit current
 * follows the tank loss, which rises with the bank's capacitance. Code 16 then
-* gives each band its typical tail current and one code stays under 12 mV of
-* amplitude in every band.
+* gives each band its typical tail current, 1.83 mA in band 0 to 5.57 mA in
+* band 7. The slow corner needs the most current, so code 16 sits 10 % above
+* the typical corner's need and code 31 still reaches 0.40 V there.
 
-xleg_base  pmir    iref    gnd     gnd   sg13_lv_nmos  w=5.72u  l=0.5u   ng=2   $ 286 uA
-xleg_b0    lb0     iref    gnd     gnd   sg13_lv_nmos  w=1.04u  l=0.5u   ng=1   $ 52 uA
-xleg_b1    lb1     iref    gnd     gnd   sg13_lv_nmos  w=2.08u  l=0.5u   ng=1   $ 104 uA
-xleg_b2    lb2     iref    gnd     gnd   sg13_lv_nmos  w=4.16u  l=0.5u   ng=2   $ 208 uA
-xsw_b0     pmir    bandg0  lb0     gnd   sg13_lv_nmos  w=2u     l=0.13u  ng=1   $ 50 mV at 52 uA
+xleg_base  pmir    iref    gnd     gnd   sg13_lv_nmos  w=2.35u  l=0.25u  ng=1   $ 235 uA
+xleg_b0    lb0     iref    gnd     gnd   sg13_lv_nmos  w=0.685u l=0.25u  ng=1   $ 68.5 uA
+xleg_b1    lb1     iref    gnd     gnd   sg13_lv_nmos  w=1.37u  l=0.25u  ng=1   $ 137 uA
+xleg_b2    lb2     iref    gnd     gnd   sg13_lv_nmos  w=2.74u  l=0.25u  ng=1   $ 274 uA
+xsw_b0     pmir    bandg0  lb0     gnd   sg13_lv_nmos  w=2u     l=0.13u  ng=1   $ 50 mV at 68 uA
 xsw_b1     pmir    bandg1  lb1     gnd   sg13_lv_nmos  w=2u     l=0.13u  ng=1
 xsw_b2     pmir    bandg2  lb2     gnd   sg13_lv_nmos  w=4u     l=0.13u  ng=2
 
@@ -31,28 +36,29 @@ xbuf_b1    bandg1  band1   vddl    gnd   sg13g2_buf_1
 xbuf_b2    bandg2  band2   vddl    gnd   sg13g2_buf_1
 
 * ----------------------------------------------------------------------------
-* PMOS mirror, gain 2
+* PMOS mirror, gain 3.2
 * ----------------------------------------------------------------------------
-* l = 0.2 um keeps this gate under 70 fF, so that the mirror follows the
+* l = 0.2 um keeps this gate near 110 fF, so that the mirror follows the
 * supply ramp within 0.2 ns. Its ratio error is inside the search's range.
 
-xpmir      pmir    pmir    vcc     vcc   sg13_lv_pmos  w=16u    l=0.2u   ng=4   $ 0.29 to 0.65 mA
-xpout      gref    pmir    vcc     vcc   sg13_lv_pmos  w=32u    l=0.2u   ng=8   $ twice pmir
+xpmir      pmir    pmir    vcc     vcc   sg13_lv_pmos  w=16u    l=0.2u   ng=4   $ 0.24 to 0.72 mA
+xpout      gref    pmir    vcc     vcc   sg13_lv_pmos  w=51.2u  l=0.2u   ng=16  $ 3.2 times pmir
 
 * ----------------------------------------------------------------------------
 * DAC gate line
 * ----------------------------------------------------------------------------
-* The reference diode is ten units, a fifth of the output array, so that its
-* own current charges the 150 fF gate line within 0.2 ns at start-up and no
-* follower loop is needed on the line.
+* The reference diode is sixteen units, 0.4 of the output array at code 16,
+* so that its own current settles the 170 fF gate line within 0.5 ns of the
+* supply ramp and no follower loop is needed on the line. Ten units took
+* 0.55 ns in band 0 at the fast corner.
 
-xdref      gref    gref    gnd     gnd   sg13_lv_nmos  w=15u    l=0.2u   ng=10  $ ten units
+xdref      gref    gref    gnd     gnd   sg13_lv_nmos  w=24u    l=0.2u   ng=16  $ sixteen units
 xwgref     gref    gnd     cparasitic    c=10f                         $ gate line run
 
 * ----------------------------------------------------------------------------
 * Output legs, I = I_unit (23 + code)
 * ----------------------------------------------------------------------------
-* A unit is w = 1.5 um at l = 0.2 um and carries I_ref / 10. The series switch
+* A unit is w = 1.5 um at l = 0.2 um and carries I_ref / 16. The series switch
 * is 2.3 um a unit, which drops under 50 mV and leaves the leg in saturation
 * at the emitter node's lowest level of 0.45 V.
 
@@ -82,7 +88,7 @@ xbuf_c4    codeg4  code4   vddl    gnd   sg13g2_buf_4
 * A separate 100 uA copy keeps the detector's mirror gates off the input
 * reference, whose settling would otherwise delay start-up.
 
-xleg_nb    pnb     iref    gnd     gnd   sg13_lv_nmos  w=2u     l=0.5u   ng=1   $ 100 uA
+xleg_nb    pnb     iref    gnd     gnd   sg13_lv_nmos  w=1u     l=0.25u  ng=1   $ 100 uA
 xpnb       pnb     pnb     vcc     vcc   sg13_lv_pmos  w=4u     l=0.3u   ng=1
 xpnb_out   nbias   pnb     vcc     vcc   sg13_lv_pmos  w=4u     l=0.3u   ng=1
 xnbias     nbias   nbias   gnd     gnd   sg13_lv_nmos  w=2u     l=0.5u   ng=1   $ 100 uA at 50 uA/um

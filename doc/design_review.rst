@@ -1,0 +1,119 @@
+.. ----------------------------------------------------------------------------
+.. design_review.rst   plan review findings and their coverage
+.. ----------------------------------------------------------------------------
+
+=====================
+Design review results
+=====================
+
+1 Findings
+==========
+
+The plan was reviewed before any design work by reviewers who had only the
+specification and the plan, and again later by a second reading of the plan.
+Each finding below held when checked. The table gives the failing case, its
+severity, the fix taken into the design and the test or run that covers it.
+Rows of the project's own configuration are named as ``bench.figure``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - A detector follower feeding an npn pair stacked two VBE, which left the
+       comparator's emitters near -0.33 V at the slow corner (1.43 V,
+       -40 C), so the comparator had no current.
+     - serious
+     - Detector followers and replica share one hold node and tail, and their
+       collectors are the comparator's loads, so one VBE remains.
+     - ``detstep.tail_headroom_v`` at every corner, slow hardest, as a row of
+       the project's own.
+   * - R2
+     - A differential-difference comparator tripped with both pairs fully
+       switched, so 0.5% of tail mismatch moved the trip by 80 to 160 mV.
+     - serious
+     - The threshold is added at the replica's base, so the comparator
+       decides at balance and full gain.
+     - The offset row, 30 mismatch samples at the typical corner.
+   * - R3
+     - The hold node decayed by one LSB per decision, but the second decision
+       steps down by eight codes, so the search ended at codes 0 to 7.
+     - serious
+     - The hold node settles a 0.2 V down-step to 2 mV within 2.5 ns.
+     - ``detstep.settle_ns`` at every corner, fast hardest, as a row of the
+       project's own, and the cal bench in band 0.
+   * - R4
+     - A fixed DAC span gave LSBs of 14 to 42 mV of amplitude.
+     - serious
+     - band[2:0] scales the DAC reference, so code 16 gives each band's
+       typical current.
+     - The ampstep bench, amplitude step per code in bands 0 and 7.
+   * - R5
+     - The buffer's negative conductance on the tank gave 0.48 V at code 0 in
+       band 0 at the fast corner.
+     - serious
+     - The buffer hangs on the base taps, and the buffer and detector
+       admittances are in the tank budget.
+     - The ampstep bench, amplitude at code 0 in band 0, at the fast corner.
+   * - R6
+     - Pair noise taken at the balanced point was 36 to 46 times the tank's,
+       which gave -95 to -100 dBc/Hz.
+     - serious
+     - Each source is weighted by its noise-modulating function from the
+       steady-state transient.
+     - The tests of the phase-noise measurement and the pnoise bench, which
+       prints each source's share.
+   * - R7
+     - The bench run times exceeded 120 minutes of CI on 2 cores.
+     - serious
+     - Oscillator decks start near steady amplitude, the pnoise search runs
+       on the core alone, and each bench's minutes are recorded.
+     - The run table of the README and the CI log.
+   * - R8
+     - 100 uA charging the DAC gate line took 2.5 to 4 ns, and a seed at
+       t = 0 decayed before the loop had gain, so start-up missed 3 ns.
+     - serious
+     - The DAC reference branch carries a tenth of the output current and
+       settles the gate line within 0.5 ns, and the seed is applied at the
+       end of the ramp.
+     - The startup row in all eight bands, and ``startup.gate_settle_ns`` as
+       a row of the project's own.
+   * - R9
+     - With k_f of 0.4 or more the pair saturated at 105 C and the search
+       parked at code 31.
+     - serious
+     - k_f = 0.28.
+     - ``cal.vce_least_v``, the pair's least VCE after calibration, printed
+       at every corner.
+   * - R10
+     - The fixed capacitance did not fit its budget, so the top band fell to
+       61.7 GHz at the slow corner.
+     - moderate
+     - L1 + 2 L2 = 121 pH, k_f = 0.28 and a per-side capacitance budget.
+     - The band_high row at the slow corner.
+   * - S1
+     - Found in the second reading. The first decision could come before the
+       detector was valid, so a search that read "below" at code 16 kept bit
+       4 and ended at a code too high.
+     - serious
+     - en passes a two-stage synchroniser and the FSM waits one more clock
+       at the first code, so the first decision comes 12 ns or more after
+       en. The port table asks for the supplies in range before en.
+     - The cal bench, which starts from the supply ramp with the earliest
+       permitted en, and the Icarus bench of the FSM (en at 16 clock phases).
+   * - S2
+     - Found in the second reading. Low-frequency noise on the varactor bias
+       and the DAC gate line moves the frequency, which the ISF weighting at
+       c1 cannot show. A 100 kohm varactor bias alone gave about
+       -102.5 dBc/Hz.
+     - serious
+     - The estimate adds S_f / (2 df^2) for the varactor gates, vtune and the
+       tail current, from measured frequency sensitivities. The varactor bias
+       resistors are 5 kohm.
+     - The FM-term test of the phase-noise measurement, and the pnoise bench,
+       which prints each node's share.

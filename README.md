@@ -1,0 +1,68 @@
+# LISVO
+
+LISVO is a 60 GHz LC VCO hard macro for the LO path of a 60 GHz short-range
+transceiver on IHP SG13G2. It tunes from 57 to 63 GHz in eight bands, and it
+sets its own tail current at start-up, so that the tank settles at 0.40 V peak
+at every corner without a hand-picked code.
+
+## 1 Design
+
+An npn13G2 cross-coupled pair drives a tank of lumped coils (Q = 12 at
+60 GHz), a 3-bit cap_cmim band bank with sg13_lv switches and an AC-coupled
+sg13_lv MOS varactor. The bases of the pair are fed from an inductive divider
+on the coils, so they see k_f = 0.5 L1 / (0.5 L1 + L2) = 0.28 of the collector
+swing and the tank can swing 2 / (1 + k_f) times further before the pair
+saturates (Low-Phase-Noise 54-GHz Transformer-Coupled Quadrature VCO and
+76-/90-GHz VCOs in 65-nm CMOS, Section III). A 5-bit binary current-mirror DAC
+feeds the tail, and band[2:0] scales its reference so that code 16 gives each
+band its typical current. After power-up a successive-approximation FSM
+searches the code until a peak detector with a matched replica and an npn
+comparator report the target amplitude. An emitter-follower buffer on the
+base taps drives 30 fF per side.
+
+```
+                  vcc (centre tap of L1)
+                        |
+     c1 --L2-- b2 --0.5 L1--+--0.5 L1-- b1 --L3-- c2          tank c1, c2
+      |         |                        |        |
+      |         +------- buffer --------> outp, outn (30 fF each)
+      +-- band_bank (band[2:0]) --+-- varactor (vtune) --+
+      +-- peak_detector (thn, thp) --> comparator --> cmp --> cal_fsm (250 MHz)
+   core_pair: Q1 (c1, b1), Q2 (c2, b2), emitters --> tail_dac <-- code[4:0], band[2:0], iref
+```
+
+Each block is one hand-written SPICE subcircuit under `spice/`, with the
+reason for each device's size beside it. The FSM is `rtl/cal_fsm.sv`, which
+ngspice co-simulates through d_cosim and Icarus Verilog behind kit standard
+cells on vddl.
+
+| Block | File | Contents |
+|---|---|---|
+| Core pair | `spice/core_pair.spice` | Q1, Q2 npn13G2, Nx = 4 each |
+| Coils | `spice/coils.spice` | L1 halves 17 pH, L2 = L3 = 43.7 pH, series loss for Q = 12 |
+| Band bank | `spice/band_bank.spice` | fixed MIM, 3 binary cap_cmim pairs with sg13_lv_nmos switches and drivers |
+| Varactor | `spice/varactor.spice` | sg13_lv_nmos inversion-mode pair, AC-coupled, gates at vddl |
+| Tail DAC | `spice/tail_dac.spice` | band-scaled reference, 5-bit binary mirror, bias for the detector |
+| Peak detector | `spice/peak_detector.spice` | AC-coupled followers on c1, c2, replica of four units, one hold node |
+| Comparator | `spice/comparator.spice` | collector loads, npn gain stage, output on vddl |
+| Buffer | `spice/buffer.spice` | npn13G2 emitter followers on the base taps, 2.5 mA per side |
+| Calibration logic | `spice/cal_logic.spice`, `rtl/cal_fsm.sv` | SAR FSM behind kit cells and bridges of 50 ps edges |
+| Macro | `spice/lisvo_analog.spice`, `spice/lisvo_top.spice` | the blocks with estimated wire loads, and the FSM |
+
+## 2 Ports
+
+The ports of `lisvo_top` are listed in the following table.
+
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| vcc, gnd | supply | 1.43 to 1.57 V | analog supply |
+| vddl | supply | 1.14 to 1.26 V | logic, switch drivers, comparator output |
+| iref | in | 100 uA | tail reference current from the chip bias |
+| vtune | in | 0.2 to 1.2 V | varactor control |
+| thn, thp | in | vcc - 0.431 V, vcc - 0.1 V | detector bias and replica bias; their difference sets the threshold |
+| band[2:0] | in | vddl logic | band select, 0 is the highest band |
+| clk | in | vddl logic | 250 MHz clock |
+| rst_n | in | vddl logic | reset, held low over one rising clk edge after vcc and vddl are in range |
+| en | in | vddl logic | start of calibration, with or after the release of rst_n |
+| done, code[4:0] | out | vddl logic | calibration complete, tail code readback |
+| outp, outn | out | RF | LO into 30 fF per side |

@@ -103,9 +103,10 @@ def bench_lines(header, netlist, band, code, vtune):
              "rref     vcc      iref     200k",
              f"vtune    vtune_s  0        {vtune:.4f}",
              "rtune    vtune_s  vtune    100",
-             "vth      th_s     0        {vdd-0.25}",
-             "rthn     th_s     thn      1k",
-             "rthp     th_s     thp      1k", "",
+             "vthn     thn_s    0        {vdd - 0.431}",
+             "rthn     thn_s    thn      1k",
+             "vthp     thp_s    0        {vdd - 0.1}",
+             "rthp     thp_s    thp      1k", "",
              "* Band and code inputs"]
     for name, value, width in (("band", band, 3), ("code", code, 5)):
         for bit in range(width):

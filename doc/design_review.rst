@@ -78,9 +78,9 @@ Rows of the project's own configuration are named as ``bench.figure``.
      - 100 uA charging the DAC gate line took 2.5 to 4 ns, and a seed at
        t = 0 decayed before the loop had gain, so start-up missed 3 ns.
      - serious
-     - The DAC reference branch carries a tenth of the output current and
-       settles the gate line within 0.5 ns, and the seed is applied at the
-       end of the ramp.
+     - The DAC reference diode carries 0.4 of the output current at code 16,
+       the input mirror has short devices, the gate line settles within
+       0.5 ns of the ramp, and the seed is applied at the end of the ramp.
      - The startup row in all eight bands, and ``startup.gate_settle_ns`` as
        a row of the project's own.
    * - R9
@@ -104,8 +104,10 @@ Rows of the project's own configuration are named as ``bench.figure``.
      - en passes a two-stage synchroniser and the FSM waits one more clock
        at the first code, so the first decision comes 12 ns or more after
        en. The port table asks for the supplies in range before en.
-     - The cal bench, which starts from the supply ramp with the earliest
-       permitted en, and the Icarus bench of the FSM (en at 16 clock phases).
+     - The cal bench, which starts from the supply ramp with en at the end of
+       the ramp (first decision 15.6 ns after en), and the Icarus bench of
+       the FSM, with en at 16 clock phases (first decision 12.2 ns or more
+       after en).
    * - S2
      - Found in the second reading. Low-frequency noise on the varactor bias
        and the DAC gate line moves the frequency, which the ISF weighting at

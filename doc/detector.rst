@@ -28,11 +28,15 @@ threshold v(thp) - v(thn) is applied at the replica's base, so the comparator
 decides at balance and full gain.
 
 The comparator is an npn differential pair of two units a side with a 350 uA
-tail, loaded by PMOS diodes. Two PMOS copies and an NMOS mirror turn its
-output into one node, which two sg13g2_inv_1 cells on vddl restore to a logic
-level. cmp is high when the tank amplitude is above the threshold. A PMOS
-diode clamps the followers' load near 0.7 V below vcc when a large swing sends
-the whole hold current into it.
+tail. The detector side has a 700 ohm rppd load, because it carries the whole
+tail in idle, when the followers are off and its bases sit at vcc. The
+replica side has a PMOS diode load, whose current a PMOS copy sets against a
+fixed half of the tail on one node, decide. A 10 uA bleed keeps the diode
+conducting when its side is off, and the half-tail reference carries the same
+10 uA. Two sg13g2_inv_1 cells on vddl restore decide to a logic level. cmp is
+high when the tank amplitude is above the threshold. A PMOS diode clamps the
+followers' load near 0.7 V below vcc when a large swing sends the whole hold
+current into it.
 
 The coupling ratio is 0.89 for small signals but about 0.7 at the crest,
 where the conducting follower loads its base. The trip is therefore set by

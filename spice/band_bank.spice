@@ -21,11 +21,15 @@ xinv2   bias2  band2  vddl  gnd  sg13g2_inv_1
 * ----------------------------------------------------------------------------
 * Fixed tank capacitor
 * ----------------------------------------------------------------------------
-* A differential MIM sets band 0's top edge near 66.5 GHz at the typical
-* corner. Across the tank it gives 22 fF per side with a quarter of the area
-* of two grounded capacitors.
+* The fixed MIMs set band 0's top edge near 66.5 GHz at the typical corner.
+* They go to ground rather than across the tank, so that they add common-mode
+* capacitance too. Across the tank they left the common-mode resonance near
+* twice the carrier in band 7, where the pair's current pulses made the swing
+* of c1 55 mV lopsided and the detector, which takes the positive peak, read
+* the amplitude 50 mV low.
 
-xcfix   c1     c2     cap_cmim     w=2.6u   l=2.6u        $ 11 fF, 22 fF per side
+xcfix1  c1     gnd    cap_cmim     w=3.8u   l=3.8u        $ 22 fF
+xcfix2  c2     gnd    cap_cmim     w=3.8u   l=3.8u        $ 22 fF
 
 * ----------------------------------------------------------------------------
 * Bit 0, 9.2 fF per side

@@ -62,7 +62,52 @@ The ports of `lisvo_top` are listed in the following table.
 | thn, thp | in | vcc - 0.431 V, vcc - 0.1 V | detector bias and replica bias; their difference sets the threshold |
 | band[2:0] | in | vddl logic | band select, 0 is the highest band |
 | clk | in | vddl logic | 250 MHz clock |
-| rst_n | in | vddl logic | reset, held low over one rising clk edge after vcc and vddl are in range |
-| en | in | vddl logic | start of calibration, with or after the release of rst_n |
+| rst_n | in | vddl logic | asynchronous reset, held low until vcc and vddl are in range |
+| en | in | vddl logic | start of calibration, with or after the release of rst_n, once vcc is in range |
 | done, code[4:0] | out | vddl logic | calibration complete, tail code readback |
 | outp, outn | out | RF | LO into 30 fF per side |
+
+## 3 Results
+
+RESULTS_TABLE
+
+## 4 Set-up and use
+
+The project needs the tools of the `chip` machine image: ngspice 45 with
+d_cosim, Icarus Verilog 13, Yosys with read_slang, Python 3.11 and the IHP
+SG13G2 kit in `$PDK_ROOT`. It also needs `signoff`, the project's sign-off
+command, which runs every bench at the corners of `signoff/lisvo.limits.toml`
+and holds each figure to the specification. Only its last line, SIGNOFF PASS,
+is signed off. A run that ends SIGNOFF OPEN has failures that are all listed
+in `signoff/pending`.
+
+On a fresh machine, two commands do the work. The first builds the FSM and
+runs the whole macro calibrating itself at the typical corner in bands 0 and
+7, and prints its figures. The second passes the tests.
+
+```
+make main
+make test
+```
+
+`make test` installs the Python packages of `requirements.txt`, builds the
+FSM from source, runs the phase-noise tests (`tests/`), the FSM's Icarus bench
+and its ngspice co-simulation, prints `signoff/pending`, and runs
+`signoff run` whole on each configuration in `signoff/`. CI runs the same
+through `.ci/run`. While designing, one bench at one corner runs with
+`signoff sim signoff/lisvo.toml BENCH --corner tt`.
+
+## 5 Benches and run times
+
+The benches are listed in the following table with the minutes that one run
+took in RUN_NAME, on one core each, with eight runs at once.
+
+RUN_TABLE
+
+## 6 Open items
+
+Every row that is not met and every part that is not built yet stands in
+`signoff/pending` with its reason. The real-number model, the logic's flow,
+the drawn core and the four planted faults come with later work. Review
+findings and their coverage are in `doc/design_review.rst`, design failures
+met on the way in `doc/failures.rst`.

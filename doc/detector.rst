@@ -145,48 +145,14 @@ diode-connected sg13_lv_nmos (w = 2 um, l = 0.5 um) carrying 100 uA.
 4 Figures
 =========
 
-All figures are from the schematic. The trip at each corner without mismatch
-is listed in the following table, each line from
-``signoff sim signoff/lisvo.toml offset --corner CORNER --samples 0``, the
-last two with ``--at vdd=1.43`` and ``--at temp=105``.
+All figures are from the schematic, made by ``signoff run signoff/lisvo.toml``
+on a clean clone of the design as committed. With mismatch, the offset bench
+gives a sigma of 2.04 mV over 30 samples at the typical corner, against the
+specification's 4 mV. The samples range from 401.1 to 410.4 mV about a mean
+of 405.5 mV. The trip at the slow and fast corners without mismatch was not
+run again after the comparator's detector side took a resistor load.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 30 20 20 20
-
-   * - Corner
-     - Rising, mV
-     - Falling, mV
-     - trip_mv
-   * - tt
-     - 413.8
-     - 398.5
-     - 406.2
-   * - slow
-     - 416.7
-     - 397.9
-     - 407.3
-   * - fast
-     - 411.9
-     - 398.6
-     - 405.3
-   * - fast at 1.43 V
-     -
-     -
-     - 405.4
-   * - slow at 105 C
-     -
-     -
-     - 407.6
-
-With mismatch, ``signoff sim signoff/lisvo.toml offset --corner tt`` gives a
-sigma of 2.03 mV over 30 samples, against the specification's 4 mV. The
-samples range from 402.5 to 411.7 mV about a mean of 406.4 mV. One sample
-takes about 35 s on one core.
-
-The step response is listed in the following table, each line from
-``signoff sim signoff/lisvo.toml detstep --corner CORNER``, the last two with
-the same ``--at`` settings as above.
+The step response is listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -198,55 +164,29 @@ the same ``--at`` settings as above.
      - tail_headroom_v
      - decide_ns
    * - tt
-     - 0.592 to 0.399
-     - 0.39
-     - 0.612
-     - 0.98
+     - 0.592 to 0.398
+     - 0.42
+     - 0.611
+     - 1.30
    * - slow
-     - 0.589 to 0.397
-     - 0.45
-     - 0.467
-     - 0.78
+     - 0.590 to 0.397
+     - 0.80
+     - 0.466
+     - 0.91
    * - fast
      - 0.594 to 0.400
-     - 0.20
-     - 0.775
-     - 1.08
-   * - fast at 1.43 V
-     - to 0.400
-     - 0.21
-     - 0.636
-     - 1.09
-   * - slow at 105 C
-     - to 0.396
-     - 0.21
-     - 0.615
-     - 0.90
+     - 0.36
+     - 0.774
+     - 2.03
 
-The decision time at 5 mV of overdrive is listed in the following table. Each
-step runs from 15 mV on one side of the corner's trip to 5 mV on the other,
-from ``signoff sim signoff/lisvo.toml detstep --corner CORNER --at
-amp_high=FROM --at amp_low=TO``.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 20 40 40
-
-   * - Corner
-     - Rising to trip + 5 mV, ns
-     - Falling to trip - 5 mV, ns
-   * - tt
-     - 0.61
-     - 0.80
-   * - slow
-     - 0.81
-     - 0.77
-   * - fast
-     - 0.58
-     - 0.68
+The decision at the fast corner misses the project's own row of 2.0 ns by
+0.03 ns and stands in the list of open items. The decision time at 5 mV of
+overdrive was measured only with the earlier comparator (0.58 to 0.81 ns) and
+was not run again.
 
 The load that the detector puts on each tank node at 60 GHz is listed in the
-following table. It was taken outside the project's benches, by driving c1 and
+following table. It was taken outside the project's benches, with the earlier
+comparator, by driving c1 and
 c2 from ideal sources and taking the fundamental of the current into the
 coupling capacitor. The supply current of both cells is taken at 0.4 V.
 

@@ -61,7 +61,7 @@ def plot(runs, output):
     axes.set_yticks(range(8))
     axes.invert_yaxis()
     axes.grid(axis="x", linewidth=0.3)
-    axes.legend(loc="lower left", fontsize=8)
+    axes.legend(loc="lower right", fontsize=8)
     figure.tight_layout()
     figure.savefig(output)
 

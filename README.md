@@ -69,7 +69,47 @@ The ports of `lisvo_top` are listed in the following table.
 
 ## 3 Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (no block is drawn yet), made by
+`signoff run signoff/lisvo.toml` on a clean clone of this design at the
+typical (tt, 1.50 V, 27 C), slow (ss, 1.43 V, -40 C) and fast (ff, 1.57 V,
+105 C) corners. The table gives each row's worst value over the corners and
+the bands it is run at. Rows whose figure is listed as missed stand in
+`signoff/pending` with their reason, and the rows named `detector_*`,
+`gate_line`, `code_*` are the project's own, from the design review.
+
+| Row | Figure | Limit | Worst value | Where | Status |
+|---|---|---|---|---|---|
+| band_low | bands.f_low_ghz | at most 57.0 GHz | 55.54 | fast | met |
+| band_high | bands.f_high_ghz | at least 63.0 GHz | 64.89 | slow | met |
+| band_overlap | bands.overlap_min_pct | at least 20.0 % | 32.29 | fast | met |
+| main_typical | cal.amp_v | 0.36 to 0.44 V | 0.4176 | tt band=7 | met |
+| amplitude | cal.amp_v | 0.36 to 0.44 V | 0.4193 | slow band=7 | met |
+| amplitude_stretch | cal.amp_v | 0.38 to 0.42 V | 0.4193 | slow band=7 | stretch, met |
+| cal_time | cal.t_cal_ns | at most 40.0 ns | 32.17 | slow band=7 | met |
+| vce_peak | cal.vce_peak_v | at most 1.5 V | 1.282 | slow band=7 | met |
+| buffer_swing | cal.buf_vpp_mv | at least 300.0 mV | 359.9 | slow band=0 | met |
+| power | cal.power_mw | at most 30.0 mW | 20.58 | tt band=7 | met |
+| startup | startup.t_osc_ns | at most 3.0 ns | 2.893 | tt band=4 | met |
+| offset | offset.trip_mv | at most 4.0 mV | 2.036 | tt, sigma of 30 samples | met |
+| detector_headroom | detstep.tail_headroom_v | at least 0.4 V | 0.4658 | slow | met |
+| detector_settle | detstep.settle_ns | at most 2.5 ns | 0.7999 | slow | met |
+| detector_decision | detstep.decide_ns | at most 2.0 ns | 2.03 | fast | missed |
+| gate_line | startup.gate_settle_ns | at most 0.5 ns | 0.02174 | slow band=4 | met |
+| code_step_band0 | ampstep.step_max_b0_mv | at most 12.0 mV | 19.29 | fast | missed |
+| code_step_band7 | ampstep.step_max_b7_mv | at most 12.0 mV | 19.81 | fast | missed |
+| code0_amplitude | ampstep.amp_code0_b0_v | at most 0.4 V | 0.2098 | fast | met |
+
+The phase noise is an estimate from .noise densities and an impulse
+sensitivity function taken from transient (`doc/phase_noise.rst`). In the
+same run it gave -107.5 and -106.5 dBc/Hz at the typical corner in bands 0
+and 7, and -109.1 and -108.8 dBc/Hz at the slow corner. Both runs at the fast
+corner stopped with a singular matrix in the vtune sweep, so the row is open.
+
+The band coverage of the same run is plotted below, each band from vtune
+0.2 V to 1.2 V at code 16.
+
+![Band coverage at the three corners](doc/bands.png)
+
 
 ## 4 Set-up and use
 
@@ -100,9 +140,23 @@ through `.ci/run`. While designing, one bench at one corner runs with
 ## 5 Benches and run times
 
 The benches are listed in the following table with the minutes that one run
-took in RUN_NAME, on one core each, with eight runs at once.
+took in that sign-off run, read from its logs, on one core each with eight
+runs at once.
 
-RUN_TABLE
+| Bench | Kind | Runs | Minutes per run, mean | Minutes per run, longest |
+|---|---|---|---|---|
+| bands | deck, 8 bands at vtune 0.2 and 1.2 V | 3 | 5.1 | 5.8 |
+| startup | deck, supply ramp at the first code | 24 | 2.1 | 3.0 |
+| cal | deck, whole macro with the FSM, about 37 ns | 6 | 15.8 | 20.3 |
+| offset | deck, detector and comparator, mismatch | 30 | 0.7 | 0.8 |
+| detstep | deck, 0.2 V down-step of the amplitude | 3 | 0.5 | 0.6 |
+| pnoise | command, search, kicks, .noise, sensitivities | 6 | 3.5 | 5.3 |
+| ampstep | deck, amplitude at 20 band and code points | 3 | 5.8 | 6.4 |
+
+The whole sign-off run took 30 minutes on 8 cores (220 core-minutes), and
+the whole of `make test` about 32 minutes. On a machine of 2 cores the same
+run would take about 2 hours, over CI's limit, so the cal bench's length is
+the first item of the run-time budget to cut.
 
 ## 6 Open items
 

@@ -11,12 +11,12 @@
 * closed switch sees vddl from gate to channel and an open one is held off by
 * -vddl with its junctions reverse-biased, which lowers its off capacitance.
 
-xbuf0   gate0  band0  vddl  gnd  sg13g2_buf_1
-xinv0   bias0  band0  vddl  gnd  sg13g2_inv_1
-xbuf1   gate1  band1  vddl  gnd  sg13g2_buf_1
-xinv1   bias1  band1  vddl  gnd  sg13g2_inv_1
-xbuf2   gate2  band2  vddl  gnd  sg13g2_buf_1
-xinv2   bias2  band2  vddl  gnd  sg13g2_inv_1
+xbuf0   gate0  band0  vddl  gnd  sg13g2_buf_1  $ drives 5 fF of switch gate
+xinv0   bias0  band0  vddl  gnd  sg13g2_inv_1  $ drives the bias resistors
+xbuf1   gate1  band1  vddl  gnd  sg13g2_buf_1  $ drives 10 fF of switch gate
+xinv1   bias1  band1  vddl  gnd  sg13g2_inv_1  $ drives the bias resistors
+xbuf2   gate2  band2  vddl  gnd  sg13g2_buf_1  $ drives 20 fF of switch gate
+xinv2   bias2  band2  vddl  gnd  sg13g2_inv_1  $ drives the bias resistors
 
 * ----------------------------------------------------------------------------
 * Fixed tank capacitor
@@ -37,30 +37,30 @@ xcfix2  c2     gnd    cap_cmim     w=3.8u   l=3.8u        $ 22 fF
 * Switch width follows the capacitor so that every bit has a Q near 9 at
 * 60 GHz; its off junctions then leave about 0.37 of the capacitor per side.
 
-xcap0a  c1     n0a    cap_cmim     w=2.42u  l=2.42u
-xcap0b  c2     n0b    cap_cmim     w=2.42u  l=2.42u
-xsw0    n0a    gate0  n0b    gnd   sg13_lv_nmos  w=10u  l=0.13u  ng=5
+xcap0a  c1     n0a    cap_cmim     w=2.42u  l=2.42u  $ 9.2 fF, LSB
+xcap0b  c2     n0b    cap_cmim     w=2.42u  l=2.42u  $ 9.2 fF, LSB
+xsw0    n0a    gate0  n0b    gnd   sg13_lv_nmos  w=10u  l=0.13u  ng=5  $ 62 ohm, Q near 9
 xres0a  n0a    bias0  gnd          rhigh  w=0.5u   l=3.6u      $ about 12 kohm, light tank load
-xres0b  n0b    bias0  gnd          rhigh  w=0.5u   l=3.6u
+xres0b  n0b    bias0  gnd          rhigh  w=0.5u   l=3.6u  $ about 12 kohm
 
 * ----------------------------------------------------------------------------
 * Bit 1, 18.2 fF per side
 * ----------------------------------------------------------------------------
 
-xcap1a  c1     n1a    cap_cmim     w=3.43u  l=3.43u
-xcap1b  c2     n1b    cap_cmim     w=3.43u  l=3.43u
-xsw1    n1a    gate1  n1b    gnd   sg13_lv_nmos  w=20u  l=0.13u  ng=10
-xres1a  n1a    bias1  gnd          rhigh  w=0.5u   l=3.6u
-xres1b  n1b    bias1  gnd          rhigh  w=0.5u   l=3.6u
+xcap1a  c1     n1a    cap_cmim     w=3.43u  l=3.43u  $ 18.2 fF, twice bit 0
+xcap1b  c2     n1b    cap_cmim     w=3.43u  l=3.43u  $ 18.2 fF, twice bit 0
+xsw1    n1a    gate1  n1b    gnd   sg13_lv_nmos  w=20u  l=0.13u  ng=10  $ 31 ohm, Q near 9
+xres1a  n1a    bias1  gnd          rhigh  w=0.5u   l=3.6u  $ about 12 kohm
+xres1b  n1b    bias1  gnd          rhigh  w=0.5u   l=3.6u  $ about 12 kohm
 
 * ----------------------------------------------------------------------------
 * Bit 2, 36.5 fF per side
 * ----------------------------------------------------------------------------
 
-xcap2a  c1     n2a    cap_cmim     w=4.88u  l=4.88u
-xcap2b  c2     n2b    cap_cmim     w=4.88u  l=4.88u
-xsw2    n2a    gate2  n2b    gnd   sg13_lv_nmos  w=40u  l=0.13u  ng=20
-xres2a  n2a    bias2  gnd          rhigh  w=0.5u   l=3.6u
-xres2b  n2b    bias2  gnd          rhigh  w=0.5u   l=3.6u
+xcap2a  c1     n2a    cap_cmim     w=4.88u  l=4.88u  $ 36.5 fF, four times bit 0
+xcap2b  c2     n2b    cap_cmim     w=4.88u  l=4.88u  $ 36.5 fF, four times bit 0
+xsw2    n2a    gate2  n2b    gnd   sg13_lv_nmos  w=40u  l=0.13u  ng=20  $ 16 ohm, Q near 9
+xres2a  n2a    bias2  gnd          rhigh  w=0.5u   l=3.6u  $ about 12 kohm
+xres2b  n2b    bias2  gnd          rhigh  w=0.5u   l=3.6u  $ about 12 kohm
 
 .ends band_bank

@@ -12,7 +12,7 @@
 * negative input conductance by k_f squared as seen from the tank.
 
 xqp     vcc    b2     outp   gnd   npn13G2  Nx=2                   $ 2.5 mA, fT near its peak
-xqn     vcc    b1     outn   gnd   npn13G2  Nx=2
+xqn     vcc    b1     outn   gnd   npn13G2  Nx=2  $ 2.5 mA, fT near its peak
 
 * ----------------------------------------------------------------------------
 * Bias
@@ -23,6 +23,6 @@ xqn     vcc    b1     outn   gnd   npn13G2  Nx=2
 xrref   vcc    nref   gnd          rppd     w=1u     l=33u          $ about 8.8 kohm, 100 uA
 xnref   nref   nref   gnd    gnd   sg13_lv_nmos  w=2u    l=0.5u  ng=1   $ reference diode
 xnp     outp   nref   gnd    gnd   sg13_lv_nmos  w=50u   l=0.5u  ng=10  $ 25 times, 2.5 mA
-xnn     outn   nref   gnd    gnd   sg13_lv_nmos  w=50u   l=0.5u  ng=10
+xnn     outn   nref   gnd    gnd   sg13_lv_nmos  w=50u   l=0.5u  ng=10  $ 25 times, 2.5 mA
 
 .ends buffer

@@ -60,17 +60,17 @@ xbleed    load_b  nbias   gnd  gnd  sg13_lv_nmos  w=0.2u l=0.5u  ng=1  $ 10 uA
 * Output stage on vddl
 * ----------------------------------------------------------------------------
 
-xi1    decide_n  decide    vddl  gnd  sg13g2_inv_1
-xi2    cmp       decide_n  vddl  gnd  sg13g2_inv_1
+xi1    decide_n  decide    vddl  gnd  sg13g2_inv_1  $ restores a vddl level
+xi2    cmp       decide_n  vddl  gnd  sg13g2_inv_1  $ drives the logic input
 
 * ----------------------------------------------------------------------------
 * Estimated wire loads
 * ----------------------------------------------------------------------------
 
-xwd    detector  gnd  cparasitic  c=2f
-xwr    replica   gnd  cparasitic  c=2f
-xwa    load_a    gnd  cparasitic  c=1f
-xwb    load_b    gnd  cparasitic  c=1f
-xwo    decide    gnd  cparasitic  c=1f
+xwd    detector  gnd  cparasitic  c=2f  $ load run
+xwr    replica   gnd  cparasitic  c=2f  $ load run
+xwa    load_a    gnd  cparasitic  c=1f  $ load run
+xwb    load_b    gnd  cparasitic  c=1f  $ load run
+xwo    decide    gnd  cparasitic  c=1f  $ output run
 
 .ends comparator

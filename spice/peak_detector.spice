@@ -48,9 +48,9 @@ xmt    hold  nbias  gnd  gnd  sg13_lv_nmos  w=6u  l=0.5u  ng=2  $ 300 uA, 0.5 V/
 * Estimated wire loads
 * ----------------------------------------------------------------------------
 
-xwb1   base1         gnd  cparasitic  c=0.5f
-xwb2   base2         gnd  cparasitic  c=0.5f
-xwr    replica_base  gnd  cparasitic  c=0.5f
-xwh    hold          gnd  cparasitic  c=2f
+xwb1   base1         gnd  cparasitic  c=0.5f  $ base run
+xwb2   base2         gnd  cparasitic  c=0.5f  $ base run
+xwr    replica_base  gnd  cparasitic  c=0.5f  $ base run
+xwh    hold          gnd  cparasitic  c=2f  $ hold node run
 
 .ends peak_detector

@@ -28,12 +28,12 @@ xleg_b0    lb0     iref    gnd     gnd   sg13_lv_nmos  w=0.685u l=0.25u  ng=1   
 xleg_b1    lb1     iref    gnd     gnd   sg13_lv_nmos  w=1.37u  l=0.25u  ng=1   $ 137 uA
 xleg_b2    lb2     iref    gnd     gnd   sg13_lv_nmos  w=2.74u  l=0.25u  ng=1   $ 274 uA
 xsw_b0     pmir    bandg0  lb0     gnd   sg13_lv_nmos  w=2u     l=0.13u  ng=1   $ 50 mV at 68 uA
-xsw_b1     pmir    bandg1  lb1     gnd   sg13_lv_nmos  w=2u     l=0.13u  ng=1
-xsw_b2     pmir    bandg2  lb2     gnd   sg13_lv_nmos  w=4u     l=0.13u  ng=2
+xsw_b1     pmir    bandg1  lb1     gnd   sg13_lv_nmos  w=2u     l=0.13u  ng=1  $ 50 mV at 137 uA
+xsw_b2     pmir    bandg2  lb2     gnd   sg13_lv_nmos  w=4u     l=0.13u  ng=2  $ 50 mV at 274 uA
 
-xbuf_b0    bandg0  band0   vddl    gnd   sg13g2_buf_1
-xbuf_b1    bandg1  band1   vddl    gnd   sg13g2_buf_1
-xbuf_b2    bandg2  band2   vddl    gnd   sg13g2_buf_1
+xbuf_b0    bandg0  band0   vddl    gnd   sg13g2_buf_1  $ static band bit
+xbuf_b1    bandg1  band1   vddl    gnd   sg13g2_buf_1  $ static band bit
+xbuf_b2    bandg2  band2   vddl    gnd   sg13g2_buf_1  $ static band bit
 
 * ----------------------------------------------------------------------------
 * PMOS mirror, gain 3.2
@@ -69,18 +69,18 @@ xleg_2     s2      gref    gnd     gnd   sg13_lv_nmos  w=6u     l=0.2u   ng=4   
 xleg_3     s3      gref    gnd     gnd   sg13_lv_nmos  w=12u    l=0.2u   ng=8   $ 8 units
 xleg_4     s4      gref    gnd     gnd   sg13_lv_nmos  w=24u    l=0.2u   ng=16  $ 16 units
 
-xsw_f      tail    vddl    sf      gnd   sg13_lv_nmos  w=52.9u  l=0.13u  ng=23
-xsw_0      tail    codeg0  s0      gnd   sg13_lv_nmos  w=2.3u   l=0.13u  ng=1
-xsw_1      tail    codeg1  s1      gnd   sg13_lv_nmos  w=4.6u   l=0.13u  ng=2
-xsw_2      tail    codeg2  s2      gnd   sg13_lv_nmos  w=9.2u   l=0.13u  ng=4
-xsw_3      tail    codeg3  s3      gnd   sg13_lv_nmos  w=18.4u  l=0.13u  ng=8
-xsw_4      tail    codeg4  s4      gnd   sg13_lv_nmos  w=36.8u  l=0.13u  ng=16
+xsw_f      tail    vddl    sf      gnd   sg13_lv_nmos  w=52.9u  l=0.13u  ng=23  $ always on, matches the code switches
+xsw_0      tail    codeg0  s0      gnd   sg13_lv_nmos  w=2.3u   l=0.13u  ng=1  $ 2.3 um a unit
+xsw_1      tail    codeg1  s1      gnd   sg13_lv_nmos  w=4.6u   l=0.13u  ng=2  $ 2.3 um a unit
+xsw_2      tail    codeg2  s2      gnd   sg13_lv_nmos  w=9.2u   l=0.13u  ng=4  $ 2.3 um a unit
+xsw_3      tail    codeg3  s3      gnd   sg13_lv_nmos  w=18.4u  l=0.13u  ng=8  $ 2.3 um a unit
+xsw_4      tail    codeg4  s4      gnd   sg13_lv_nmos  w=36.8u  l=0.13u  ng=16  $ 2.3 um a unit
 
-xbuf_c0    codeg0  code0   vddl    gnd   sg13g2_buf_1
-xbuf_c1    codeg1  code1   vddl    gnd   sg13g2_buf_1
-xbuf_c2    codeg2  code2   vddl    gnd   sg13g2_buf_1
-xbuf_c3    codeg3  code3   vddl    gnd   sg13g2_buf_2
-xbuf_c4    codeg4  code4   vddl    gnd   sg13g2_buf_4
+xbuf_c0    codeg0  code0   vddl    gnd   sg13g2_buf_1  $ 1 fF of gate
+xbuf_c1    codeg1  code1   vddl    gnd   sg13g2_buf_1  $ 3 fF of gate
+xbuf_c2    codeg2  code2   vddl    gnd   sg13g2_buf_1  $ 6 fF of gate
+xbuf_c3    codeg3  code3   vddl    gnd   sg13g2_buf_2  $ 12 fF of gate
+xbuf_c4    codeg4  code4   vddl    gnd   sg13g2_buf_4  $ 24 fF of gate, within 50 ps
 
 * ----------------------------------------------------------------------------
 * Bias for the detector and comparator
@@ -89,8 +89,8 @@ xbuf_c4    codeg4  code4   vddl    gnd   sg13g2_buf_4
 * reference, whose settling would otherwise delay start-up.
 
 xleg_nb    pnb     iref    gnd     gnd   sg13_lv_nmos  w=1u     l=0.25u  ng=1   $ 100 uA
-xpnb       pnb     pnb     vcc     vcc   sg13_lv_pmos  w=4u     l=0.3u   ng=1
-xpnb_out   nbias   pnb     vcc     vcc   sg13_lv_pmos  w=4u     l=0.3u   ng=1
+xpnb       pnb     pnb     vcc     vcc   sg13_lv_pmos  w=4u     l=0.3u   ng=1  $ 100 uA diode
+xpnb_out   nbias   pnb     vcc     vcc   sg13_lv_pmos  w=4u     l=0.3u   ng=1  $ copy into nbias
 xnbias     nbias   nbias   gnd     gnd   sg13_lv_nmos  w=2u     l=0.5u   ng=1   $ 100 uA at 50 uA/um
 
 .ends tail_dac

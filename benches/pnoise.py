@@ -180,8 +180,13 @@ def noise_deck(header, netlist, band, code, vtune, f0, pair):
 # Simulation
 # ----------------------------------------------------------------------------
 
-FAILURE = re.compile(r"^\s*error|timestep too small|simulation\(s\) aborted|singular matrix",
-                     re.IGNORECASE | re.MULTILINE)
+# A singular matrix in the operating point's first Newton steps is only a
+# warning when gmin stepping then completes; anywhere else it stops the run.
+FAILURE   = re.compile(r"^\s*error|timestep too small|simulation\(s\) aborted"
+                       r"|^(?!\s*warning: singular matrix).*singular matrix",
+                       re.IGNORECASE | re.MULTILINE)
+RECOVERED = re.compile(r"gmin stepping completed", re.IGNORECASE)
+WARNED    = re.compile(r"^\s*warning: singular matrix", re.IGNORECASE | re.MULTILINE)
 
 
 def simulate(folder, name, deck, outputs):
@@ -193,6 +198,8 @@ def simulate(folder, name, deck, outputs):
                                 stdout=file, stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
     failure = FAILURE.search(text)
+    if not failure and WARNED.search(text) and not RECOVERED.search(text):
+        failure = WARNED.search(text)
     if result.returncode != 0 or failure:
         reason = failure.group(0).strip() if failure else f"exit {result.returncode}"
         raise BenchError(f"simulation {name} failed ({reason}); see {log}")

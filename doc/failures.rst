@@ -74,3 +74,13 @@ at once. The decks now place the clock's first edge during the ramp, at
 0.6 ns, so the reset is taken before the supplies are in range. An edge after
 the ramp put the FSM's first output event inside the comparator's settling,
 which stopped the transient (failure 5).
+
+7 Phase-noise bench stopped on a resolved warning
+=================================================
+
+In the first whole sign-off run both pnoise runs at the fast corner stopped,
+because the bench took any "singular matrix" in a simulation's log as a
+failure. The line was a warning in the operating point's first Newton steps,
+on a node of the comparator's load chain at 105 C, which gmin stepping then
+resolved before the transient ran. The bench now stops on a singular matrix
+anywhere else, and on this warning only when gmin stepping did not complete.

@@ -88,13 +88,13 @@ Clock period                                    4       4       ns
 ``en`` to first decision                        12      16      ns
 Decision to next decision                       4       4       ns
 ``en`` to ``done``, RTL                         28      32      ns
-``en`` to ``done``, co-simulation, latest phase         32.35   ns
-Clock pin to output pins, typical                       0.45    ns
+``en`` to ``done``, co-simulation, latest phase         32.40   ns
+Clock pin to output pins, typical                       0.50    ns
 ``en`` falling to idle code                     8       12      ns
 =============================================== ======= ======= ====
 
 Each code step must settle through the DAC, the hold node and the comparator
-within one clock, less the 0.45 ns from the clock pin to the code pins. The
+within one clock, less the 0.50 ns from the clock pin to the code pins. The
 largest step, eight codes after the first decision, is the one that sets the
 detector's decay time.
 
@@ -113,8 +113,10 @@ Item                   Setting               Reason
 ====================== ===================== =================================
 adc_bridge threshold   ``vddl/2``, one level no unknown input state
 adc_bridge delay       1 ps                  the input buffers carry the delay
-d_cosim delay          300 ps                slow-corner clock-to-output of a
-                                             kit flip-flop with a light load
+d_cosim delay          350 ps                inside the 0.29 to 0.37 ns that
+                                             the kit's Liberty gives a
+                                             flip-flop, clear of the
+                                             comparator's settling
 dac_bridge edges       50 ps, 0 to ``vddl``  the output buffers shape the edge
 code drivers           ``sg13g2_buf_4``      DAC switch gates and wire
 done driver            ``sg13g2_buf_2``      one port load
@@ -157,6 +159,6 @@ Command                 Result
 ======================= =====================================================
 ``make rtl``            ``build/rtl/cal_fsm.vvp``
 ``make test-rtl``       210 passed, 0 failed, ``done`` at most 31.95 ns
-``make test-cosim``     code 13, ``done`` 32.35 ns after ``en``
+``make test-cosim``     code 13, ``done`` 32.40 ns after ``en``
 ``make synth-check``    15 flip-flops and 32 gates, no problems
 ======================= =====================================================

@@ -111,7 +111,9 @@ gmin stepping had resolved. The bench now takes that as a warning, and
 -108.3 dBc/Hz. The worst estimate, -106.5 dBc/Hz, meets the -100 dBc/Hz row
 and the -106 dBc/Hz stretch row.
 
-The band coverage of the same run is plotted below, each band from vtune
+The band coverage of the same run is plotted below by `tools/plot_bands.py`
+(`python3 tools/plot_bands.py build/signoff/lisvo/spec/bands doc/bands.png`),
+each band from vtune
 0.2 V to 1.2 V at code 16.
 
 ![Band coverage at the three corners](doc/bands.png)

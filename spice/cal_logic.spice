@@ -9,10 +9,10 @@
 * ----------------------------------------------------------------------------
 
 * input buffers
-xin_clk    clk_buf    clk    vddl gnd sg13g2_buf_1
-xin_rst_n  rst_n_buf  rst_n  vddl gnd sg13g2_buf_1
-xin_en     en_buf     en     vddl gnd sg13g2_buf_1
-xin_cmp    cmp_buf    cmp    vddl gnd sg13g2_buf_1
+xin_clk    clk_buf    clk    vddl gnd sg13g2_buf_1  $ restores the input edge
+xin_rst_n  rst_n_buf  rst_n  vddl gnd sg13g2_buf_1  $ restores the input edge
+xin_en     en_buf     en     vddl gnd sg13g2_buf_1  $ restores the input edge
+xin_cmp    cmp_buf    cmp    vddl gnd sg13g2_buf_1  $ one load on the comparator
 
 * One threshold at half the logic supply, so that no input is ever unknown.
 * The buffers carry the real delay, so the bridge adds the least it allows.
@@ -51,11 +51,11 @@ aout [code0_d code1_d code2_d code3_d code4_d done_d]
 + t_fall    = 50p
 
 * code drivers for the DAC switch gates
-xout_code0  code0  code0_a  vddl gnd sg13g2_buf_4
-xout_code1  code1  code1_a  vddl gnd sg13g2_buf_4
-xout_code2  code2  code2_a  vddl gnd sg13g2_buf_4
-xout_code3  code3  code3_a  vddl gnd sg13g2_buf_4
-xout_code4  code4  code4_a  vddl gnd sg13g2_buf_4
-xout_done   done   done_a   vddl gnd sg13g2_buf_2
+xout_code0  code0  code0_a  vddl gnd sg13g2_buf_4  $ switch gates and wire
+xout_code1  code1  code1_a  vddl gnd sg13g2_buf_4  $ switch gates and wire
+xout_code2  code2  code2_a  vddl gnd sg13g2_buf_4  $ switch gates and wire
+xout_code3  code3  code3_a  vddl gnd sg13g2_buf_4  $ switch gates and wire
+xout_code4  code4  code4_a  vddl gnd sg13g2_buf_4  $ switch gates and wire
+xout_done   done   done_a   vddl gnd sg13g2_buf_2  $ one port load
 
 .ends cal_logic

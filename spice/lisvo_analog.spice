@@ -40,12 +40,12 @@ xbuf     b1  b2  outp  outn  vcc  gnd                          buffer
 * Tank nodes carry the longest runs, from the pair to the bank, varactor,
 * detector and coil ports.
 
-xwc1     c1     gnd   cparasitic   c=12f
-xwc2     c2     gnd   cparasitic   c=12f
-xwb1     b1     gnd   cparasitic   c=4f
-xwb2     b2     gnd   cparasitic   c=4f
-xwtail   tail   gnd   cparasitic   c=8f
-xwoutp   outp   gnd   cparasitic   c=6f
-xwoutn   outn   gnd   cparasitic   c=6f
+xwc1     c1     gnd   cparasitic   c=12f  $ pair to bank, varactor, detector
+xwc2     c2     gnd   cparasitic   c=12f  $ pair to bank, varactor, detector
+xwb1     b1     gnd   cparasitic   c=4f  $ tap to pair and buffer
+xwb2     b2     gnd   cparasitic   c=4f  $ tap to pair and buffer
+xwtail   tail   gnd   cparasitic   c=8f  $ emitters to DAC
+xwoutp   outp   gnd   cparasitic   c=6f  $ buffer to port
+xwoutn   outn   gnd   cparasitic   c=6f  $ buffer to port
 
 .ends lisvo_analog

@@ -2,21 +2,7 @@
 * band_bank.spice   3-bit switched cap_cmim band bank
 * ----------------------------------------------------------------------------
 
-.subckt band_bank c1 c2 band0 band1 band2 vddl gnd
-
-* ----------------------------------------------------------------------------
-* Switch drivers
-* ----------------------------------------------------------------------------
-* The switch gate takes the bit and the bias resistors take its inverse, so a
-* closed switch sees vddl from gate to channel and an open one is held off by
-* -vddl with its junctions reverse-biased, which lowers its off capacitance.
-
-xbuf0   gate0  band0  vddl  gnd  sg13g2_buf_1  $ drives 5 fF of switch gate
-xinv0   bias0  band0  vddl  gnd  sg13g2_inv_1  $ drives the bias resistors
-xbuf1   gate1  band1  vddl  gnd  sg13g2_buf_1  $ drives 10 fF of switch gate
-xinv1   bias1  band1  vddl  gnd  sg13g2_inv_1  $ drives the bias resistors
-xbuf2   gate2  band2  vddl  gnd  sg13g2_buf_1  $ drives 20 fF of switch gate
-xinv2   bias2  band2  vddl  gnd  sg13g2_inv_1  $ drives the bias resistors
+.subckt band_bank c1 c2 gate0 gate1 gate2 bias0 bias1 bias2 gnd
 
 * ----------------------------------------------------------------------------
 * Fixed tank capacitor

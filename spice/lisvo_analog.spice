@@ -11,15 +11,23 @@
 
 xcoils   c1  c2  b1  b2  vcc                                   coils
 xcore    c1  c2  b1  b2  tail  gnd                             core_pair
-xbank    c1  c2  band0  band1  band2  vddl  gnd                band_bank
+xbank    c1  c2  gate0  gate1  gate2  bias0  bias1  bias2  gnd  band_bank
 xvar     c1  c2  vtune  vddl  gnd                              varactor
 
 * ----------------------------------------------------------------------------
 * Tail
 * ----------------------------------------------------------------------------
 
-xdac     tail  iref  nbias  code0  code1  code2  code3  code4
-+        band0  band1  band2  vcc  vddl  gnd                   tail_dac
+xdac     tail  iref  nbias  codeg0  codeg1  codeg2  codeg3  codeg4
++        bandg0  bandg1  bandg2  vcc  vddl  gnd                tail_dac
+
+* ----------------------------------------------------------------------------
+* Logic drivers of the drawn core
+* ----------------------------------------------------------------------------
+
+xdrv     band0  band1  band2  code0  code1  code2  code3  code4
++        gate0  gate1  gate2  bias0  bias1  bias2  bandg0  bandg1  bandg2
++        codeg0  codeg1  codeg2  codeg3  codeg4  vddl  gnd     core_drivers
 
 * ----------------------------------------------------------------------------
 * Amplitude detection

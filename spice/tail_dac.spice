@@ -2,7 +2,8 @@
 * tail_dac.spice   5-bit tail current DAC with band-scaled reference
 * ----------------------------------------------------------------------------
 
-.subckt tail_dac tail iref nbias code0 code1 code2 code3 code4 band0 band1 band2 vcc vddl gnd
+.subckt tail_dac tail iref nbias codeg0 codeg1 codeg2 codeg3 codeg4
++ bandg0 bandg1 bandg2 vcc vddl gnd
 
 * ----------------------------------------------------------------------------
 * Input reference
@@ -31,9 +32,6 @@ xsw_b0     pmir    bandg0  lb0     gnd   sg13_lv_nmos  w=2u     l=0.13u  ng=1   
 xsw_b1     pmir    bandg1  lb1     gnd   sg13_lv_nmos  w=2u     l=0.13u  ng=1  $ 50 mV at 137 uA
 xsw_b2     pmir    bandg2  lb2     gnd   sg13_lv_nmos  w=4u     l=0.13u  ng=2  $ 50 mV at 274 uA
 
-xbuf_b0    bandg0  band0   vddl    gnd   sg13g2_buf_1  $ static band bit
-xbuf_b1    bandg1  band1   vddl    gnd   sg13g2_buf_1  $ static band bit
-xbuf_b2    bandg2  band2   vddl    gnd   sg13g2_buf_1  $ static band bit
 
 * ----------------------------------------------------------------------------
 * PMOS mirror, gain 3.2
@@ -53,7 +51,6 @@ xpout      gref    pmir    vcc     vcc   sg13_lv_pmos  w=51.2u  l=0.2u   ng=16  
 * 0.55 ns in band 0 at the fast corner.
 
 xdref      gref    gref    gnd     gnd   sg13_lv_nmos  w=24u    l=0.2u   ng=16  $ sixteen units
-xwgref     gref    gnd     cparasitic    c=10f                         $ gate line run
 
 * ----------------------------------------------------------------------------
 * Output legs, I = I_unit (23 + code)
@@ -76,11 +73,6 @@ xsw_2      tail    codeg2  s2      gnd   sg13_lv_nmos  w=9.2u   l=0.13u  ng=4  $
 xsw_3      tail    codeg3  s3      gnd   sg13_lv_nmos  w=18.4u  l=0.13u  ng=8  $ 2.3 um a unit
 xsw_4      tail    codeg4  s4      gnd   sg13_lv_nmos  w=36.8u  l=0.13u  ng=16  $ 2.3 um a unit
 
-xbuf_c0    codeg0  code0   vddl    gnd   sg13g2_buf_1  $ 1 fF of gate
-xbuf_c1    codeg1  code1   vddl    gnd   sg13g2_buf_1  $ 3 fF of gate
-xbuf_c2    codeg2  code2   vddl    gnd   sg13g2_buf_1  $ 6 fF of gate
-xbuf_c3    codeg3  code3   vddl    gnd   sg13g2_buf_2  $ 12 fF of gate
-xbuf_c4    codeg4  code4   vddl    gnd   sg13g2_buf_4  $ 24 fF of gate, within 50 ps
 
 * ----------------------------------------------------------------------------
 * Bias for the detector and comparator

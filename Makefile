@@ -10,9 +10,11 @@ PYTHON    ?= python3
 SIGNOFF   ?= signoff
 
 RTL_DIR   := build/rtl
+LAYOUT_DIR := build/layout
+KLAYOUT   ?= klayout
 COSIM_DIR := build/cosim
 
-.PHONY: setup main test test-python signoff pending rtl test-rtl test-cosim synth-check
+.PHONY: setup main test test-python signoff pending rtl layout crossings test-rtl test-cosim synth-check
 
 # ----------------------------------------------------------------------------
 # Set-up, main job and tests
@@ -22,16 +24,16 @@ setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 # The whole macro calibrating itself at the typical corner, bands 0 and 7.
-main: setup rtl
+main: setup rtl layout
 	$(SIGNOFF) sim signoff/lisvo.toml cal --corner tt
 
-test: setup rtl test-python test-rtl test-cosim pending signoff
+test: setup rtl layout test-python test-rtl test-cosim pending signoff
 
 test-python:
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration but the locked limits, whole.
-signoff: rtl
+signoff: rtl layout
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	    echo "signoff run $$config"; \
 	    $(SIGNOFF) run $$config || exit 1; \
@@ -40,6 +42,39 @@ signoff: rtl
 pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
+
+# ----------------------------------------------------------------------------
+# Crossings, outside CI
+# ----------------------------------------------------------------------------
+# Each block's shortest bench once at the crossings of process, passives and
+# supplies, with make -j 5. The cal bench is the only one that loads the
+# buffer, so it runs in band 0, where the buffer's swing is least.
+
+CROSSINGS        := slow_hot,fast_low,ss_bcs,ff_wcs,vcc_high_vddl_low,vcc_low_vddl_high
+CROSSINGS_CONFIG := signoff/crossings/lisvo_crossings.toml
+CROSSINGS_DIR    := build/crossings
+
+CROSSING_BENCHES := startup bands ampstep detstep cal
+
+crossings: $(addprefix crossings-,$(CROSSING_BENCHES))
+
+crossings-startup: rtl layout
+	$(SIGNOFF) sim $(CROSSINGS_CONFIG) startup -j 3 --corner $(CROSSINGS) --at band=0,7 --out $(CROSSINGS_DIR)/startup
+
+crossings-cal: rtl layout
+	$(SIGNOFF) sim $(CROSSINGS_CONFIG) cal -j 6 --corner $(CROSSINGS) --at band=0 --out $(CROSSINGS_DIR)/cal
+
+crossings-%: rtl layout
+	$(SIGNOFF) sim $(CROSSINGS_CONFIG) $* -j 2 --corner $(CROSSINGS) --out $(CROSSINGS_DIR)/$*
+
+# ----------------------------------------------------------------------------
+# Drawn core
+# ----------------------------------------------------------------------------
+
+layout:
+	mkdir -p $(LAYOUT_DIR)
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout \
+	    $(KLAYOUT) -zz -r layout/draw_core.py
 
 # ----------------------------------------------------------------------------
 # Calibration FSM

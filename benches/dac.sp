@@ -1,0 +1,100 @@
+* ----------------------------------------------------------------------------
+* dac.sp   tail DAC current per code and nonlinearity
+* ----------------------------------------------------------------------------
+
+* ----------------------------------------------------------------------------
+* Settings
+* ----------------------------------------------------------------------------
+* The tail node is held one VBE under vcc, where the pair's emitters sit, so
+* the output legs see the headroom that they have in the macro.
+
+.param band_sel = 7            $ band 7 draws the largest current
+.param code_sel = 0
+.param vbe      = 0.9          $ pair VBE at the DAC's output
+
+* ----------------------------------------------------------------------------
+* Supplies and bias
+* ----------------------------------------------------------------------------
+
+vcc      vcc_s    0        {vdd}
+rcc      vcc_s    vcc      0.2
+vddl     vddl_s   0        {vddl}
+rddl     vddl_s   vddl     0.5
+iref     vcc      iref     100u
+rref     vcc      iref     200k
+vtail    tail_s   0        {vdd - vbe}
+rtail    tail_s   tail     1
+
+* ----------------------------------------------------------------------------
+* Band and code inputs
+* ----------------------------------------------------------------------------
+
+vband0   band0    0        {vddl * (band_sel % 2)}
+vband1   band1    0        {vddl * (floor(band_sel / 2) % 2)}
+vband2   band2    0        {vddl * (floor(band_sel / 4) % 2)}
+vcode0   code0    0        {vddl * (code_sel % 2)}
+vcode1   code1    0        {vddl * (floor(code_sel / 2) % 2)}
+vcode2   code2    0        {vddl * (floor(code_sel / 4) % 2)}
+vcode3   code3    0        {vddl * (floor(code_sel / 8) % 2)}
+vcode4   code4    0        {vddl * (floor(code_sel / 16) % 2)}
+
+* ----------------------------------------------------------------------------
+* DAC
+* ----------------------------------------------------------------------------
+
+xdac     tail  iref  nbias  code0  code1  code2  code3  code4
++        band0  band1  band2  vcc  vddl  0                    tail_dac
+
+.control
+set num_threads=1
+option noinit
+
+* ----------------------------------------------------------------------------
+* Current per code
+* ----------------------------------------------------------------------------
+
+let currents = vector(32) * 0
+let code = 0
+while code < 32
+  alterparam code_sel = $&code
+  reset
+  op
+  let currents[code] = -i(vtail)
+  destroy all
+  let code = code + 1
+end
+
+* ----------------------------------------------------------------------------
+* Nonlinearity
+* ----------------------------------------------------------------------------
+* A code that lowers the current has a step of -1 LSB or less, so the
+* worst step counts in either direction.
+
+let lsb = (currents[31] - currents[0]) / 31
+if lsb <= 0
+  echo "dac: current does not rise with the code"
+  echo "dnl_lsb = 99"
+  quit 1
+end
+
+let dnl_worst = 0
+let code = 0
+while code < 31
+  let dnl = abs((currents[code + 1] - currents[code]) / lsb - 1)
+  if dnl > dnl_worst
+    let dnl_worst = dnl
+  end
+  let code = code + 1
+end
+
+let i_code0  = currents[0] * 1000
+let i_code16 = currents[16] * 1000
+let i_code31 = currents[31] * 1000
+let lsb_ua   = lsb * 1e6
+echo "i_code0_ma = $&i_code0"
+echo "i_code16_ma = $&i_code16"
+echo "i_code31_ma = $&i_code31"
+echo "lsb_ua = $&lsb_ua"
+echo "dnl_lsb = $&dnl_worst"
+.endc
+.end

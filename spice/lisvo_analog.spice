@@ -1,5 +1,5 @@
 * ----------------------------------------------------------------------------
-* lisvo_analog.spice   LISVO analog blocks with estimated wire loads
+* lisvo_analog.spice   LISVO analog blocks and their connecting runs
 * ----------------------------------------------------------------------------
 
 .subckt lisvo_analog vcc gnd vddl iref vtune thn thp band0 band1 band2
@@ -45,14 +45,14 @@ xbuf     b1  b2  outp  outn  vcc  gnd                          buffer
 * ----------------------------------------------------------------------------
 * Estimated wire loads
 * ----------------------------------------------------------------------------
-* Tank nodes carry the longest runs, from the pair to the bank, varactor,
-* detector and coil ports.
+* The drawn core's own wiring comes with its extracted netlist, so these
+* stand only for the runs to blocks that are not drawn. The pair, bank and
+* DAC abut, and the tail has no run of its own.
 
-xwc1     c1     gnd   cparasitic   c=12f  $ pair to bank, varactor, detector
-xwc2     c2     gnd   cparasitic   c=12f  $ pair to bank, varactor, detector
-xwb1     b1     gnd   cparasitic   c=4f  $ tap to pair and buffer
-xwb2     b2     gnd   cparasitic   c=4f  $ tap to pair and buffer
-xwtail   tail   gnd   cparasitic   c=8f  $ emitters to DAC
+xwc1     c1     gnd   cparasitic   c=4f  $ core to varactor, detector, coil port
+xwc2     c2     gnd   cparasitic   c=4f  $ core to varactor, detector, coil port
+xwb1     b1     gnd   cparasitic   c=2f  $ pair's base to coil tap and buffer
+xwb2     b2     gnd   cparasitic   c=2f  $ pair's base to coil tap and buffer
 xwoutp   outp   gnd   cparasitic   c=6f  $ buffer to port
 xwoutn   outn   gnd   cparasitic   c=6f  $ buffer to port
 

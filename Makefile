@@ -11,10 +11,11 @@ SIGNOFF   ?= signoff
 
 RTL_DIR   := build/rtl
 LAYOUT_DIR := build/layout
+MERGED_DIR := build/merged
 KLAYOUT   ?= klayout
 COSIM_DIR := build/cosim
 
-.PHONY: setup main test test-python signoff pending rtl layout crossings test-rtl test-cosim synth-check
+.PHONY: setup main test test-python signoff pending rtl layout extract crossings test-rtl test-cosim synth-check
 
 # ----------------------------------------------------------------------------
 # Set-up, main job and tests
@@ -24,16 +25,16 @@ setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 # The whole macro calibrating itself at the typical corner, bands 0 and 7.
-main: setup rtl layout
+main: setup rtl extract
 	$(SIGNOFF) sim signoff/lisvo.toml cal --corner tt
 
-test: setup rtl layout test-python test-rtl test-cosim pending signoff
+test: setup rtl extract test-python test-rtl test-cosim pending signoff
 
 test-python:
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration but the locked limits, whole.
-signoff: rtl layout
+signoff: rtl extract
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	    echo "signoff run $$config"; \
 	    $(SIGNOFF) run $$config || exit 1; \
@@ -58,13 +59,13 @@ CROSSING_BENCHES := startup bands ampstep detstep cal
 
 crossings: $(addprefix crossings-,$(CROSSING_BENCHES))
 
-crossings-startup: rtl layout
+crossings-startup: rtl extract
 	$(SIGNOFF) sim $(CROSSINGS_CONFIG) startup -j 3 --corner $(CROSSINGS) --at band=0,7 --out $(CROSSINGS_DIR)/startup
 
-crossings-cal: rtl layout
+crossings-cal: rtl extract
 	$(SIGNOFF) sim $(CROSSINGS_CONFIG) cal -j 6 --corner $(CROSSINGS) --at band=0 --out $(CROSSINGS_DIR)/cal
 
-crossings-%: rtl layout
+crossings-%: rtl extract
 	$(SIGNOFF) sim $(CROSSINGS_CONFIG) $* -j 2 --corner $(CROSSINGS) --out $(CROSSINGS_DIR)/$*
 
 # ----------------------------------------------------------------------------
@@ -75,6 +76,15 @@ layout:
 	mkdir -p $(LAYOUT_DIR)
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout \
 	    $(KLAYOUT) -zz -r layout/draw_core.py
+
+# The macro's benches take the bank and DAC with their parallel fingers
+# merged and their shorted dummies dropped, which runs them about three times
+# faster. The core's own rows keep every unit apart for its mismatch.
+extract: layout
+	$(SIGNOFF) extract signoff/lisvo_core.toml core_pair band_bank tail_dac
+	@for cell in band_bank tail_dac; do \
+	    $(PYTHON) tools/merge_devices.py build/extracted/$$cell.spice $(MERGED_DIR)/$$cell.spice || exit 1; \
+	done
 
 # ----------------------------------------------------------------------------
 # Calibration FSM

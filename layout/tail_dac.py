@@ -36,9 +36,9 @@ LEG_ORDER = "F43210"
 # Dimensions, um
 # ----------------------------------------------------------------------------
 
-UNIT_W       = 1.5
-UNIT_L       = 0.2
-UNIT_PITCH   = 1.10     # Activ space 0.22
+UNIT_W       = 2.1
+UNIT_L       = 0.28
+UNIT_PITCH   = 1.18     # Activ space 0.22
 TRACK_W      = 0.40
 TRACK_PITCH  = 0.61
 STRIP_W      = 0.16
@@ -223,7 +223,7 @@ def array_rows():
 def draw_array(sheet, x0):
     check_array()
     rows, nets, bottoms = array_rows()
-    x_end = x0 + (len(rows[0]) - 1) * UNIT_PITCH + 0.88
+    x_end = x0 + (len(rows[0]) - 1) * UNIT_PITCH + 0.96
     tracks = {leg: [] for leg in LEG_ORDER}
 
     for index, (row, bottom) in enumerate(zip(rows, bottoms)):

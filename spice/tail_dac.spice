@@ -46,25 +46,28 @@ xpout      gref    pmir    vcc     vcc   sg13_lv_pmos  w=51.2u  l=0.2u   ng=16  
 * DAC gate line
 * ----------------------------------------------------------------------------
 * The reference diode is sixteen units, 0.4 of the output array at code 16,
-* so that its own current settles the 170 fF gate line within 0.5 ns of the
-* supply ramp and no follower loop is needed on the line. Ten units took
-* 0.55 ns in band 0 at the fast corner.
+* so that its own current settles the gate line of about 0.4 pF within 0.5 ns
+* of the supply ramp and no follower loop is needed on the line. With the
+* earlier units of 1.5 um by 0.2 um, ten units took 0.55 ns in band 0 at the
+* fast corner.
 
-xdref      gref    gref    gnd     gnd   sg13_lv_nmos  w=24u    l=0.2u   ng=16  $ sixteen units
+xdref      gref    gref    gnd     gnd   sg13_lv_nmos  w=33.6u  l=0.28u  ng=16  $ sixteen units
 
 * ----------------------------------------------------------------------------
 * Output legs, I = I_unit (23 + code)
 * ----------------------------------------------------------------------------
-* A unit is w = 1.5 um at l = 0.2 um and carries I_ref / 16. The series switch
-* is 2.3 um a unit, which drops under 50 mV and leaves the leg in saturation
-* at the emitter node's lowest level of 0.45 V.
+* A unit is w = 2.1 um at l = 0.28 um and carries I_ref / 16. Its area holds
+* the worst DNL of 30 mismatch samples near 0.3 LSB, where units of 1.5 um by
+* 0.2 um reached 0.53 LSB. The series switch is 2.3 um a unit, which drops
+* under 50 mV and leaves the leg in saturation at the emitter node's lowest
+* level of 0.45 V.
 
-xleg_f     sf      gref    gnd     gnd   sg13_lv_nmos  w=34.5u  l=0.2u   ng=23  $ 23 units, fixed
-xleg_0     s0      gref    gnd     gnd   sg13_lv_nmos  w=1.5u   l=0.2u   ng=1   $ 1 unit
-xleg_1     s1      gref    gnd     gnd   sg13_lv_nmos  w=3u     l=0.2u   ng=2   $ 2 units
-xleg_2     s2      gref    gnd     gnd   sg13_lv_nmos  w=6u     l=0.2u   ng=4   $ 4 units
-xleg_3     s3      gref    gnd     gnd   sg13_lv_nmos  w=12u    l=0.2u   ng=8   $ 8 units
-xleg_4     s4      gref    gnd     gnd   sg13_lv_nmos  w=24u    l=0.2u   ng=16  $ 16 units
+xleg_f     sf      gref    gnd     gnd   sg13_lv_nmos  w=48.3u  l=0.28u  ng=23  $ 23 units, fixed
+xleg_0     s0      gref    gnd     gnd   sg13_lv_nmos  w=2.1u   l=0.28u  ng=1   $ 1 unit
+xleg_1     s1      gref    gnd     gnd   sg13_lv_nmos  w=4.2u   l=0.28u  ng=2   $ 2 units
+xleg_2     s2      gref    gnd     gnd   sg13_lv_nmos  w=8.4u   l=0.28u  ng=4   $ 4 units
+xleg_3     s3      gref    gnd     gnd   sg13_lv_nmos  w=16.8u  l=0.28u  ng=8   $ 8 units
+xleg_4     s4      gref    gnd     gnd   sg13_lv_nmos  w=33.6u  l=0.28u  ng=16  $ 16 units
 
 xsw_f      tail    vddl    sf      gnd   sg13_lv_nmos  w=52.9u  l=0.13u  ng=23  $ always on, matches the code switches
 xsw_0      tail    codeg0  s0      gnd   sg13_lv_nmos  w=2.3u   l=0.13u  ng=1  $ 2.3 um a unit

@@ -16,7 +16,7 @@ iref     vcc      iref     100u
 rref     vcc      iref     200k
 vtune    vtune_s  0        {tune_sel}
 rtune    vtune_s  vtune    1k
-vthn     thn_s    0        {vdd - 0.431}
+vthn     thn_s    0        {vdd - 0.427}
 rthn     thn_s    thn      1k
 vthp     thp_s    0        {vdd - 0.1}
 rthp     thp_s    thp      1k

@@ -16,7 +16,7 @@ iref     vcc      iref     pwl(0 0 1n 100u)
 rref     vcc      iref     200k
 vtune    vtune_s  0        pwl(0 0 1n 0.7)
 rtune    vtune_s  vtune    1k
-vthn     thn_s    0        pwl(0 0 1n {vdd - 0.431})
+vthn     thn_s    0        pwl(0 0 1n {vdd - 0.427})
 rthn     thn_s    thn      1k
 vthp     thp_s    0        pwl(0 0 1n {vdd - 0.1})
 rthp     thp_s    thp      1k
@@ -89,6 +89,19 @@ meas tran c1_top    max v(xdut.xana.c1) from=$&t_from to=$&t_to
 meas tran c1_bottom min v(xdut.xana.c1) from=$&t_from to=$&t_to
 let amp_v = (c1_top - c1_bottom) / 2
 echo "amp_v = $&amp_v"
+
+* Waveform halves
+* The detector reads the larger positive peak of c1 and c2 about their
+* means, which a common-mode second harmonic sets apart from amp_v.
+meas tran c1_mean avg v(xdut.xana.c1) from=$&t_from to=$&t_to
+meas tran c2_top  max v(xdut.xana.c2) from=$&t_from to=$&t_to
+meas tran c2_mean avg v(xdut.xana.c2) from=$&t_from to=$&t_to
+let c1_rise_v = c1_top - c1_mean
+let c1_fall_v = c1_mean - c1_bottom
+let c2_rise_v = c2_top - c2_mean
+echo "c1_rise_v = $&c1_rise_v"
+echo "c1_fall_v = $&c1_fall_v"
+echo "c2_rise_v = $&c2_rise_v"
 
 * Buffer swing
 let out_diff = v(outp) - v(outn)

@@ -10,7 +10,7 @@ offset
 * comparator answers a ramp about half a nanosecond late in either direction,
 * so the trip is the mean of the rising and falling crossings.
 
-.param thn_drop  = 0.431       $ thn = vdd - 0.431
+.param thn_drop  = 0.427       $ thn = vdd - 0.427
 .param thp_drop  = 0.1         $ thp = vdd - 0.1
 .param amp_low   = 0.384       $ tank amplitude before and after the sweep
 .param amp_high  = 0.430       $ tank amplitude at the top of the sweep

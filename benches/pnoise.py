@@ -103,7 +103,7 @@ def bench_lines(header, netlist, band, code, vtune):
              "rref     vcc      iref     200k",
              f"vtune    vtune_s  0        {vtune:.4f}",
              "rtune    vtune_s  vtune    100",
-             "vthn     thn_s    0        {vdd - 0.431}",
+             "vthn     thn_s    0        {vdd - 0.427}",
              "rthn     thn_s    thn      1k",
              "vthp     thp_s    0        {vdd - 0.1}",
              "rthp     thp_s    thp      1k", "",

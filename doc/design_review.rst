@@ -11,7 +11,9 @@ Design review results
 
 The plan was reviewed before any design work by reviewers who had only the
 specification and the plan, and again later by a second reading of the plan.
-Each finding below held when checked. The table gives the failing case, its
+The first circuit was then reviewed by re-running its start-up and cal decks
+with longer stop times and more nodes saved (rows C1 to C3). Each finding
+below held when checked. The table gives the failing case, its
 severity, the fix taken into the design and the test or run that covers it.
 Rows of the project's own configuration are named as ``bench.figure``.
 
@@ -119,3 +121,28 @@ Rows of the project's own configuration are named as ``bench.figure``.
        resistors are 5 kohm.
      - The FM-term test of the phase-noise measurement, and the pnoise bench,
        which prints each node's share.
+   * - C2
+     - Found in the review of the first circuit. In band 7 the calibrated
+       amplitude sat at the top of its window. At the typical corner code 12
+       gave 0.4176 V with cmp low and code 13 gave 0.4315 V with cmp high, so
+       the macro tripped at 0.42 to 0.43 V against the 0.406 V of the offset
+       bench's sinusoidal source.
+     - moderate
+     - The band 7 tank waveform carries a common-mode second harmonic. At
+       code 12 c1 rises 0.404 V above its mean and falls 0.430 V below it,
+       and c2 rises 0.396 V, so the detector, which takes the larger positive
+       peak, reads 13 mV under the half peak-to-peak amplitude. In band 0 the
+       two halves agree within 6 mV. The second harmonic does not come from
+       the detector or the buffer, since the tank without either kept it. The
+       threshold was lowered by 4 mV (thn at vcc - 0.427 V), which puts the
+       sinusoidal trip at 0.402 V and centres the calibrated amplitudes of
+       bands 0 and 7 on 0.400 V.
+     - The cal bench in bands 0 and 7 at every corner, and the offset bench's
+       trip (``offset.trip_mv`` mean, 30 samples).
+   * - C3
+     - Found in the review of the first circuit. An open item took CI to run
+       on 2 cores and so to exceed its time.
+     - minor
+     - CI runs on the 8 cores of this machine. The item was removed, and the
+       run-time table of the README comes from a run of its own.
+     - The CI log's time and the README's run-time table.

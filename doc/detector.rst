@@ -42,11 +42,15 @@ The coupling ratio is 0.89 for small signals but about 0.7 at the crest,
 where the conducting follower loads its base. The trip is therefore set by
 the threshold with a slope of about 1.5 mV of tank amplitude per mV, and each
 fF of extra capacitance at a follower base raises the trip by about 9 mV.
-The threshold is v(thp) - v(thn) = 0.331 V, which puts the trip at 0.406 V,
-half a 12 mV step above 0.40 V, at the typical corner. The benches set the
-bias inputs as follows:
+The threshold is v(thp) - v(thn) = 0.327 V, which puts the trip on a
+sinusoidal tank swing at 0.402 V at the typical corner (offset bench with no
+mismatch, ``signoff sim signoff/lisvo.toml offset --corner tt --samples 0``).
+In the macro the tank swing of band 7 carries a common-mode second harmonic,
+so the detector there trips at a half peak-to-peak amplitude up to 15 mV
+higher than in band 0. The threshold centres the calibrated amplitudes of
+both bands on 0.400 V. The benches set the bias inputs as follows:
 
-* thn = vdd - 0.431 V
+* thn = vdd - 0.427 V
 * thp = vdd - 0.1 V
 
 Each is fed through 1.2 kohm. The replica draws 0.33 uA of base current from
@@ -69,7 +73,7 @@ The peak detector's ports are listed in the following table.
      - tank nodes, about 0.4 V peak at 60 GHz around vcc
    * - thn
      - in
-     - follower base bias, vdd - 0.431 V
+     - follower base bias, vdd - 0.427 V
    * - thp
      - in
      - replica base bias, vdd - 0.1 V

@@ -59,7 +59,7 @@ The ports of `lisvo_top` are listed in the following table.
 | vddl | supply | 1.14 to 1.26 V | logic, switch drivers, comparator output |
 | iref | in | 100 uA | tail reference current from the chip bias |
 | vtune | in | 0.2 to 1.2 V | varactor control |
-| thn, thp | in | vcc - 0.431 V, vcc - 0.1 V | detector bias and replica bias, whose difference sets the threshold |
+| thn, thp | in | vcc - 0.427 V, vcc - 0.1 V | detector bias and replica bias, whose difference sets the threshold |
 | band[2:0] | in | vddl logic | band select, 0 is the highest band |
 | clk | in | vddl logic | 250 MHz clock |
 | rst_n | in | vddl logic | asynchronous reset, held low until vcc and vddl are in range |

@@ -16,7 +16,7 @@ iref     vcc      iref     pwl(0 0 1n 100u)
 rref     vcc      iref     200k
 vtune    vtune_s  0        pwl(0 0 1n 0.7)
 rtune    vtune_s  vtune    1k
-vthn     thn_s    0        pwl(0 0 1n {vdd - 0.431})
+vthn     thn_s    0        pwl(0 0 1n {vdd - 0.427})
 rthn     thn_s    thn      1k
 vthp     thp_s    0        pwl(0 0 1n {vdd - 0.1})
 rthp     thp_s    thp      1k
@@ -74,34 +74,81 @@ option noinit
 * transient stopped.
 option method=trap reltol=1e-4
 
-tran 0.4p 5n 0 0.4p
-
-* Settled amplitude
-meas tran c1_top    max  v(xdut.xana.c1) from=4.5n to=5n
-meas tran c1_bottom min  v(xdut.xana.c1) from=4.5n to=5n
-let settled = (c1_top - c1_bottom) / 2
-let middle  = (c1_top + c1_bottom) / 2
-
-* First peak at 90 % of it
-* Peaks are taken from the settled mid level, which sits below vcc because
-* the swing is not symmetric about it.
-let excess = v(xdut.xana.c1) - middle - 0.9 * settled
-meas tran t_osc when excess=0 rise=1
-let t_osc_ns = t_osc / 1e-9
-echo "t_osc_ns = $&t_osc_ns"
-echo "settled_v = $&settled"
+tran 0.4p 4.5n 0 0.4p
 
 * Gate line settling after the ramp
 * The last crossing of 98 % counts, so that ringing of the line is included.
-meas tran gate_final avg v(xdut.xana.xdac.gref) from=4.5n to=5n
+* A failed meas keeps its previous value, so each result starts from a
+* value that marks a miss.
+let gate_final = -1
+meas tran gate_final avg v(xdut.xana.xdac.gref) from=4n to=4.5n
 let gate_error = v(xdut.xana.xdac.gref) - 0.98 * gate_final
+let t_gate = -1
 meas tran t_gate when gate_error=0 cross=last
-let gate_ns = (t_gate - 1e-9) / 1e-9
+if gate_final > 0 and t_gate > 0
+  let gate_ns = (t_gate - 1e-9) / 1e-9
 
-* A line that settles before the ramp ends counts as 0.
-if gate_ns < 0
-  let gate_ns = 0
+  * A line that settles before the ramp ends counts as 0.
+  if gate_ns < 0
+    let gate_ns = 0
+  end
+  echo "gate_settle_ns = $&gate_ns"
+else
+  echo "startup: gate line measure failed"
 end
-echo "gate_settle_ns = $&gate_ns"
+
+* Swing of c1 on an even time grid
+linearize v(xdut.xana.c1)
+let c1 = v(xdut.xana.c1)
+let step = time[1] - time[0]
+let last = length(c1) - 1
+
+* Settled swing and its drift
+* The settled swing is taken over the last 0.5 ns and compared with the
+* 0.5 ns before it. A drift over 1 mV means the run ended before the swing
+* stopped moving, so no start-up time is given.
+let window = floor(0.5e-9 / step)
+let recent = c1[last - window, last]
+let earlier = c1[last - 2 * window, last - window]
+let settled = (vecmax(recent) - vecmin(recent)) / 2
+let drift_mv = 1000 * ((vecmax(recent) - vecmin(recent)) / 2 - (vecmax(earlier) - vecmin(earlier)) / 2)
+echo "settled_v = $&settled"
+echo "drift_mv = $&drift_mv"
+
+* Last window outside 10 % of the settled swing
+* Windows of 25 ps hold at least one whole period in every band, so each
+* window's half peak-to-peak is the swing there. The start-up time is the
+* end of the last window whose swing is off the settled one by over 10 %.
+let span = floor(25e-12 / step)
+let first = floor(1e-9 / step)
+let t_out = -1
+let index = first
+while index + span <= last
+  let piece = c1[index, index + span]
+  let swing = (vecmax(piece) - vecmin(piece)) / 2
+  if abs(swing - settled) > 0.1 * settled
+    let t_out = time[index + span]
+  end
+  let index = index + span
+end
+
+* The seed at 1 ns leaves the first window far under the settled swing, so a
+* time before it means the loop failed. One after the reference windows' start
+* means the swing never stayed within 10 %.
+let t_osc_ns = t_out / 1e-9
+let reference_ns = time[last - 2 * window] / 1e-9
+if t_osc_ns < 1
+  echo "startup: no window outside 10 %, swing measure failed"
+else
+  if t_osc_ns > reference_ns
+    echo "startup: swing not within 10 % before the reference windows"
+  else
+    if abs(drift_mv) > 1
+      echo "startup: settled swing still drifts, no start-up time"
+    else
+      echo "t_osc_ns = $&t_osc_ns"
+    end
+  end
+end
 .endc
 .end

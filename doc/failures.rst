@@ -84,3 +84,56 @@ failure. The line was a warning in the operating point's first Newton steps,
 on a node of the comparator's load chain at 105 C, which gmin stepping then
 resolved before the transient ran. The bench now stops on a singular matrix
 anywhere else, and on this warning only when gmin stepping did not complete.
+
+8 Start-up held back by the band bank's bottom nodes
+====================================================
+
+The startup deck took the first crossing of 90 % of the swing at 4.5 to 5 ns
+as the start-up time. That reference was not settled. A run of the slow
+band 7 deck of ``signoff sim signoff/lisvo.toml startup --corner slow --at
+band=7`` by hand to 12 ns, with the inner nodes saved, showed the swing of c1
+at 0.397 V at 1.5 ns, 0.216 V at 2.3 ns and 0.347 V only after about 8 ns,
+while the deck read 1.37 ns from the overshoot.
+
+The same run showed the cause on the bottom nodes of bit 2 of the band bank.
+The supply ramp lifts them with the tank through the bit's capacitors, to
+0.94 V at the end of the ramp. The closed switch, whose gate is at vddl, then
+stays partly open until the 12 kohm bias resistors bring the nodes back to
+0 V, with a time constant of 1.5 ns. The swing fell while the switch passed
+through its lossiest state and crept back as the nodes reached 0 V. The gate
+line, reference, bias and supply nodes had settled by 3.5 ns, and the tail,
+varactor gate and detector nodes followed the swing. The typical band 4 deck,
+run the same way, showed the same creep.
+
+The bias resistors of bits 1 and 2 are now 4.9 and 2.4 kohm, which gives
+their nodes bit 0's time constant of about 0.4 ns at the slow corner. The
+bias lines of those bits are driven by the kit's inv_2 and inv_4. The lower
+resistors load the open bits more. In ``signoff sim signoff/lisvo.toml
+ampstep --schematic --corner tt`` the band 0 amplitude at code 16 is 0.433 V,
+against 0.457 V from the same deck run by hand with the 12 kohm resistors and
+inv_1 drivers, and band 7's is 0.491 V in both.
+
+The startup deck now runs to 4.5 ns and takes the settled swing over its last
+0.5 ns. The start-up time is the end of the last 25 ps window whose swing is
+off the settled swing by more than 10 %. The deck prints the drift of the
+settled swing from the 0.5 ns before, and gives no start-up time when the
+drift is over 1 mV. The npn temperatures still rise with a time constant of
+about 5 ns, but the drift stays under 0.4 mV in the runs below.
+
+The following table gives the new deck's figures on the schematic, from
+``signoff sim signoff/lisvo.toml startup --schematic --corner tt,slow,fast
+--at band=0,4,7``.
+
+======  ====  ==============  ==============  ==========
+Corner  Band  Start-up (ns)   Settled (V)     Drift (mV)
+======  ====  ==============  ==============  ==========
+tt      0     1.62            0.424           0.15
+tt      4     1.62            0.488           0.18
+tt      7     1.62            0.489           0.16
+slow    0     1.67            0.352           0.18
+slow    4     1.87            0.375           0.36
+slow    7     1.92            0.365           0.20
+fast    0     1.55            0.463           0.22
+fast    4     1.45            0.524           0.09
+fast    7     1.42            0.539           0.00
+======  ====  ==============  ==============  ==========

@@ -11,12 +11,12 @@ import kit
 # One row a bit, lowest bit first, and the fixed capacitors on top. Gate,
 # bias and ground trunks run down the axis x = 0 on Metal3 to the lower edge.
 
-BITS = [             # capacitor side and switch fingers of each bit
-    (2.42, 5),
-    (3.43, 10),
-    (4.88, 20),
+BITS = [             # capacitor side, switch fingers, bias resistor w and l
+    (2.42, 5,  0.5, 3.6),
+    (3.43, 10, 1.0, 3.2),
+    (4.88, 20, 1.0, 1.5),
 ]
-FIXED     = 3.80     # fixed capacitor side
+FIXED     = 3.10     # fixed capacitor side
 FINGER    = 2.0      # switch finger width
 SPINE_IN  = 2.0      # inner edge of a switch spine
 SPINE_W   = 0.8
@@ -71,7 +71,7 @@ def draw_switch(top, layout, fingers, y0):
 # Bit row
 # ----------------------------------------------------------------------------
 
-def draw_bit(top, layout, bit, side_length, fingers, y0):
+def draw_bit(top, layout, bit, side_length, fingers, resistor_w, resistor_l, y0):
     active, spines = draw_switch(top, layout, fingers, y0)
     centre = kit.snap((active.bottom + active.top) / 2)
 
@@ -93,7 +93,7 @@ def draw_bit(top, layout, bit, side_length, fingers, y0):
 
     # Bias resistors
     # The PCell's first contact head faces the spine.
-    resistor = kit.pcell(layout, "rhigh", w="0.5u", l="3.6u")
+    resistor = kit.pcell(layout, "rhigh", w=f"{resistor_w:g}u", l=f"{resistor_l:g}u")
     bias_y = gate_y - 0.8
     heads = sorted(kit.shapes_of(layout, resistor, "Metal1"), key=lambda box: box.bottom)
     inner, outer = heads[0], heads[-1]
@@ -140,9 +140,9 @@ def draw_band_bank(layout):
     # Bits, lowest first
     spans = []
     row_bottom = BOTTOM
-    for bit, (side_length, fingers) in enumerate(BITS):
+    for bit, (side_length, fingers, resistor_w, resistor_l) in enumerate(BITS):
         y0 = kit.snap(row_bottom + CHANNEL)
-        row_top, span = draw_bit(top, layout, bit, side_length, fingers, y0)
+        row_top, span = draw_bit(top, layout, bit, side_length, fingers, resistor_w, resistor_l, y0)
         spans.append(span)
         row_bottom = row_top + ROW_GAP
 
@@ -162,7 +162,7 @@ def draw_band_bank(layout):
     # Tank buses
     # Each bus covers its side's top plates on TopMetal1. A TopMetal2 copy
     # would add little but side capacitance between c1 and c2.
-    widest = max(side for side, _ in BITS)
+    widest = max(bit[0] for bit in BITS)
     low, high = spans[0][0] - 0.05, spans[-1][1] + 0.05
     for side, port in ((-1, "c1"), (1, "c2")):
         inner = side * (MIM_IN - 0.05)

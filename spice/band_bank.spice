@@ -14,14 +14,20 @@
 * of c1 55 mV lopsided and the detector, which takes the positive peak, read
 * the amplitude 50 mV low.
 
-xcfix1  c1     gnd    cap_cmim     w=3.8u   l=3.8u        $ 22 fF
-xcfix2  c2     gnd    cap_cmim     w=3.8u   l=3.8u        $ 22 fF
+xcfix1  c1     gnd    cap_cmim     w=3.1u   l=3.1u        $ 15 fF, with the core wiring
+xcfix2  c2     gnd    cap_cmim     w=3.1u   l=3.1u        $ 15 fF, with the core wiring
 
 * ----------------------------------------------------------------------------
 * Bit 0, 9.2 fF per side
 * ----------------------------------------------------------------------------
 * Switch width follows the capacitor so that every bit has a Q near 9 at
 * 60 GHz; its off junctions then leave about 0.37 of the capacitor per side.
+* The supply ramp lifts a bit's bottom nodes with the tank through its
+* capacitors, and a closed switch stays partly open until its bias resistors
+* bring them back to 0 V. Bits 1 and 2 take lower resistors, so that their
+* nodes settle with bit 0's time constant of about 0.4 ns. At 12 kohm bit 2's
+* was 1.5 ns at the slow corner, and the tank swing fell and crept back for
+* 6 ns after the ramp.
 
 xcap0a  c1     n0a    cap_cmim     w=2.42u  l=2.42u  $ 9.2 fF, LSB
 xcap0b  c2     n0b    cap_cmim     w=2.42u  l=2.42u  $ 9.2 fF, LSB
@@ -36,8 +42,8 @@ xres0b  n0b    bias0  gnd          rhigh  w=0.5u   l=3.6u  $ about 12 kohm
 xcap1a  c1     n1a    cap_cmim     w=3.43u  l=3.43u  $ 18.2 fF, twice bit 0
 xcap1b  c2     n1b    cap_cmim     w=3.43u  l=3.43u  $ 18.2 fF, twice bit 0
 xsw1    n1a    gate1  n1b    gnd   sg13_lv_nmos  w=20u  l=0.13u  ng=10  $ 31 ohm, Q near 9
-xres1a  n1a    bias1  gnd          rhigh  w=0.5u   l=3.6u  $ about 12 kohm
-xres1b  n1b    bias1  gnd          rhigh  w=0.5u   l=3.6u  $ about 12 kohm
+xres1a  n1a    bias1  gnd          rhigh  w=1u     l=3.2u  $ about 4.9 kohm, bit 0's time constant
+xres1b  n1b    bias1  gnd          rhigh  w=1u     l=3.2u  $ about 4.9 kohm
 
 * ----------------------------------------------------------------------------
 * Bit 2, 36.5 fF per side
@@ -46,7 +52,7 @@ xres1b  n1b    bias1  gnd          rhigh  w=0.5u   l=3.6u  $ about 12 kohm
 xcap2a  c1     n2a    cap_cmim     w=4.88u  l=4.88u  $ 36.5 fF, four times bit 0
 xcap2b  c2     n2b    cap_cmim     w=4.88u  l=4.88u  $ 36.5 fF, four times bit 0
 xsw2    n2a    gate2  n2b    gnd   sg13_lv_nmos  w=40u  l=0.13u  ng=20  $ 16 ohm, Q near 9
-xres2a  n2a    bias2  gnd          rhigh  w=0.5u   l=3.6u  $ about 12 kohm
-xres2b  n2b    bias2  gnd          rhigh  w=0.5u   l=3.6u  $ about 12 kohm
+xres2a  n2a    bias2  gnd          rhigh  w=1u     l=1.5u  $ about 2.4 kohm, bit 0's time constant
+xres2b  n2b    bias2  gnd          rhigh  w=1u     l=1.5u  $ about 2.4 kohm
 
 .ends band_bank

@@ -12,13 +12,15 @@
 * The switch gate takes the bit and the bias resistors take its inverse, so a
 * closed switch sees vddl from gate to channel and an open one is held off by
 * -vddl with its junctions reverse-biased, which lowers its off capacitance.
+* The bias inverters of bits 1 and 2 grow with their lower resistors, so that
+* their own output resistance stays a small part of the bottom nodes' path.
 
 xbuf_g0    gate0   band0   vddl  gnd  sg13g2_buf_1  $ drives 5 fF of switch gate
 xinv_s0    bias0   band0   vddl  gnd  sg13g2_inv_1  $ drives the bias resistors
 xbuf_g1    gate1   band1   vddl  gnd  sg13g2_buf_1  $ drives 10 fF of switch gate
-xinv_s1    bias1   band1   vddl  gnd  sg13g2_inv_1  $ drives the bias resistors
+xinv_s1    bias1   band1   vddl  gnd  sg13g2_inv_2  $ 2.4 kohm of bias resistors
 xbuf_g2    gate2   band2   vddl  gnd  sg13g2_buf_1  $ drives 20 fF of switch gate
-xinv_s2    bias2   band2   vddl  gnd  sg13g2_inv_1  $ drives the bias resistors
+xinv_s2    bias2   band2   vddl  gnd  sg13g2_inv_4  $ 1.2 kohm of bias resistors
 
 * ----------------------------------------------------------------------------
 * Tail DAC band legs

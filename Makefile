@@ -33,12 +33,29 @@ test: setup rtl extract test-python test-rtl test-cosim pending signoff
 test-python:
 	$(PYTHON) -m pytest -q tests
 
-# Every configuration but the locked limits, whole.
+# Every configuration but the locked limits, whole. The core's configuration
+# runs beside the macro's on one core of its own, where it fills the cores
+# that the macro's longest cal runs leave idle.
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SIGNOFF_LOGS    := build/signoff_logs
+MACRO_CORES     := $(shell n=$$(nproc); [ $$n -gt 1 ] && echo $$((n - 1)) || echo 1)
+
 signoff: rtl extract
-	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
-	    echo "signoff run $$config"; \
-	    $(SIGNOFF) run $$config || exit 1; \
-	done
+	@mkdir -p $(SIGNOFF_LOGS)
+	@pids=""; \
+	for config in $(SIGNOFF_CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    cores=1; [ "$$name" = lisvo ] && cores=$(MACRO_CORES); \
+	    echo "signoff run $$config -j $$cores"; \
+	    $(SIGNOFF) run $$config -j $$cores > $(SIGNOFF_LOGS)/$$name.log 2>&1 & \
+	    pids="$$pids $$!"; \
+	done; \
+	status=0; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(SIGNOFF_CONFIGS); do \
+	    cat $(SIGNOFF_LOGS)/$$(basename $$config .toml).log; \
+	done; \
+	exit $$status
 
 pending:
 	@echo "Open items (signoff/pending):"

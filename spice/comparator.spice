@@ -35,7 +35,7 @@ xqa1   load_a  detector  tail  gnd  npn13G2  Nx=1               $ two units, les
 xqa2   load_a  detector  tail  gnd  npn13G2  Nx=1               $ two units, less offset
 xqb1   load_b  replica   tail  gnd  npn13G2  Nx=1               $ two units, less offset
 xqb2   load_b  replica   tail  gnd  npn13G2  Nx=1               $ two units, less offset
-xmt    tail  nbias  gnd  gnd  sg13_lv_nmos  w=7u  l=0.5u  ng=2  $ 350 uA for speed
+xmt    tail  nbias  gnd  gnd  sg13_lv_nmos  w=14u  l=0.5u  ng=2  $ 700 uA for speed
 
 * ----------------------------------------------------------------------------
 * Loads and single-ended output
@@ -46,10 +46,10 @@ xmt    tail  nbias  gnd  gnd  sg13_lv_nmos  w=7u  l=0.5u  ng=2  $ 350 uA for spe
 * Side b's current is copied onto decide against a fixed half tail, so decide
 * rises once the replica side takes more than half of the tail.
 
-xra_load  vcc     load_a  gnd  rppd  w=1u  l=2.6u                  $ 700 ohm, 0.25 V at full tail
+xra_load  vcc     load_a  gnd  rppd  w=1u  l=1.86u                 $ 500 ohm, 0.35 V at full tail
 xpb       load_b  load_b  vcc  vcc  sg13_lv_pmos  w=40u  l=0.2u  ng=8  $ low vsg load
 xpb2      decide  load_b  vcc  vcc  sg13_lv_pmos  w=40u  l=0.2u  ng=8  $ copy of side b
-xnhalf    decide  nbias   gnd  gnd  sg13_lv_nmos  w=3.7u l=0.5u  ng=1  $ half of the tail, and the bleed
+xnhalf    decide  nbias   gnd  gnd  sg13_lv_nmos  w=7.2u l=0.5u  ng=1  $ half of the tail, and the bleed
 
 * The bleed keeps 10 uA in side b's diode when its npn pair is off. Without it
 * load_b floated, and the transient stopped at FSM output events at the fast

@@ -65,8 +65,9 @@ pending:
 # Crossings, outside CI
 # ----------------------------------------------------------------------------
 # Each block's shortest bench once at the crossings of process, passives and
-# supplies, with make -j 5. The cal bench is the only one that loads the
-# buffer, so it runs in band 0, where the buffer's swing is least.
+# supplies, with make -k -j5 crossings, which goes on past a missed row. The
+# cal bench is the only one that loads the buffer, so it runs in band 0,
+# where the buffer's swing is least.
 
 CROSSINGS        := slow_hot,fast_low,ss_bcs,ff_wcs,vcc_high_vddl_low,vcc_low_vddl_high
 CROSSINGS_CONFIG := signoff/crossings/lisvo_crossings.toml

@@ -121,6 +121,23 @@ Rows of the project's own configuration are named as ``bench.figure``.
        resistors are 5 kohm.
      - The FM-term test of the phase-noise measurement, and the pnoise bench,
        which prints each node's share.
+   * - C1
+     - Found in the review of the first circuit. Start-up was judged on an
+       overshoot. At the slow corner in band 7 the swing of c1 reached
+       0.397 V at 1.5 ns, fell to 0.216 V at 2.3 ns and settled at 0.347 V
+       only after about 8 ns, while the deck read 1.37 ns from a reference
+       taken at 4.5 to 5 ns.
+     - serious
+     - The supply ramp lifted the bottom nodes of bit 2 of the band bank to
+       0.94 V, and its 12 kohm bias resistors let them fall with 1.5 ns, so
+       the closed switch passed through its lossiest state after the ramp.
+       The bias resistors of bits 1 and 2 are 4.9 and 2.4 kohm, driven by
+       inv_2 and inv_4, which gives every bit about 0.4 ns. The deck now
+       takes the start-up time where the swing stays within 10 % of its
+       settled value, and prints that value's drift (Design failures and
+       their fixes, section 8).
+     - The startup row in all eight bands at every corner on the extracted
+       core, with ``startup.drift_mv`` printed beside it.
    * - C2
      - Found in the review of the first circuit. In band 7 the calibrated
        amplitude sat at the top of its window. At the typical corner code 12

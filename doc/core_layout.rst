@@ -1,0 +1,136 @@
+.. ----------------------------------------------------------------------------
+.. core_layout.rst   drawn core, its checks and block figures
+.. ----------------------------------------------------------------------------
+
+==========
+Drawn core
+==========
+
+1 Design
+========
+
+The core is the pair, the band bank and the tail DAC. Each is drawn by
+``layout/draw_core.py`` from the kit's PCells of the SG13_dev library, with a
+module of its own under ``layout/``, and written to ``build/layout``
+(``make layout``). The coils stay lumped outside the core, and the standard
+cells that drive the bank's switches and the DAC's switches sit in the
+schematic leaf ``core_drivers``, so that the drawn cells hold kit devices
+only.
+
+The pair places Q1 and Q2 (npn13G2, Nx = 4) as mirror images about the
+tank's axis, with c1 on the left and c2 on the right. Their substrate rings
+coincide on the axis, and the emitters join on a 4 um Metal2 tail bus that
+leaves along the axis. The collectors rise to TopMetal1 along their bars and
+the bases to Metal3, each standing off from the emitter bar.
+
+The band bank has one row a bit, lowest first, with the fixed capacitors on
+top. Every row is mirrored about the axis. c1's capacitors lie on the left,
+c2's on the right, and each bit's switch lies on the axis between its two
+bottom nodes, with its fingers turned across the axis. The bit's two bias
+resistors lie mirrored under the switch. Gate, bias and ground trunks run
+down the axis on Metal3, and c1 and c2 are 5 um TopMetal1 buses over their
+side's top plates.
+
+The tail DAC's output legs and its reference diode are one array of unit
+transistors (w = 2.1 um, l = 0.28 um), ringed by dummy units with every
+terminal on gnd. The map below is the script's own, seen from above with the
+top row first. F is the fixed leg, 0 to 4 the code legs, R the reference
+diode and D a dummy. Every leg's units are point-symmetric about the centre
+unit, which is leg 0's single unit, except three units of F and three inner
+dummies, which form two triangles whose centroids are also the centre. The
+script checks each leg's count and centroid whenever it runs.
+
+::
+
+    DDDDDDDDDDDDDDDDD
+    DDF4RDF3R4FRF24FD
+    DFR3F4RF2RF43RF4D
+    DF4F34R101R43F4DD
+    D4FR34FR2FR4F3RFD
+    DF42DRF4R3FFR4FDD
+    DDDDDDDDDDDDDDDDD
+
+The series switches lie in a column right of the array, and the input
+reference, band legs, PMOS mirror and detector bias lie in two rows above
+it. The tail leaves on a 4 um Metal4 and Metal5 bus along the right side.
+
+2 Checks
+========
+
+``signoff run signoff/lisvo_core.toml`` runs the kit's KLayout DRC deck,
+LVS against each cell's schematic and a capacitance-only extraction, and
+simulates the extracted netlists in the core's own benches. The cells'
+figures from that run are listed in the following table.
+
+==========  ==============  =========  ======  ========================  ==============
+Cell        Size (um)       Area       DRC     LVS                       Wiring
+==========  ==============  =========  ======  ========================  ==============
+core_pair   23.60 x 7.68    181 um2    clean   2 devices, 6 ports        14.3 fF
+band_bank   16.96 x 35.44   601 um2    clean   17 devices, 9 ports       60.8 fF
+tail_dac    45.25 x 49.55   2242 um2   clean   27 devices, 14 ports      300.9 fF
+==========  ==============  =========  ======  ========================  ==============
+
+Each collector of the pair carries 4.4 fF of wiring, 2.8 fF of it to
+ground. Each tank bus of the bank carries about 6.7 fF, of which 0.85 fF
+lies between c1 and c2. The interleaved finger strips of bit 2's switch put
+4.9 fF between its two bottom nodes, which adds to the bit's off-state
+capacitance and so lowers its step and its Q. The fixed capacitors of the
+bank were reduced from 22 to 15 fF a side to make room for this wiring.
+
+3 Block rows
+============
+
+Each cell has a row of its own in the core's configuration, judged on the
+extracted netlist at the three corners. The pair's bench drives c1 and c2
+differentially at 60 GHz with each base at k_f of the opposite collector and
+4.8 mA in the tail (band 7 at code 16). The bank's bench switches each bit
+on alone against all bits off at 60 GHz. The DAC's bench holds the tail one
+VBE under vcc in band 7 and steps through the 32 codes, once for each of 30
+mismatch samples at the typical corner. The rows and their worst figures
+are listed in the following table.
+
+================  ==============================  ===========  ==========  ========
+Row               Figure                          Limit        Worst       Where
+================  ==============================  ===========  ==========  ========
+pair_conductance  negative conductance            5.0 mS min   5.88 mS     fast
+bank_q            least Q of a bit's step         3.0 min      3.64        slow
+bank_steps        departure from binary steps     10 % max     5.17 %      slow
+dac_dnl           worst DNL over 30 samples       0.5 LSB max  0.277 LSB   tt
+================  ==============================  ===========  ==========  ========
+
+The DAC's units were first 1.5 um by 0.2 um, which gave a worst DNL of
+0.533 LSB over the same 30 samples. The units of 2.1 um by 0.28 um halve
+each unit's mismatch variance.
+
+4 Extracted netlists in the macro
+=================================
+
+Every bench of the macro simulates the drawn core from its extraction.
+Magic extracts each finger of the bank's switches and each unit of the DAC
+as a device of its own, and the DAC's 49 dummies too, which made the macro's
+benches about three times slower. ``make extract`` therefore runs
+``signoff extract`` and then ``tools/merge_devices.py``, which merges the
+fingers that share every terminal, length and flag into one device with
+their summed width, areas and perimeters, and drops devices whose four
+terminals are on one net. Every capacitor is kept. The macro's configuration
+takes these merged netlists for the bank and the DAC through their
+``extracted`` keys, where sign-off checks that they match the schematic and
+hold Magic's capacitance. The core's own rows use Magic's netlists, in which
+every unit of the DAC keeps its own mismatch.
+
+5 Planted fault
+===============
+
+``tests/faults/bank_bit2_size.patch`` copies bit 1's capacitor side into bit
+2's row of the layout script. LVS of the band bank then fails on the areas
+of xcap2a and xcap2b, 11.8 um2 in the layout against 23.8 um2 in the
+schematic, and sign-off reports the fault as caught.
+
+6 Layout view
+=============
+
+``doc/core_layout.png`` is generated by ``layout/draw_core.py`` with each
+``make layout``. It shows the pair, the band bank and the tail DAC from left
+to right.
+
+.. image:: core_layout.png

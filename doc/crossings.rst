@@ -1,0 +1,132 @@
+.. ----------------------------------------------------------------------------
+.. crossings.rst   corner crossings, each block's shortest bench
+.. ----------------------------------------------------------------------------
+
+=========
+Crossings
+=========
+
+1 Runs
+======
+
+The sign-off corners are typical (tt, 1.50 V, 27 C), slow (ss, 1.43 V,
+-40 C, worst-case passives and HBTs) and fast (ff, 1.57 V, 105 C, best-case
+passives and HBTs). The slow corner is already the slow and cold crossing.
+Each block's shortest bench was run once at the crossings below with
+``make -k -j5 crossings``, which runs ``signoff sim`` on
+``signoff/crossings/lisvo_crossings.toml``. That configuration takes the
+macro's cells, benches and rows and adds the crossings as corners. The drawn
+core is simulated from its extracted layout, as in sign-off.
+
+The crossings are listed in the following table.
+
+=================  =======  ======  ======  =====================
+Crossing           Process  vcc     Temp    Passives and HBTs
+=================  =======  ======  ======  =====================
+slow_hot           ss       1.43 V  105 C   worst case
+fast_low           ff       1.43 V  105 C   best case
+ss_bcs             ss       1.43 V  -40 C   best case
+ff_wcs             ff       1.57 V  105 C   worst case
+vcc_high_vddl_low  tt       1.57 V  27 C    typical, vddl 1.14 V
+vcc_low_vddl_high  tt       1.43 V  27 C    typical, vddl 1.26 V
+=================  =======  ======  ======  =====================
+
+The benches are startup (bands 0 and 7), bands, ampstep, detstep and cal
+(band 0, where the buffer's swing is least, since cal is the only bench that
+loads the buffer). Every figure below is from these runs. The startup,
+bands, ampstep and cal runs were made with the comparator's first tail of
+350 uA. The detstep runs were made twice, before and after the comparator's
+tail was raised to 700 uA (section 3).
+
+2 Results
+=========
+
+The start-up runs gave the following figures at code 16.
+
+=================  ====  ==============  ===========  ==============
+Crossing           Band  Start-up (ns)   Settled (V)  Gate line (ns)
+=================  ====  ==============  ===========  ==============
+slow_hot           0     none            0.197        0.163
+slow_hot           7     none            0.005        0.048
+fast_low           0     1.67            0.425        0.077
+fast_low           7     1.52            0.491        0
+ss_bcs             0     1.45            0.451        0.062
+ss_bcs             7     1.45            0.531        0
+ff_wcs             0     2.41            0.289        0.020
+ff_wcs             7     2.26            0.368        0
+vcc_high_vddl_low  0     1.64            0.418        0.004
+vcc_high_vddl_low  7     1.67            0.478        0
+vcc_low_vddl_high  0     1.67            0.394        0.043
+vcc_low_vddl_high  7     1.57            0.508        0
+=================  ====  ==============  ===========  ==============
+
+At slow_hot band 7 does not oscillate at code 16 and band 0 is still growing
+at the end of the 4.5 ns run, so the deck gives no start-up time there.
+
+The bands runs gave the following band edges.
+
+=================  =============  ==============  ===========
+Crossing           Lowest (GHz)   Highest (GHz)   Overlap (%)
+=================  =============  ==============  ===========
+slow_hot           50.77          62.53           32.7
+fast_low           56.41          68.09           45.2
+ss_bcs             58.07          69.28           53.3
+ff_wcs             50.89          63.08           43.9
+vcc_high_vddl_low  54.62          66.41           45.7
+vcc_low_vddl_high  54.40          66.40           42.5
+=================  =============  ==============  ===========
+
+The ampstep runs gave the following amplitude steps and end points.
+
+=================  ===========  ===========  ================  =================
+Crossing           Band 0 step  Band 7 step  Band 0, code 0    Band 7, code 31
+=================  ===========  ===========  ================  =================
+slow_hot           14.2 mV      18.3 mV      0.006 V           0.345 V
+fast_low           21.0 mV      20.0 mV      0.164 V           0.576 V
+ss_bcs             13.3 mV      15.6 mV      0.240 V           0.633 V
+ff_wcs             20.5 mV      19.3 mV      0.025 V           0.483 V
+vcc_high_vddl_low  16.0 mV      16.9 mV      0.190 V           0.583 V
+vcc_low_vddl_high  16.7 mV      17.8 mV      0.162 V           0.599 V
+=================  ===========  ===========  ================  =================
+
+The detstep runs gave the following decision and settling times, with the
+comparator's tail at 350 uA and then at 700 uA.
+
+=================  ==============  ==============  ==============  ==============
+Crossing           Decision, 350   Decision, 700   Settling, 700   Headroom, 700
+=================  ==============  ==============  ==============  ==============
+slow_hot           1.02 ns         0.85 ns         1.26 ns         0.611 V
+fast_low           1.63 ns         1.25 ns         0.35 ns         0.633 V
+ss_bcs             2.15 ns         1.81 ns         0.35 ns         0.481 V
+ff_wcs             1.10 ns         0.91 ns         1.40 ns         0.749 V
+vcc_high_vddl_low  1.21 ns         0.99 ns         1.22 ns         0.679 V
+vcc_low_vddl_high  1.07 ns         0.89 ns         1.20 ns         0.540 V
+=================  ==============  ==============  ==============  ==============
+
+3 Findings
+==========
+
+At ss_bcs the comparator answered the 0.2 V down-step in 2.15 ns against the
+detector_decision row's 2.0 ns. Its tail was raised from 350 to 700 uA, with
+the half-tail reference scaled to match and the detector side's load lowered
+from 700 to 500 ohm, so that it drops 0.35 V at the whole tail. The decision
+then took 1.81 ns at ss_bcs, the offset bench's trip without mismatch moved
+by under 0.5 mV, and the case stays in CI as two rows of
+``signoff/lisvo_crossing_rows.toml``.
+
+At slow_hot the core does not start at code 16 in band 7, band 0 calibrates
+to code 31 with 0.355 V against the amplitude row's 0.36 V, code 31 reaches
+only 0.345 V in band 7, and the highest band reaches 62.53 GHz against the
+band_high row's 63.0 GHz. The pair's negative conductance at 60 GHz falls to
+4.34 mS there against 5.96 mS at the slow corner, and the band bank's Q to
+2.93 against 3.64 (``signoff sim signoff/lisvo_core.toml pair bank --corner
+slow --at temp=105``), while the DAC's code 16 gives 4.17 mA. At ss_bcs the
+lowest band reaches only 58.07 GHz against the band_low row's 57.0 GHz. With
+62.53 GHz at the top at slow_hot, the eight bands would need a tuning span of
+about 1.27, against the 1.19 to 1.23 that they have at any one crossing. Both
+cases stand in the list of open items, with a tail reference that rises with
+temperature and larger bank steps as their fixes.
+
+One code moves the amplitude by more than 12 mV at every crossing, as it
+does at the sign-off corners, and those rows are open already. Every other
+figure of these runs meets its row.

@@ -32,22 +32,25 @@ base taps drives 30 fF per side.
 ```
 
 Each block is one hand-written SPICE subcircuit under `spice/`, with the
-reason for each device's size beside it. The FSM is `rtl/cal_fsm.sv`, which
-ngspice co-simulates through d_cosim and Icarus Verilog behind kit standard
-cells on vddl.
+reason for each device's size beside it. The core (pair, band bank and tail
+DAC) is drawn from the kit's PCells by `layout/draw_core.py`, and every bench
+of the macro simulates it from its extracted layout. The FSM is
+`rtl/cal_fsm.sv`, which ngspice co-simulates through d_cosim and Icarus
+Verilog behind kit standard cells on vddl.
 
 | Block | File | Contents |
 |---|---|---|
-| Core pair | `spice/core_pair.spice` | Q1, Q2 npn13G2, Nx = 4 each |
+| Core pair | `spice/core_pair.spice` | Q1, Q2 npn13G2, Nx = 4 each, drawn |
 | Coils | `spice/coils.spice` | L1 halves 17 pH, L2 = L3 = 43.7 pH, series loss for Q = 12 |
-| Band bank | `spice/band_bank.spice` | fixed MIM, 3 binary cap_cmim pairs with sg13_lv_nmos switches and drivers |
+| Band bank | `spice/band_bank.spice` | fixed MIM, 3 binary cap_cmim pairs with sg13_lv_nmos switches and rhigh bias, drawn |
 | Varactor | `spice/varactor.spice` | sg13_lv_nmos inversion-mode pair, AC-coupled, gates at vddl |
-| Tail DAC | `spice/tail_dac.spice` | band-scaled reference, 5-bit binary mirror, bias for the detector |
+| Tail DAC | `spice/tail_dac.spice` | band-scaled reference, 5-bit binary mirror in a common-centroid array, bias for the detector, drawn |
+| Core drivers | `spice/core_drivers.spice` | kit logic cells that drive the bank's and the DAC's switches |
 | Peak detector | `spice/peak_detector.spice` | AC-coupled followers on c1, c2, replica of four units, one hold node |
 | Comparator | `spice/comparator.spice` | collector loads, npn gain stage, output on vddl |
 | Buffer | `spice/buffer.spice` | npn13G2 emitter followers on the base taps, 2.5 mA per side |
 | Calibration logic | `spice/cal_logic.spice`, `rtl/cal_fsm.sv` | SAR FSM behind kit cells and bridges of 50 ps edges |
-| Macro | `spice/lisvo_analog.spice`, `spice/lisvo_top.spice` | the blocks with estimated wire loads, and the FSM |
+| Macro | `spice/lisvo_analog.spice`, `spice/lisvo_top.spice` | the blocks with the runs between them, and the FSM |
 
 ## 2 Ports
 

@@ -33,12 +33,11 @@ test: setup rtl extract test-python test-rtl test-cosim pending signoff
 test-python:
 	$(PYTHON) -m pytest -q tests
 
-# Every configuration but the locked limits, whole. The core's configuration
-# runs beside the macro's on one core of its own, where it fills the cores
-# that the macro's longest cal runs leave idle.
+# Every configuration but the locked limits, whole. The macro's takes every
+# core, and the smaller ones run beside it on one core each.
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIGNOFF_LOGS    := build/signoff_logs
-MACRO_CORES     := $(shell n=$$(nproc); [ $$n -gt 1 ] && echo $$((n - 1)) || echo 1)
+MACRO_CORES     := $(shell nproc)
 
 signoff: rtl extract
 	@mkdir -p $(SIGNOFF_LOGS)

@@ -182,11 +182,21 @@ def noise_deck(header, netlist, band, code, vtune, f0, pair):
 
 # A singular matrix in the operating point's first Newton steps is only a
 # warning when gmin stepping then completes; anywhere else it stops the run.
+# The kit's OSDI models print debug lines without a line end, so the warning
+# can stand after other text on its line.
 FAILURE   = re.compile(r"^\s*error|timestep too small|simulation\(s\) aborted"
-                       r"|^(?!\s*warning: singular matrix).*singular matrix",
+                       r"|(?<!warning: )singular matrix",
                        re.IGNORECASE | re.MULTILINE)
 RECOVERED = re.compile(r"gmin stepping completed", re.IGNORECASE)
-WARNED    = re.compile(r"^\s*warning: singular matrix", re.IGNORECASE | re.MULTILINE)
+WARNED    = re.compile(r"warning: singular matrix", re.IGNORECASE)
+
+
+def log_failure(text):
+    """The line of a simulation log that fails the run, or None."""
+    failure = FAILURE.search(text)
+    if not failure and WARNED.search(text) and not RECOVERED.search(text):
+        failure = WARNED.search(text)
+    return failure.group(0).strip() if failure else None
 
 
 def simulate(folder, name, deck, outputs):
@@ -196,12 +206,9 @@ def simulate(folder, name, deck, outputs):
     with open(log, "w") as file:
         result = subprocess.run(["ngspice", "-b", path.name], cwd=folder,
                                 stdout=file, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    failure = FAILURE.search(text)
-    if not failure and WARNED.search(text) and not RECOVERED.search(text):
-        failure = WARNED.search(text)
+    failure = log_failure(log.read_text(errors="replace"))
     if result.returncode != 0 or failure:
-        reason = failure.group(0).strip() if failure else f"exit {result.returncode}"
+        reason = failure or f"exit {result.returncode}"
         raise BenchError(f"simulation {name} failed ({reason}); see {log}")
     for output in outputs:
         if not (folder / output).is_file() or not (folder / output).stat().st_size:

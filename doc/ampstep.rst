@@ -16,7 +16,7 @@ band at every corner (LISVO architecture, section 4). Code 0 in band 0 must
 stay under 0.40 V at the fast corner, or calibration cannot reach the target.
 
 The band and code bits come from sources at 0 or vddl through 100 ohm. vtune
-is 0.7 V through 1 kohm, thn is vdd - 0.435 V and thp is vdd - 0.1 V, each
+is 0.7 V through 1 kohm, thn is vdd - 0.427 V and thp is vdd - 0.1 V, each
 through 1 kohm. Each output carries a 30 fF MIM capacitor, and ``cmp`` drives
 one ``sg13g2_buf_1`` on vddl.
 

@@ -33,10 +33,11 @@ vcc_low_vddl_high  tt       1.43 V  27 C    typical, vddl 1.26 V
 
 The benches are startup (bands 0 and 7), bands, ampstep, detstep and cal
 (band 0, where the buffer's swing is least, since cal is the only bench that
-loads the buffer). Every figure below is from these runs. The startup,
-bands, ampstep and cal runs were made with the comparator's first tail of
-350 uA. The detstep runs were made twice, before and after the comparator's
-tail was raised to 700 uA (section 3).
+loads the buffer). Every figure below is from these runs. The startup, bands
+and ampstep runs were made with the comparator's first tail of 350 uA. The
+comparator does not load the tank, whose swing sets their figures. The
+detstep runs were made twice, before and after the comparator's tail was
+raised to 700 uA (section 3), and so were four of the cal runs.
 
 2 Results
 =========
@@ -88,6 +89,24 @@ ff_wcs             20.5 mV      19.3 mV      0.025 V           0.483 V
 vcc_high_vddl_low  16.0 mV      16.9 mV      0.190 V           0.583 V
 vcc_low_vddl_high  16.7 mV      17.8 mV      0.162 V           0.599 V
 =================  ===========  ===========  ================  =================
+
+The cal runs in band 0 gave the following figures. The runs at slow_hot and
+ff_wcs were made with the comparator's tail at 350 uA. The other four timed
+out at 30 minutes in that first run, which shared the machine with a whole
+sign-off run, and were made again alone with the tail at 700 uA
+(``signoff sim signoff/crossings/lisvo_crossings.toml cal --corner
+fast_low,ss_bcs,vcc_high_vddl_low,vcc_low_vddl_high --at band=0``).
+
+=================  ===========  ====  ===========  ==========  ==========  ========
+Crossing           Amplitude    Code  Cal time     Peak VCE    Buffer      Power
+=================  ===========  ====  ===========  ==========  ==========  ========
+slow_hot           0.355 V      31    32.17 ns     1.106 V     303 mV      12.6 mW
+fast_low           0.387 V      13    32.13 ns     1.118 V     389 mV      14.6 mW
+ss_bcs             0.391 V      11    32.17 ns     1.248 V     410 mV      13.6 mW
+ff_wcs             0.392 V      25    32.11 ns     1.182 V     372 mV      16.8 mW
+vcc_high_vddl_low  0.393 V      14    32.14 ns     1.191 V     405 mV      16.8 mW
+vcc_low_vddl_high  0.394 V      16    32.13 ns     1.273 V     381 mV      14.0 mW
+=================  ===========  ====  ===========  ==========  ==========  ========
 
 The detstep runs gave the following decision and settling times, with the
 comparator's tail at 350 uA and then at 700 uA.

@@ -27,9 +27,12 @@ density, which cancels the VT ln(Ipeak/Iavg) term. The trip stays within
 threshold v(thp) - v(thn) is applied at the replica's base, so the comparator
 decides at balance and full gain.
 
-The comparator is an npn differential pair of two units a side with a 350 uA
-tail. The detector side has a 700 ohm rppd load, because it carries the whole
-tail in idle, when the followers are off and its bases sit at vcc. The
+The comparator is an npn differential pair of two units a side with a 700 uA
+tail. The detector side has a 500 ohm rppd load, because it carries the whole
+tail in idle, when the followers are off and its bases sit at vcc. The tail
+was 350 uA with a 700 ohm load until the crossing of slow MOS with best-case
+passives and HBTs at -40 C showed a decision time of 2.15 ns (Crossings,
+section 3). The
 replica side has a PMOS diode load, whose current a PMOS copy sets against a
 fixed half of the tail on one node, decide. A 10 uA bleed keeps the diode
 conducting when its side is off, and the half-tail reference carries the same

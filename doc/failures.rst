@@ -2,9 +2,9 @@
 .. failures.rst   design failures met and their fixes
 .. ----------------------------------------------------------------------------
 
-==============================
+===============================
 Design failures and their fixes
-==============================
+===============================
 
 Each failure met while the first cut was built is kept here with its cause and
 its fix, in the order in which it was met.
@@ -137,3 +137,58 @@ fast    0     1.55            0.463           0.22
 fast    4     1.45            0.524           0.09
 fast    7     1.42            0.539           0.00
 ======  ====  ==============  ==============  ==========
+
+9 Top band under 63 GHz with the extracted core
+===============================================
+
+The first bands run on the extracted core, ``signoff sim signoff/lisvo.toml
+bands --corner tt,slow,fast``, gave 61.05 GHz at the top of band 0 at the
+slow corner and 62.90 GHz at the typical corner, against the band_high row's
+63.0 GHz. The drawn core adds about 13 fF to each side of the tank in band 0
+at the slow corner, though only about 5 fF in band 7, because the wiring of
+the bank's bottom nodes and the 4.9 fF between the two bottom nodes of bit 2
+add to the open bits' capacitance. The tank nodes' estimated wire loads were
+cut from 12 to 4 fF, since the extraction now holds the core's own wiring,
+and the fixed capacitors from 22 to 15 fF a side. The same bench then gave
+64.62 GHz at the top at the slow corner and 55.72 GHz at the bottom at the
+fast corner.
+
+10 DAC nonlinearity with small units
+====================================
+
+The first core run, ``signoff run signoff/lisvo_core.toml``, gave a worst DNL
+of 0.533 LSB over 30 mismatch samples against the dac_dnl row's 0.5 LSB, with
+units of 1.5 um by 0.2 um. The schematic had given 0.405 LSB, since each of
+its legs is one device with one draw, while the layout's units each draw
+their own. The units are now 2.1 um by 0.28 um, with the same w/l, and the
+same run gives 0.277 LSB.
+
+11 Macro benches three times slower on Magic's netlist
+======================================================
+
+With the drawn core in place, one bands run at the fast corner took 15
+minutes of processor time against 5 on the schematic. Magic extracts each
+finger of the bank's switches and each unit of the DAC as a device of its own,
+which gave the DAC 206 MOS devices against the schematic's 27, 49 of them
+dummies. ``tools/merge_devices.py`` now merges fingers that share every
+terminal and drops the shorted dummies, and the macro takes those netlists
+through their ``extracted`` keys. The core's own rows keep Magic's netlists.
+
+12 Detector step left at the new trip
+=====================================
+
+After the threshold was lowered by 4 mV, the detstep bench at the fast corner
+stopped with no answer from the comparator, because its step still ended at
+0.400 V, now the trip itself. The step now ends at 0.394 V, 6 mV under the
+trip as before. A comparator that never answers is given the whole window
+after the step as its decision time, a bound that fails the row, so the
+detector fault is reported as a missed row and not as a failed run.
+
+13 Phase-noise bench without the core drivers
+=============================================
+
+The first whole sign-off run after the drivers of the bank and the DAC moved
+into ``core_drivers`` gave no phase-noise figure, because the pnoise bench's
+list of cells still lacked that cell and ngspice found no such subcircuit.
+The cell is now in the bench's list, and ``signoff sim signoff/lisvo.toml
+pnoise --corner tt,fast`` gave -106.1 to -108.3 dBc/Hz.

@@ -416,3 +416,33 @@ def test_bench_outside_signoff_fails():
                             capture_output=True, text=True, cwd=ROOT, env=environment)
     assert result.returncode != 0
     assert "SIGNOFF_DIR" in result.stderr
+
+
+# ----------------------------------------------------------------------------
+# Simulation logs
+# ----------------------------------------------------------------------------
+
+RESOLVED = ("Warning: singular matrix:  check node xdut.xcmp.detector4\n\n"
+            "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n")
+
+
+def test_resolved_singular_matrix_is_a_warning():
+    assert bench.log_failure(RESOLVED) is None
+
+
+def test_warning_after_a_debug_message_on_its_line_is_a_warning():
+    text = ("OSDI(debug) n.xdut.xbank.x8.nr1: WARNING: V(i2,c) voltage is " + RESOLVED)
+    assert bench.log_failure(text) is None
+
+
+def test_unresolved_singular_matrix_fails():
+    text = "Warning: singular matrix:  check node xdut.c1\nNote: Starting dynamic gmin stepping\n"
+    assert bench.log_failure(text) == "Warning: singular matrix"
+
+
+def test_singular_matrix_outside_a_warning_fails():
+    assert bench.log_failure(RESOLVED + "doAnalyses: singular matrix\n") == "singular matrix"
+
+
+def test_timestep_too_small_fails():
+    assert bench.log_failure("doAnalyses: TRAN:  Timestep too small\n") == "Timestep too small"

@@ -52,18 +52,18 @@ settle_max_mv        mV   largest change of amplitude between window halves
 3 Measured figures
 ==================
 
-The figures below come from ``signoff run signoff/lisvo.toml`` on a clean
-clone of the design as committed, one run a corner. The steps within each
-pair of codes are listed in the following table, in mV.
+The figures below come from the sign-off run named in the README's results,
+on the extracted core, one run a corner. The steps within each pair of codes
+are listed in the following table, in mV.
 
 ========= ======== ======== ======== ======== ======== ========
 Codes     tt, b0   tt, b7   slow, b0 slow, b7 fast, b0 fast, b7
 ========= ======== ======== ======== ======== ======== ========
-0 to 1    16.5     16.4     12.5     13.2     19.3     19.8
-7 to 8    13.6     14.7     10.8     11.2     16.3     15.6
-15 to 16  12.1     12.5     10.1     10.4     11.0     8.5
-23 to 24  9.7      7.5      9.5      10.0     5.9      5.0
-30 to 31  6.4      4.5      9.1      8.9      3.4      3.5
+0 to 1    16.7     17.4     12.6     13.7     19.8     21.0
+7 to 8    13.8     15.8     10.8     11.9     15.5     14.5
+15 to 16  11.9     11.6     10.2     11.4     11.6     7.4
+23 to 24  9.5      6.5      9.6      10.5     5.9      4.4
+30 to 31  6.0      4.1      9.1      7.4      4.3      3.4
 ========= ======== ======== ======== ======== ======== ========
 
 The amplitudes at the codes that the rows name are listed in the following
@@ -72,10 +72,10 @@ table, in V.
 ================ ====== ====== ======
 Figure           tt     slow   fast
 ================ ====== ====== ======
-amp_code0_b0_v   0.178  0.149  0.210
-amp_code16_b0_v  0.398  0.324  0.457
-amp_code16_b7_v  0.467  0.344  0.526
-amp_code31_b7_v  0.586  0.492  0.604
+amp_code0_b0_v   0.178  0.154  0.196
+amp_code16_b0_v  0.398  0.330  0.444
+amp_code16_b7_v  0.494  0.369  0.534
+amp_code31_b7_v  0.593  0.520  0.606
 ================ ====== ====== ======
 
 4 Reading
@@ -84,10 +84,12 @@ amp_code31_b7_v  0.586  0.492  0.604
 Code 0 in band 0 stays well under 0.40 V at every corner, so the buffer's
 negative conductance leaves calibration room to reach the target. One code
 moves the amplitude by more than 12 mV at low codes at every corner, by up to
-19.8 mV at the fast corner, because the amplitude rises faster than the tail
-current near the start of oscillation. Near the codes where calibration ends
-(codes 6 to 23 in that run) the step is 8.5 to 12.5 mV. Both code-step rows
-stand in the list of open items.
+21.0 mV at the fast corner, because the amplitude rises fastest with the tail
+current at low amplitude and at the fast corner's low losses. Near the codes
+where calibration ends (codes 4 to 22 in the same run) the step is 7 to
+16 mV, and 15.8 mV at codes 7 to 8 in band 7 at the typical corner, where
+calibration ends at code 9. Both code-step rows stand in the list of open
+items.
 
 5 Time step
 ===========

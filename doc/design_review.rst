@@ -145,17 +145,20 @@ Rows of the project's own configuration are named as ``bench.figure``.
        the macro tripped at 0.42 to 0.43 V against the 0.406 V of the offset
        bench's sinusoidal source.
      - moderate
-     - The band 7 tank waveform carries a common-mode second harmonic. At
-       code 12 c1 rises 0.404 V above its mean and falls 0.430 V below it,
-       and c2 rises 0.396 V, so the detector, which takes the larger positive
-       peak, reads 13 mV under the half peak-to-peak amplitude. In band 0 the
-       two halves agree within 6 mV. The second harmonic does not come from
-       the detector or the buffer, since the tank without either kept it. The
-       threshold was lowered by 4 mV (thn at vcc - 0.427 V), which puts the
-       sinusoidal trip at 0.402 V and centres the calibrated amplitudes of
-       bands 0 and 7 on 0.400 V.
-     - The cal bench in bands 0 and 7 at every corner, and the offset bench's
-       trip (``offset.trip_mv`` mean, 30 samples).
+     - The band 7 tank swing carries a common-mode second harmonic, which
+       the detector and the buffer do not cause, since the tank kept it
+       with either of them removed. The detector reads the larger positive
+       peak of c1 and c2 about their means, while the amplitude is half the
+       peak-to-peak swing of c1. In the cal bench at the typical corner in
+       band 7 on the extracted core, c1 rises 0.386 V above its mean and
+       falls 0.419 V below it, and c2 rises 0.387 V, while in band 0 the
+       halves agree within 6 mV. The threshold was lowered by 4 mV (thn at
+       vcc - 0.427 V), which puts the sinusoidal trip at 0.402 V. The
+       calibrated amplitudes of bands 0 and 7 at the three corners then lie
+       from 0.390 to 0.416 V with a mean of 0.400 V.
+     - The cal bench in bands 0 and 7 at every corner, which prints
+       ``cal.c1_rise_v``, ``cal.c1_fall_v`` and ``cal.c2_rise_v`` beside the
+       amplitude, and the offset bench's trip.
    * - C3
      - Found in the review of the first circuit. An open item took CI to run
        on 2 cores and so to exceed its time.

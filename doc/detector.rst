@@ -152,14 +152,15 @@ diode-connected sg13_lv_nmos (w = 2 um, l = 0.5 um) carrying 100 uA.
 4 Figures
 =========
 
-All figures are from the schematic, made by ``signoff run signoff/lisvo.toml``
-on a clean clone of the design as committed. With mismatch, the offset bench
-gives a sigma of 2.04 mV over 30 samples at the typical corner, against the
-specification's 4 mV. The samples range from 401.1 to 410.4 mV about a mean
-of 405.5 mV. The trip at the slow and fast corners without mismatch was not
-run again after the comparator's detector side took a resistor load.
+All figures are from the schematic, made by the sign-off run named in the
+README's results. With mismatch, the offset bench gives a sigma of 2.10 mV
+over 30 samples at the typical corner, against the specification's 4 mV. The
+samples range from 396.5 to 406.0 mV about a mean of 401.4 mV. The trip at
+the slow and fast corners without mismatch was not run again after the
+comparator's tail was raised.
 
-The step response is listed in the following table.
+The step response is listed in the following table. The step ends 6 mV
+under the sinusoidal trip.
 
 .. list-table::
    :header-rows: 1
@@ -171,25 +172,23 @@ The step response is listed in the following table.
      - tail_headroom_v
      - decide_ns
    * - tt
-     - 0.592 to 0.398
-     - 0.42
-     - 0.611
-     - 1.30
+     - 0.592 to 0.392
+     - 1.21
+     - 0.609
+     - 0.94
    * - slow
-     - 0.590 to 0.397
-     - 0.80
-     - 0.466
-     - 0.91
+     - 0.589 to 0.391
+     - 1.00
+     - 0.464
+     - 0.74
    * - fast
-     - 0.594 to 0.400
+     - 0.594 to 0.394
      - 0.36
-     - 0.774
-     - 2.03
+     - 0.772
+     - 1.32
 
-The decision at the fast corner misses the project's own row of 2.0 ns by
-0.03 ns and stands in the list of open items. The decision time at 5 mV of
-overdrive was measured only with the earlier comparator (0.58 to 0.81 ns) and
-was not run again.
+The decision time at 5 mV of overdrive was measured only with the first
+comparator (0.58 to 0.81 ns) and was not run again.
 
 The load that the detector puts on each tank node at 60 GHz is listed in the
 following table. It was taken outside the project's benches, with the earlier
@@ -222,8 +221,10 @@ coupling capacitor. The supply current of both cells is taken at 0.4 V.
      - 4.4, 0.25
      - 1.07
 
-The supply current stays under the 1.1 mA budget, and the vddl current is
-leakage only. The conductance is mostly the followers' base resistance seen
+The supply current stayed under the 1.1 mA budget with that comparator. The
+tail that the comparator has now draws 0.35 mA more, which puts both cells
+near 1.4 mA, 0.3 mA over the budget, while the power row keeps its margin.
+The vddl current is leakage only. The conductance is mostly the followers' base resistance seen
 through the coupling capacitor, and it adds 6 to 8% to the band 0 tank's
 loss at 0.4 V.
 

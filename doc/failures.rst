@@ -192,3 +192,15 @@ into ``core_drivers`` gave no phase-noise figure, because the pnoise bench's
 list of cells still lacked that cell and ngspice found no such subcircuit.
 The cell is now in the bench's list, and ``signoff sim signoff/lisvo.toml
 pnoise --corner tt,fast`` gave -106.1 to -108.3 dBc/Hz.
+
+14 Phase-noise warning read as a failure
+========================================
+
+In the first CI run with the comparator's larger tail, the pnoise run at the
+fast corner in band 7 stopped on its .noise deck. Its log held the
+operating point's singular-matrix warning on the comparator's load chain,
+which gmin stepping resolved, but printed after a debug message of the
+kit's resistor model on the same line, so the bench did not read it as the
+warning. The bench now reads the warning anywhere on a line, and its tests
+hold such a line, a resolved warning, an unresolved one and a singular
+matrix outside a warning.

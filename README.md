@@ -72,69 +72,103 @@ The ports of `lisvo_top` are listed in the following table.
 
 ## 3 Results
 
-Every figure below is from the schematic (no block is drawn yet), made by
-`signoff run signoff/lisvo.toml` on a clean clone of this design at the
-typical (tt, 1.50 V, 27 C), slow (ss, 1.43 V, -40 C) and fast (ff, 1.57 V,
-105 C) corners. The table gives each row's worst value over the corners and
-the bands it is run at. Rows whose figure is listed as missed stand in
-`signoff/pending` with their reason, and the rows named `detector_*`,
-`gate_line`, `code_*` are the project's own, from the design review.
+Every figure below was made by the CI run of commit 17542a0 on a clean
+clone (`bash .ci/run` with an empty HOME), which ran `signoff run` on each
+configuration of `signoff/` at the typical (tt, 1.50 V, 27 C), slow (ss,
+1.43 V, -40 C, worst-case passives and HBTs) and fast (ff, 1.57 V, 105 C,
+best-case passives and HBTs) corners. The drawn core (pair, band bank, tail
+DAC) is simulated from its extracted layout in every bench that holds it,
+and the other blocks from their schematics with estimated wire loads. A
+figure of a bench that holds the core is marked as from the extracted
+layout. The detector and comparator are not part of the drawn core, so
+their rows are marked as from the schematic. The table gives each row's
+worst value over the corners and the bands it is run at. Rows listed as
+missed stand in `signoff/pending` with their reason. The rows named
+`detector_*`, `gate_line` and `code_*` are the project's own, from the
+design review, and the two rows at the ss_bcs crossing (ss, 1.43 V, -40 C,
+best-case passives and HBTs) come from `signoff/lisvo_crossing_rows.toml`.
+
+| Row | Figure | Limit | Worst value | Where | Source | Status |
+|---|---|---|---|---|---|---|
+| band_low | bands.f_low_ghz | at most 57.0 GHz | 55.72 | fast | extracted | met |
+| band_high | bands.f_high_ghz | at least 63.0 GHz | 64.62 | slow | extracted | met |
+| band_overlap | bands.overlap_min_pct | at least 20.0 % | 33.94 | fast | extracted | met |
+| main_typical | cal.amp_v | 0.36 to 0.44 V | 0.3967 | tt band=0 | extracted | met |
+| amplitude | cal.amp_v | 0.36 to 0.44 V | 0.4164 | slow band=7 | extracted | met |
+| amplitude_stretch | cal.amp_v | 0.38 to 0.42 V | 0.4164 | slow band=7 | extracted | stretch, met |
+| cal_time | cal.t_cal_ns | at most 40.0 ns | 32.17 | slow band=0 | extracted | met |
+| vce_peak | cal.vce_peak_v | at most 1.5 V | 1.315 | slow band=7 | extracted | met |
+| buffer_swing | cal.buf_vpp_mv | at least 300.0 mV | 358.8 | slow band=0 | extracted | met |
+| power | cal.power_mw | at most 30.0 mW | 20.92 | tt band=7 | extracted | met |
+| startup | startup.t_osc_ns | at most 3.0 ns | 1.868 | slow band=7 | extracted | met |
+| offset | offset.trip_mv | at most 4.0 mV | 2.097 | tt, sigma of 30 samples | schematic | met |
+| detector_headroom | detstep.tail_headroom_v | at least 0.4 V | 0.4645 | slow | schematic | met |
+| detector_settle | detstep.settle_ns | at most 2.5 ns | 1.215 | tt | schematic | met |
+| detector_decision | detstep.decide_ns | at most 2.0 ns | 1.319 | fast | schematic | met |
+| gate_line | startup.gate_settle_ns | at most 0.5 ns | 0.0810 | slow band=2 | extracted | met |
+| code_step_band0 | ampstep.step_max_b0_mv | at most 12.0 mV | 19.78 | fast | extracted | missed |
+| code_step_band7 | ampstep.step_max_b7_mv | at most 12.0 mV | 21.03 | fast | extracted | missed |
+| code0_amplitude | ampstep.amp_code0_b0_v | at most 0.4 V | 0.1958 | fast | extracted | met |
+| phase_noise | pnoise.l10m_dbc | at most -100.0 dBc/Hz | -106.1 | tt band=7 | extracted | met, estimate |
+| phase_noise_stretch | pnoise.l10m_dbc | at most -106.0 dBc/Hz | -106.1 | tt band=7 | extracted | stretch, met, estimate |
+| detector_decision_ss_bcs | detstep.decide_ns | at most 2.0 ns | 1.805 | ss_bcs crossing | schematic | met |
+| detector_settle_ss_bcs | detstep.settle_ns | at most 2.5 ns | 0.3459 | ss_bcs crossing | schematic | met |
+
+The phase noise is an estimate from .noise densities and an impulse
+sensitivity function taken from transient (Phase noise estimate, section 1).
+The same run gave -107.6 and -106.1 dBc/Hz at the typical corner in bands 0
+and 7, -109.3 and -108.4 dBc/Hz at the slow corner, and -107.7 and
+-108.3 dBc/Hz at the fast corner. The worst estimate, -106.1 dBc/Hz, meets
+the -100 dBc/Hz row and the -106 dBc/Hz stretch row.
+
+The drawn core's own rows come from `signoff/lisvo_core.toml` in the same
+run, on Magic's extraction of each cell. They are listed in the following
+table.
 
 | Row | Figure | Limit | Worst value | Where | Status |
 |---|---|---|---|---|---|
-| band_low | bands.f_low_ghz | at most 57.0 GHz | 55.54 | fast | met |
-| band_high | bands.f_high_ghz | at least 63.0 GHz | 64.89 | slow | met |
-| band_overlap | bands.overlap_min_pct | at least 20.0 % | 32.29 | fast | met |
-| main_typical | cal.amp_v | 0.36 to 0.44 V | 0.4176 | tt band=7 | met |
-| amplitude | cal.amp_v | 0.36 to 0.44 V | 0.4193 | slow band=7 | met |
-| amplitude_stretch | cal.amp_v | 0.38 to 0.42 V | 0.4193 | slow band=7 | stretch, met |
-| cal_time | cal.t_cal_ns | at most 40.0 ns | 32.17 | slow band=7 | met |
-| vce_peak | cal.vce_peak_v | at most 1.5 V | 1.282 | slow band=7 | met |
-| buffer_swing | cal.buf_vpp_mv | at least 300.0 mV | 359.9 | slow band=0 | met |
-| power | cal.power_mw | at most 30.0 mW | 20.58 | tt band=7 | met |
-| startup | startup.t_osc_ns | at most 3.0 ns | 2.893 | tt band=4 | met |
-| offset | offset.trip_mv | at most 4.0 mV | 2.036 | tt, sigma of 30 samples | met |
-| detector_headroom | detstep.tail_headroom_v | at least 0.4 V | 0.4658 | slow | met |
-| detector_settle | detstep.settle_ns | at most 2.5 ns | 0.7999 | slow | met |
-| detector_decision | detstep.decide_ns | at most 2.0 ns | 2.03 | fast | missed |
-| gate_line | startup.gate_settle_ns | at most 0.5 ns | 0.02174 | slow band=4 | met |
-| code_step_band0 | ampstep.step_max_b0_mv | at most 12.0 mV | 19.29 | fast | missed |
-| code_step_band7 | ampstep.step_max_b7_mv | at most 12.0 mV | 19.81 | fast | missed |
-| code0_amplitude | ampstep.amp_code0_b0_v | at most 0.4 V | 0.2098 | fast | met |
-| phase_noise | pnoise.l10m_dbc | at most -100.0 dBc/Hz | -106.5 | tt band=7 | met, estimate |
-| phase_noise_stretch | pnoise.l10m_dbc | at most -106.0 dBc/Hz | -106.5 | tt band=7 | stretch, met, estimate |
+| pair_conductance | pair.gneg_ms | at least 5.0 mS | 5.880 | fast | met |
+| bank_q | bank.q_min | at least 3.0 | 3.640 | slow | met |
+| bank_steps | bank.ratio_error_pct | at most 10.0 % | 5.165 | slow | met |
+| dac_dnl | dac.dnl_lsb | at most 0.5 LSB | 0.2768 | tt, worst of 30 samples | met |
 
-The phase noise is an estimate from .noise densities and an impulse
-sensitivity function taken from transient (`doc/phase_noise.rst`). In the
-same run it gave -107.5 and -106.5 dBc/Hz at the typical corner in bands 0
-and 7, and -109.1 and -108.8 dBc/Hz at the slow corner. Both runs at the fast
-corner stopped there on an operating-point warning of a singular matrix that
-gmin stepping had resolved. The bench now takes that as a warning, and
-`signoff sim signoff/lisvo.toml pnoise --corner fast` then gave -107.4 and
--108.3 dBc/Hz. The worst estimate, -106.5 dBc/Hz, meets the -100 dBc/Hz row
-and the -106 dBc/Hz stretch row.
+The core's DRC found no violation in any cell, LVS matched all three, and
+the planted layout fault was caught by LVS. The planted detector fault was
+caught by the detector_settle row. The three configurations ended SIGNOFF
+OPEN (`lisvo`, every failure listed in `signoff/pending`), SIGNOFF PASS
+(`lisvo_core`) and SIGNOFF PASS (`lisvo_crossing_rows`).
 
 The band coverage of the same run is plotted below by `tools/plot_bands.py`
 (`python3 tools/plot_bands.py build/signoff/lisvo/spec/bands doc/bands.png`),
-each band from vtune
-0.2 V to 1.2 V at code 16.
+each band from vtune 0.2 V to 1.2 V at code 16.
 
 ![Band coverage at the three corners](doc/bands.png)
 
+## 4 Drawn core
 
-## 4 Set-up and use
+The pair, the band bank and the tail DAC are drawn by `layout/draw_core.py`
+(`make layout`), one module a cell, from the kit's PCells. The pair is
+symmetric about the tank's axis, the bank is mirrored side for side, and the
+DAC's unit legs form a common-centroid array with dummies and the reference
+diode inside it. The picture below is generated by the same script; the
+Drawn core document gives the array map and the checks.
+
+![Pair, band bank and tail DAC](doc/core_layout.png)
+
+## 5 Set-up and use
 
 The project needs the tools of the `chip` machine image: ngspice 45 with
-d_cosim, Icarus Verilog 13, Yosys with read_slang, Python 3.11 and the IHP
-SG13G2 kit in `$PDK_ROOT`. It also needs `signoff`, the project's sign-off
-command, which runs every bench at the corners of `signoff/lisvo.limits.toml`
-and holds each figure to the specification. Only its last line, SIGNOFF PASS,
-is signed off. A run that ends SIGNOFF OPEN has failures that are all listed
-in `signoff/pending`.
+d_cosim, Icarus Verilog 13, Yosys with read_slang, KLayout, Magic, Netgen,
+Python 3.11 and the IHP SG13G2 kit in `$PDK_ROOT`. It also needs `signoff`,
+the project's sign-off command, which runs every bench at the corners of the
+locked limits files and holds each figure to the specification. Only its
+last line, SIGNOFF PASS, is signed off. A run that ends SIGNOFF OPEN has
+failures that are all listed in `signoff/pending`.
 
-On a fresh machine, two commands do the work. The first builds the FSM and
-runs the whole macro calibrating itself at the typical corner in bands 0 and
-7, and prints its figures. The second passes the tests.
+On a fresh machine, two commands do the work. The first draws and extracts
+the core, builds the FSM and runs the whole macro calibrating itself at the
+typical corner in bands 0 and 7, and prints its figures. The second passes
+the tests.
 
 ```
 make main
@@ -142,37 +176,48 @@ make test
 ```
 
 `make test` installs the Python packages of `requirements.txt`, builds the
-FSM from source, runs the phase-noise tests (`tests/`), the FSM's Icarus bench
-and its ngspice co-simulation, prints `signoff/pending`, and runs
-`signoff run` whole on each configuration in `signoff/`. CI runs the same
-through `.ci/run`. While designing, one bench at one corner runs with
-`signoff sim signoff/lisvo.toml BENCH --corner tt`.
+FSM, draws and extracts the core, runs the Python tests (`tests/`), the FSM's
+Icarus bench and its ngspice co-simulation, prints `signoff/pending`, and runs
+`signoff run` whole on each configuration in `signoff/`, the macro's on all
+cores but one and the others beside it. CI runs the same through `.ci/run`.
+While designing, one bench at one corner runs with
+`signoff sim signoff/lisvo.toml BENCH --corner tt`. `make -k -j5 crossings`
+runs each block's shortest bench at the crossings of the corners, outside CI
+(Crossings document).
 
-## 5 Benches and run times
+## 6 Benches and run times
 
 The benches are listed in the following table with the minutes that one run
-took in that sign-off run, read from its logs, on one core each with eight
-runs at once.
+took in the CI run above, read from its run folders, with the macro's runs
+on 8 cores and the other configurations on one core each beside them.
 
-| Bench | Kind | Runs | Minutes per run, mean | Minutes per run, longest |
-|---|---|---|---|---|
-| bands | deck, 8 bands at vtune 0.2 and 1.2 V | 3 | 5.1 | 5.8 |
-| startup | deck, supply ramp at the first code | 24 | 2.1 | 3.0 |
-| cal | deck, whole macro with the FSM, about 37 ns | 6 | 15.8 | 20.3 |
-| offset | deck, detector and comparator, mismatch | 30 | 0.7 | 0.8 |
-| detstep | deck, 0.2 V down-step of the amplitude | 3 | 0.5 | 0.6 |
-| pnoise | command, search, kicks, .noise, sensitivities | 6 | 3.5 | 5.3 |
-| ampstep | deck, amplitude at 20 band and code points | 3 | 5.8 | 6.4 |
+| Configuration | Bench | Kind | Runs | Minutes per run, mean | Minutes per run, longest |
+|---|---|---|---|---|---|
+| lisvo | cal | deck, whole macro with the FSM, about 37 ns | 6 | 17.8 | 20.6 |
+| lisvo | startup | deck, supply ramp at the first code, 4.5 ns | 24 | 1.9 | 2.5 |
+| lisvo | pnoise | command, search, kicks, .noise, sensitivities | 6 | 4.7 | 5.1 |
+| lisvo | bands | deck, 8 bands at vtune 0.2 and 1.2 V | 3 | 5.7 | 6.4 |
+| lisvo | ampstep | deck, amplitude at 20 band and code points | 3 | 5.0 | 5.3 |
+| lisvo | offset | deck, detector and comparator, mismatch | 30 | 0.6 | 0.8 |
+| lisvo | detstep | deck, 0.2 V down-step of the amplitude | 3 | 0.5 | 0.6 |
+| lisvo_core | dac | deck, 32 codes, mismatch | 30 | 0.9 | 1.6 |
+| lisvo_core | pair | deck, AC at 60 GHz | 3 | 0.5 | 0.6 |
+| lisvo_core | bank | deck, AC at 60 GHz, 4 states | 3 | 0.2 | 0.4 |
+| lisvo_crossing_rows | detstep | deck, as above, at ss_bcs | 1 | 0.7 | 0.7 |
 
-The whole sign-off run took 30 minutes on 8 cores (220 core-minutes), and
-the whole of `make test` about 32 minutes. On a machine of 2 cores the same
-run would take about 2 hours, over CI's limit, so the cal bench's length is
-the first item of the run-time budget to cut.
+The whole `.ci/run` took 33.8 minutes on 8 cores, of which the macro's
+sign-off run took 33.1 minutes (about 232 core-minutes of runs), over CI's
+aim of 30 minutes. The six cal runs alone take 107 core-minutes, and the
+ampstep runs started last, so the run ended on them; the item stands in
+`signoff/pending`.
 
-## 6 Open items
+## 7 Open items
 
-Every row that is not met and every part that is not built yet stands in
-`signoff/pending` with its reason. The real-number model, the logic's flow,
-the drawn core and the four planted faults come with later work. Review
-findings and their coverage are in `doc/design_review.rst`, design failures
-met on the way in `doc/failures.rst`.
+Every row that is not met, every part that is not built yet and every case
+that missed at a crossing stands in `signoff/pending` with its reason. The
+real-number model, the logic's bench and flow, and the planted faults of the
+model and the logic come with later work. The code-step rows are missed on
+their first attempt, and the hot slow-process crossing and the slow-MOS,
+best-case-passive crossing miss rows that the corners meet. Review findings
+and their coverage are kept in the Design review results, and design
+failures met on the way in Design failures and their fixes.

@@ -66,7 +66,9 @@ pending:
 # Each block's shortest bench once at the crossings of process, passives and
 # supplies, with make -k -j5 crossings, which goes on past a missed row. The
 # cal bench is the only one that loads the buffer, so it runs in band 0,
-# where the buffer's swing is least.
+# where the buffer's swing is least. The five targets run eight simulations
+# at most, because more than the cores held cal runs past sign-off's
+# 30-minute limit.
 
 CROSSINGS        := slow_hot,fast_low,ss_bcs,ff_wcs,vcc_high_vddl_low,vcc_low_vddl_high
 CROSSINGS_CONFIG := signoff/crossings/lisvo_crossings.toml
@@ -77,13 +79,13 @@ CROSSING_BENCHES := startup bands ampstep detstep cal
 crossings: $(addprefix crossings-,$(CROSSING_BENCHES))
 
 crossings-startup: rtl extract
-	$(SIGNOFF) sim $(CROSSINGS_CONFIG) startup -j 3 --corner $(CROSSINGS) --at band=0,7 --out $(CROSSINGS_DIR)/startup
+	$(SIGNOFF) sim $(CROSSINGS_CONFIG) startup -j 2 --corner $(CROSSINGS) --at band=0,7 --out $(CROSSINGS_DIR)/startup
 
 crossings-cal: rtl extract
-	$(SIGNOFF) sim $(CROSSINGS_CONFIG) cal -j 6 --corner $(CROSSINGS) --at band=0 --out $(CROSSINGS_DIR)/cal
+	$(SIGNOFF) sim $(CROSSINGS_CONFIG) cal -j 3 --corner $(CROSSINGS) --at band=0 --out $(CROSSINGS_DIR)/cal
 
 crossings-%: rtl extract
-	$(SIGNOFF) sim $(CROSSINGS_CONFIG) $* -j 2 --corner $(CROSSINGS) --out $(CROSSINGS_DIR)/$*
+	$(SIGNOFF) sim $(CROSSINGS_CONFIG) $* -j 1 --corner $(CROSSINGS) --out $(CROSSINGS_DIR)/$*
 
 # ----------------------------------------------------------------------------
 # Drawn core

@@ -13,7 +13,8 @@ The sign-off corners are typical (tt, 1.50 V, 27 C), slow (ss, 1.43 V,
 -40 C, worst-case passives and HBTs) and fast (ff, 1.57 V, 105 C, best-case
 passives and HBTs). The slow corner is already the slow and cold crossing.
 Each block's shortest bench was run once at the crossings below with
-``make -k -j5 crossings``, which runs ``signoff sim`` on
+``make -k -j5 crossings``, which runs ``signoff sim`` with eight
+simulations at most on
 ``signoff/crossings/lisvo_crossings.toml``. That configuration takes the
 macro's cells, benches and rows and adds the crossings as corners. The drawn
 core is simulated from its extracted layout, as in sign-off.
@@ -93,7 +94,8 @@ vcc_low_vddl_high  16.7 mV      17.8 mV      0.162 V           0.599 V
 The cal runs in band 0 gave the following figures. The runs at slow_hot and
 ff_wcs were made with the comparator's tail at 350 uA. The other four timed
 out at 30 minutes in that first run, which shared the machine with a whole
-sign-off run, and were made again alone with the tail at 700 uA
+sign-off run and ran fifteen simulations at once, and were made again alone
+with the tail at 700 uA
 (``signoff sim signoff/crossings/lisvo_crossings.toml cal --corner
 fast_low,ss_bcs,vcc_high_vddl_low,vcc_low_vddl_high --at band=0``).
 

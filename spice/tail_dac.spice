@@ -32,7 +32,6 @@ xsw_b0     pmir    bandg0  lb0     gnd   sg13_lv_nmos  w=2u     l=0.13u  ng=1   
 xsw_b1     pmir    bandg1  lb1     gnd   sg13_lv_nmos  w=2u     l=0.13u  ng=1  $ 50 mV at 137 uA
 xsw_b2     pmir    bandg2  lb2     gnd   sg13_lv_nmos  w=4u     l=0.13u  ng=2  $ 50 mV at 274 uA
 
-
 * ----------------------------------------------------------------------------
 * PMOS mirror, gain 3.2
 * ----------------------------------------------------------------------------
@@ -75,7 +74,6 @@ xsw_1      tail    codeg1  s1      gnd   sg13_lv_nmos  w=4.6u   l=0.13u  ng=2  $
 xsw_2      tail    codeg2  s2      gnd   sg13_lv_nmos  w=9.2u   l=0.13u  ng=4  $ 2.3 um a unit
 xsw_3      tail    codeg3  s3      gnd   sg13_lv_nmos  w=18.4u  l=0.13u  ng=8  $ 2.3 um a unit
 xsw_4      tail    codeg4  s4      gnd   sg13_lv_nmos  w=36.8u  l=0.13u  ng=16  $ 2.3 um a unit
-
 
 * ----------------------------------------------------------------------------
 * Bias for the detector and comparator

@@ -13,11 +13,11 @@ The sign-off corners are typical (tt, 1.50 V, 27 C), slow (ss, 1.43 V,
 -40 C, worst-case passives and HBTs) and fast (ff, 1.57 V, 105 C, best-case
 passives and HBTs). The slow corner is already the slow and cold crossing.
 Each block's shortest bench was run once at the crossings below with
-``make -k -j5 crossings``, which runs ``signoff sim`` with eight
-simulations at most on
-``signoff/crossings/lisvo_crossings.toml``. That configuration takes the
-macro's cells, benches and rows and adds the crossings as corners. The drawn
-core is simulated from its extracted layout, as in sign-off.
+``make -k -j5 crossings``, which runs ``signoff sim`` on
+``signoff/crossings/lisvo_crossings.toml`` with eight simulations at most.
+That configuration takes the macro's cells, benches and rows and adds the
+crossings as corners. The drawn core is simulated from its extracted layout,
+as in sign-off.
 
 The crossings are listed in the following table.
 

@@ -14,8 +14,10 @@ LAYOUT_DIR := build/layout
 MERGED_DIR := build/merged
 KLAYOUT   ?= klayout
 COSIM_DIR := build/cosim
+FLOW_DIR  := build/flow
 
-.PHONY: setup main test test-python signoff pending rtl layout extract crossings test-rtl test-cosim synth-check
+.PHONY: setup main test test-python signoff pending rtl layout extract crossings test-rtl test-cosim synth-check flow
+.PHONY: model-cases model-crossings model-records
 
 # ----------------------------------------------------------------------------
 # Set-up, main job and tests
@@ -130,3 +132,44 @@ test-cosim: rtl
 
 synth-check:
 	TMPDIR=/tmp $(YOSYS) -p "read_slang rtl/cal_fsm.sv; synth -top cal_fsm; check -assert; stat"
+
+# The stock OpenROAD flow on one core, timed at the slow and fast corners.
+flow:
+	$(PYTHON) benches/flow.py $(FLOW_DIR)
+
+# ----------------------------------------------------------------------------
+# Real-number model, outside CI
+# ----------------------------------------------------------------------------
+# The logic bench searches on the parameter sets that the model bench writes
+# at the three corners, kept in tests/cases/model. model-cases writes them
+# again from the current design.
+
+MODEL_DIR     := build/model
+MODEL_CASES   := tests/cases/model
+MODEL_DRAWS   := 1000
+MODEL_SOURCES := rtl/cal_fsm.sv rtl/lisvo_model.sv benches/model_calibration.sv
+
+model-cases: rtl extract
+	$(SIGNOFF) sim signoff/lisvo.toml model -j 3 --corner tt,slow,fast --out $(MODEL_DIR)/cases
+	@for corner in tt slow fast; do \
+	    { echo "# copied by make model-cases from the model bench at corner $$corner"; \
+	      cat $(MODEL_DIR)/cases/spec/model/$$corner/model_parameters.txt; } \
+	        > $(MODEL_CASES)/$$corner.txt || exit 1; \
+	done
+
+model-crossings: rtl extract
+	$(SIGNOFF) sim $(CROSSINGS_CONFIG) model -j 6 --corner $(CROSSINGS) --out $(MODEL_DIR)/crossings
+
+# Calibration on the model over offset draws of 4 mV sigma, each band at
+# vtune 0.7 V, for the three corners and the crossings.
+model-records: model-crossings
+	@mkdir -p $(MODEL_DIR)/records
+	@for parameters in $(MODEL_CASES)/*.txt $(MODEL_DIR)/crossings/spec/model/*/model_parameters.txt; do \
+	    name=$$(basename $$parameters .txt); \
+	    [ "$$name" = model_parameters ] && name=$$(basename $$(dirname $$parameters)); \
+	    $(IVERILOG) -g2012 -Wall -o $(MODEL_DIR)/records/$$name.vvp \
+	        -Pmodel_calibration.PARAMETERS=\"$$(realpath $$parameters)\" \
+	        -Pmodel_calibration.DRAWS=$(MODEL_DRAWS) $(MODEL_SOURCES) || exit 1; \
+	    $(VVP) -n $(MODEL_DIR)/records/$$name.vvp > $(MODEL_DIR)/records/$$name.txt || exit 1; \
+	    echo "== $$name"; grep -v finish $(MODEL_DIR)/records/$$name.txt; \
+	done

@@ -1,0 +1,81 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# logic.py   calibration FSM on the model, every parameter set
+# ----------------------------------------------------------------------------
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+SOURCES   = ["rtl/cal_fsm.sv", "rtl/lisvo_model.sv", "benches/logic_bench.sv"]
+CASES     = ROOT / "tests" / "cases" / "model"
+CORNERS   = ["tt", "slow", "fast"]
+FIGURES   = ["checks", "failures", "x_outputs"]
+
+
+class BenchError(Exception):
+    """A run failed or printed no figures."""
+
+
+def figures(text, source):
+    """The bench's closing figures; each must appear exactly once."""
+    values = {}
+    for name in FIGURES:
+        found = re.findall(rf"^{name} = (\d+)\s*$", text, re.MULTILINE)
+        if len(found) != 1:
+            raise BenchError(f"{source}: '{name} = N' printed {len(found)} times")
+        values[name] = int(found[0])
+    if values["checks"] == 0:
+        raise BenchError(f"{source}: no checks were made")
+    return values
+
+
+def run_corner(folder, corner):
+    parameters = CASES / f"{corner}.txt"
+    if not parameters.is_file():
+        raise BenchError(f"no model parameters {parameters}")
+    binary = folder / f"logic_{corner}.vvp"
+    compiled = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(binary),
+                               f"-Plogic_bench.PARAMETERS=\"{parameters}\""]
+                              + [str(ROOT / source) for source in SOURCES],
+                              capture_output=True, text=True)
+    if compiled.returncode != 0:
+        raise BenchError("the bench does not compile: " + compiled.stderr.strip())
+
+    result = subprocess.run(["vvp", "-n", str(binary)], cwd=folder,
+                            capture_output=True, text=True)
+    log = folder / f"logic_{corner}.log"
+    log.write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or re.search(r"FATAL|VVP ERROR", result.stdout + result.stderr):
+        raise BenchError(f"the bench run failed at {corner}; see {log}")
+    return figures(result.stdout, log)
+
+
+def main():
+    given = os.environ.get("SIGNOFF_DIR") or (sys.argv[1] if len(sys.argv) > 1 else "")
+    if not given or not Path(given).is_dir():
+        raise BenchError("no run folder (SIGNOFF_DIR, or a folder as the argument)")
+    folder = Path(given).resolve()
+
+    totals = {name: 0 for name in FIGURES}
+    for corner in CORNERS:
+        values = run_corner(folder, corner)
+        print(f"{corner}: " + ", ".join(f"{name} {values[name]}" for name in FIGURES))
+        for name in FIGURES:
+            totals[name] += values[name]
+
+    print(f"checks    = {totals['checks']}")
+    print(f"failures  = {totals['failures']}")
+    print(f"x_outputs = {totals['x_outputs']}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except BenchError as error:
+        print(f"logic: error: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -73,6 +73,7 @@ pending:
 # 30-minute limit.
 
 CROSSINGS        := slow_hot,fast_low,ss_bcs,ff_wcs,vcc_high_vddl_low,vcc_low_vddl_high
+comma            := ,
 CROSSINGS_CONFIG := signoff/crossings/lisvo_crossings.toml
 CROSSINGS_DIR    := build/crossings
 
@@ -157,8 +158,15 @@ model-cases: rtl extract
 	        > $(MODEL_CASES)/$$corner.txt || exit 1; \
 	done
 
+# A missed row at a crossing (ss_bcs misses model_band_low, as the bands
+# bench does there) does not stop the records, but a run that printed no
+# model figures does.
 model-crossings: rtl extract
-	$(SIGNOFF) sim $(CROSSINGS_CONFIG) model -j 6 --corner $(CROSSINGS) --out $(MODEL_DIR)/crossings
+	-$(SIGNOFF) sim $(CROSSINGS_CONFIG) model -j 6 --corner $(CROSSINGS) --out $(MODEL_DIR)/crossings
+	@for corner in $(subst $(comma), ,$(CROSSINGS)); do \
+	    grep -q "^freq_err_pct" $(MODEL_DIR)/crossings/spec/model/$$corner/command.log \
+	        || { echo "model-crossings: no model run at $$corner"; exit 1; }; \
+	done
 
 # Calibration on the model over offset draws of 4 mV sigma, each band at
 # vtune 0.7 V, for the three corners and the crossings.

@@ -204,3 +204,27 @@ kit's resistor model on the same line, so the bench did not read it as the
 warning. The bench now reads the warning anywhere on a line, and its tests
 hold such a line, a resolved warning, an unresolved one and a singular
 matrix outside a warning.
+
+15 Model frequency off at the fast corner
+=========================================
+
+The first model took the rest of the tank (pair, detector, buffer and
+wires) as one fitted capacitance and every admittance at 60 GHz. Its
+frequency error at the check points was 0.46 % at the typical and 0.56 % at
+the slow corner, but 1.40 % at the fast one, low in band 3 at code 8 and
+high in band 6 at code 20. A large-signal transient of the bank and of the
+varactor alone each matched the model within 0.1 fF, and the capacitance
+that each transistor run left for the rest of the tank rose with the tail
+current, from 16.0 fF at 2.3 mA to 19.2 fF at 5.6 mA. The rest of the tank
+is now C_0 + tau I_tail, for the pair's diffusion charge, fitted at two
+points that draw different currents, and the admittances are tabled from 50
+to 70 GHz. The fast corner's error fell to 0.59 %.
+
+16 Unknown outputs read from every concatenation
+================================================
+
+The first run of the logic bench counted an unknown output at every clock
+edge, although code and done were known. Icarus 13 answers $isunknown with
+1 for any concatenation, even of known bits. The bench reads the reduction
+XOR of the outputs against x instead, and the planted logic fault and a
+clean run were both checked with it.

@@ -1,0 +1,157 @@
+LISVO real-number model
+=======================
+
+1 Model
+-------
+
+``rtl/lisvo_model.sv`` maps band, tail code and vtune to the tank's
+frequency and amplitude with real numbers, and drives the calibration FSM's
+cmp input as the detector and comparator would. Its equations are those of
+the tank. The frequency is
+
+    f = 1 / (2 pi sqrt(L(f) C(f)))
+
+    C = C_bank(band, f) + C_var(vtune, A, f) + C_0 + tau I_tail(band, code)
+
+where L is the coils' differential inductance, C_bank the bank's
+differential capacitance in the band, and C_0 + tau I_tail the rest of the
+tank: the pair, detector, buffer and wires, with the pair's diffusion charge
+growing with its current. L and the capacitances are tabled from 50 to
+70 GHz, because the bank's switches and the varactor's channel put
+resistance in series with capacitance, and f is found by three iterations
+from 60 GHz.
+
+The varactor's capacitance under the tank's swing is the fundamental of its
+charge,
+
+    C_var = (1 / pi) integral over 2 pi of C_ss(vtune, k A cos t) sin^2 t dt
+
+where C_ss is the small-signal capacitance with its gate moved from its bias
+and k the share of the tank's swing that reaches the gate. A transient of
+the varactor alone with 0.4 to 0.55 V of swing at the fast corner agreed
+with this integral within 0.1 fF at six points of vtune, where the
+small-signal capacitance alone was off by up to 0.6 fF.
+
+The single-ended amplitude follows from a pair that switches the whole tail
+current, whose fundamental is 2 I_tail / pi across the differential tank,
+
+    A = eta I_tail(band, code) / (pi G)
+
+    G = G_coils(f) + G_bank(band, f) + G_var(vtune, f) + G_rest
+
+The comparator reports the amplitude above A_trip + offset 2.0 ns after the
+amplitude moves, and the tank starts 3.0 ns after enable. These two times
+are the bounds of the detector_decision and startup rows, so that a search
+that works on the model works with any circuit that meets those rows.
+
+2 Parameters
+------------
+
+The model bench (``benches/model.py``, bench ``model`` of the macro's
+configuration) makes every parameter at each corner from its own
+simulations, with the drawn core from its extracted layout, and writes them
+to ``model_parameters.txt`` in its run folder. The parameters and their
+sources are listed in the following table.
+
+=====================  ==========================================================
+Parameter              Simulation
+=====================  ==========================================================
+L, G_coils             AC of the coils alone, 50 to 70 GHz
+C_bank, G_bank         AC of the band bank and its drivers in each band
+C_ss, G_var, k         AC of the varactor at vtune 0.2 to 1.2 V and gate offsets
+                       of -0.45 to 0.45 V
+I_tail                 operating point of the DAC and its drivers, every band
+                       and code, tail at vdd - 0.9 V
+A_trip                 the offset bench's deck, tank amplitude at the trip
+eta, G_rest            transistor runs of the macro at the two fit points
+C_0, tau               transistor runs of the macro at the two fit points
+=====================  ==========================================================
+
+The fit points are band 0 at vtune 0.2 V and band 7 at vtune 1.2 V, both at
+code 16, which draw 1.8 to 5.6 mA. Each transistor run is a 0.35 ns
+transient of the whole macro started near its steady swing, read over its
+last ten periods.
+
+3 Agreement with the transistors
+--------------------------------
+
+The model is checked at four points that the fit does not use, at other
+bands, vtunes and codes. The following table gives the worst frequency error
+at each corner, from ``make model-cases``, which runs the model bench at the
+three corners. The amplitude error is printed by the bench and gates nothing.
+
+=======  ==================  ===================  ==============  ==============
+Corner   Frequency error     Amplitude error      C_0             tau
+=======  ==================  ===================  ==============  ==============
+tt       0.32 %              3.9 %                16.5 fF         0.21 fF/mA
+slow     0.41 %              3.9 %                17.8 fF         0.28 fF/mA
+fast     0.59 %              11.1 %               14.1 fF         0.85 fF/mA
+=======  ==================  ===================  ==============  ==============
+
+The model_frequency row holds the frequency error to 1 % at every corner.
+With C_0 alone and the admittances at 60 GHz, the error at the fast corner
+was 1.40 % (note 15 of the design failures).
+
+The amplitude is least exact at the fast corner, where the pair does not
+switch the tail fully at the codes checked, so eta and G_rest of the two fit
+points do not carry over to codes 8 and 24. The logic bench and the records
+below depend on the amplitude only through the order of the codes and the
+size of one step, and the calibrated amplitude on transistors comes from the
+cal bench.
+
+4 Band coverage on the model
+----------------------------
+
+The model bench also prints the coverage of its own tuning curves, every
+band at code 16 from vtune 0.2 to 1.2 V in 0.05 V steps, which the rows
+model_band_low, model_band_high and model_band_overlap hold to the band
+rows' limits. From ``make model-cases``:
+
+=======  ============  =============  ==============
+Corner   Lowest        Highest        Least overlap
+=======  ============  =============  ==============
+tt       54.61 GHz     66.85 GHz      45.2 %
+slow     52.69 GHz     64.95 GHz      39.2 %
+fast     55.72 GHz     68.35 GHz      40.0 %
+=======  ============  =============  ==============
+
+The planted circuit fault ``tests/faults/varactor_width.patch`` draws the
+varactor with a ninth of its width. The model's bands then no longer
+overlap, and model_band_overlap fails at every corner (-202 to -247 %).
+
+5 Calibration records on the model
+----------------------------------
+
+``make model-records`` runs the calibration FSM on the model 1000 times in
+each band at vtune 0.7 V, with the comparator's offset drawn with a sigma of
+4 mV, the offset row's bound. It does so with the three corners' parameter
+sets and with those of the six crossings of the crossings document, which
+``make model-crossings`` writes. The following table sums up each set over
+its eight bands (the worst band for the shares inside 10 % and 5 % of
+0.40 V); the target's full output, band by band, is in
+``build/model/records``.
+
+===================  ==========  =================  =========  =========  =========
+Parameter set        Codes       Amplitude          In 10 %    In 5 %     Done
+===================  ==========  =================  =========  =========  =========
+tt                   7 to 17     0.378 to 0.414 V   100.0 %    99.9 %     30.9 ns
+slow                 17 to 24    0.382 to 0.416 V   100.0 %    100.0 %    30.9 ns
+fast                 5 to 12     0.373 to 0.409 V   100.0 %    97.9 %     30.9 ns
+slow_hot             31          0.256 to 0.270 V   0.0 %      0.0 %      30.9 ns
+fast_low             8 to 15     0.376 to 0.413 V   100.0 %    98.9 %     30.9 ns
+ss_bcs               5 to 11     0.378 to 0.410 V   100.0 %    88.5 %     30.9 ns
+ff_wcs               18 to 31    0.384 to 0.413 V   100.0 %    100.0 %    30.9 ns
+vcc_high_vddl_low    8 to 15     0.378 to 0.411 V   100.0 %    99.3 %     30.9 ns
+vcc_low_vddl_high    7 to 19     0.378 to 0.413 V   100.0 %    99.6 %     30.9 ns
+===================  ==========  =================  =========  =========  =========
+
+The search ends 30.9 ns after en in every draw, because the FSM takes a
+fixed number of clocks. At slow_hot the model runs out of code in every
+band, as the transistors did in the crossings document, but it puts the
+amplitude at code 31 near 0.26 V where the cal bench at that crossing
+reached 0.355 V in band 0. The model's amplitude error is 43.7 % there
+(17.6 % at ff_wcs), because the pair does not switch its tail fully at the
+hot slow corner, so the records at those two crossings show where the codes
+run out and not the amplitude reached. In band 0 at ff_wcs every draw ends at
+code 31, the end of the range, with 0.387 V. The model's
+frequency error stays at or under 0.60 % at every crossing.

@@ -55,6 +55,30 @@ def deck_head(title, header, netlist):
     return [f"* model {title}", f".include {header}", f".include {netlist}", ""]
 
 
+# The tank nodes sit at vdd and are driven differentially with 1 V of AC.
+AC_DRIVE = ["vcc      vcc      0        {vdd}",
+            "vd1      c1       vcc      dc 0 ac 0.5",
+            "vd2      c2       vcc      dc 0 ac 0.5 180"]
+
+CONTROL = [".control", "set num_threads=1", "option noinit"]
+
+# The drivers of the bank and the DAC from their band and code inputs
+DRIVERS = ["xdrv     band0  band1  band2  code0  code1  code2  code3  code4",
+           "+        gate0  gate1  gate2  bias0  bias1  bias2  bandg0  bandg1  bandg2",
+           "+        codeg0  codeg1  codeg2  codeg3  codeg4  vddl  0     core_drivers",
+           ".csparam vddl_level = {vddl}"]
+
+
+def input_lines(name, value, width):
+    """Control lines that set the bits of a bus of sources to a value."""
+    return [f"alter v{name}{bit} = {'$&vddl_level' if (value >> bit) & 1 else '0'}"
+            for bit in range(width)]
+
+
+def finished(lines):
+    return "\n".join(lines + [".endc", ".end"]) + "\n"
+
+
 def admittance_lines(label, keys):
     """Control lines that echo the differential admittance over F_GRID."""
     return ["let ydiff = -i(vd1) / (v(c1) - v(c2))",
@@ -65,53 +89,31 @@ def admittance_lines(label, keys):
 
 def coils_deck(header, netlist):
     lines = deck_head("coils", header, netlist)
-    lines += ["vcc      vcc      0        {vdd}",
-              "vd1      c1       vcc      dc 0 ac 0.5",
-              "vd2      c2       vcc      dc 0 ac 0.5 180",
-              "xcoils   c1  c2  b1  b2  vcc      coils",
-              ".control", "set num_threads=1", "option noinit",
-              AC_LINE]
-    lines += admittance_lines("coils", "0 0")
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    lines += AC_DRIVE + ["xcoils   c1  c2  b1  b2  vcc      coils"] + CONTROL
+    lines += [AC_LINE] + admittance_lines("coils", "0 0")
+    return finished(lines)
 
 
 def bank_deck(header, netlist):
     lines = deck_head("bank", header, netlist)
-    lines += ["vcc      vcc      0        {vdd}",
-              "vddl     vddl     0        {vddl}",
-              "vd1      c1       vcc      dc 0 ac 0.5",
-              "vd2      c2       vcc      dc 0 ac 0.5 180",
-              "vband0   band0    0        0",
-              "vband1   band1    0        0",
-              "vband2   band2    0        0",
-              ".csparam vddl_level = {vddl}",
-              "xbank    c1  c2  gate0  gate1  gate2  bias0  bias1  bias2  0  band_bank",
-              "xdrv     band0  band1  band2  0  0  0  0  0",
-              "+        gate0  gate1  gate2  bias0  bias1  bias2  bandg0  bandg1  bandg2",
-              "+        codeg0  codeg1  codeg2  codeg3  codeg4  vddl  0     core_drivers",
-              ".control", "set num_threads=1", "option noinit"]
+    lines += AC_DRIVE + ["vddl     vddl     0        {vddl}"]
+    lines += [f"v{name}{bit}   {name}{bit}    0        0"
+              for name, width in (("band", 3), ("code", 5)) for bit in range(width)]
+    lines += ["xbank    c1  c2  gate0  gate1  gate2  bias0  bias1  bias2  0  band_bank"]
+    lines += DRIVERS + CONTROL
     for band in range(8):
-        lines += [f"alter vband{bit} = {'$&vddl_level' if (band >> bit) & 1 else '0'}"
-                  for bit in range(3)]
-        lines += [AC_LINE]
-        lines += admittance_lines("bank", f"{band} 0")
-        lines += ["destroy all"]
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n"
+        lines += input_lines("band", band, 3) + [AC_LINE]
+        lines += admittance_lines("bank", f"{band} 0") + ["destroy all"]
+    return finished(lines)
 
 
 def varactor_deck(header, netlist):
     lines = deck_head("varactor", header, netlist)
     lines += [".param tune_sel = 0.7",
               ".param gate_sel = 0",
-              "vcc      vcc      0        {vdd}",
               "vtune    vtune    0        {tune_sel}",
               "vgate    vgate    0        {vddl + gate_sel}",
-              "vd1      c1       vcc      dc 0 ac 0.5",
-              "vd2      c2       vcc      dc 0 ac 0.5 180",
-              "xvar     c1  c2  vtune  vgate  0  varactor",
-              ".control", "set num_threads=1", "option noinit"]
+              "xvar     c1  c2  vtune  vgate  0  varactor"] + AC_DRIVE + CONTROL
     for t, tune in enumerate(TUNE_GRID):
         for g, gate in enumerate(GATE_GRID):
             lines += [f"alterparam tune_sel = {tune:.4f}",
@@ -123,8 +125,7 @@ def varactor_deck(header, netlist):
                 lines += [f"let share = abs(v(xvar.vg1)[{F_SHARE}]) / abs(v(c1)[{F_SHARE}])",
                           f"echo share {t} 0 $&share >> {RESULTS}"]
             lines += ["destroy all"]
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    return finished(lines)
 
 
 def dac_deck(header, netlist):
@@ -139,21 +140,14 @@ def dac_deck(header, netlist):
         for bit in range(width):
             lines += [f"v{name}{bit}   {name}{bit}   0        0"]
     lines += ["xdac     tail  iref  nbias  codeg0  codeg1  codeg2  codeg3  codeg4",
-              "+        bandg0  bandg1  bandg2  vcc  vddl  0      tail_dac",
-              "xdrv     band0  band1  band2  code0  code1  code2  code3  code4",
-              "+        gate0  gate1  gate2  bias0  bias1  bias2  bandg0  bandg1  bandg2",
-              "+        codeg0  codeg1  codeg2  codeg3  codeg4  vddl  0     core_drivers",
-              ".csparam vddl_level = {vddl}",
-              ".control", "set num_threads=1", "option noinit"]
+              "+        bandg0  bandg1  bandg2  vcc  vddl  0      tail_dac"]
+    lines += DRIVERS + CONTROL
     for band in range(8):
         for code in range(32):
-            for name, value, width in (("band", band, 3), ("code", code, 5)):
-                lines += [f"alter v{name}{bit} = {'$&vddl_level' if (value >> bit) & 1 else '0'}"
-                          for bit in range(width)]
+            lines += input_lines("band", band, 3) + input_lines("code", code, 5)
             lines += ["op", "let current = -i(vtail)",
                       f"echo dac {band} {code} $&current >> {RESULTS}", "destroy all"]
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    return finished(lines)
 
 
 def trip_deck(header, netlist):

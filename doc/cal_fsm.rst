@@ -142,8 +142,29 @@ the code, reads low for 6.5 ns after ``en`` and follows each code 3.5 ns late.
 It runs every target code from 0 to 31, with ``en`` placed at sixteen phases
 of the clock in turn. It checks the final code, ``done`` within 36 ns, the
 first decision 12 ns or more after ``en``, the held result and the return to
-idle, and it aborts one search with ``en`` and another with a reset. A reset test fails on any unknown output, with ``en`` unknown and no
-clock edge yet, and a monitor checks the outputs at every clock after reset.
+idle, and it aborts one search with ``en`` and another with a reset. A reset test
+fails on any unknown output, with ``en`` unknown and no clock edge yet, and a
+monitor checks the outputs at every clock after reset.
+
+The logic bench of the macro's sign-off (``benches/logic_bench.sv``, run by
+``benches/logic.py``) places the FSM on the real-number model instead, with
+the parameter sets that the model bench wrote at the three corners. It runs
+every band at vtune 0.2, 0.7 and 1.2 V, with comparator offsets of -12 to
+12 mV and ``en`` at three clock phases, and checks the final code against the
+code that the model's amplitudes give (or its neighbour where the trip lies
+within 1 mV of a code), ``done`` within 40 ns of ``en``, the held result and
+the return to idle. It prints the failed checks and the outputs found
+unknown at any clock edge after the first reset as logic.failures and
+logic.x_outputs. The planted logic fault ``tests/faults/fsm_decision_sense.patch``
+swaps the comparator's sense, and the bench then fails 1083 of its 8673
+checks.
+
+``benches/flow.py`` runs the FSM through the stock OpenROAD flow of
+ihp-sg13g2 at 250 MHz (``flow/``), with synthesis through read_slang, and
+times the routed netlist with OpenSTA once at the slow and once at the fast
+Liberty corner with a 5 % derate, on the flow's extracted parasitics. It
+prints the worst setup and hold slack and the violations left after detailed
+routing.
 
 The co-simulation deck ``tests/cases/cosim/cal_logic_cosim.sp`` drives
 ``cal_logic`` at the typical corner with a 50 ohm clock, reset and enable, and
@@ -161,4 +182,7 @@ Command                 Result
 ``make test-rtl``       210 passed, 0 failed, ``done`` at most 31.95 ns
 ``make test-cosim``     code 13, ``done`` 32.40 ns after ``en``
 ``make synth-check``    15 flip-flops and 32 gates, no problems
+``make flow``           setup slack 0.098 ns (slow), hold slack 0.054 ns
+                        (fast), no routing violation, 48 cells on a
+                        63.4 um square die
 ======================= =====================================================

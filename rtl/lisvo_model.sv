@@ -133,36 +133,37 @@ module lisvo_model #(
         return low + (high - low) * share;
     endfunction
 
-    function automatic int freq_index(input real f);
+    localparam int FREQUENCY = 0;
+    localparam int TUNE      = 1;
+    localparam int GATE      = 2;
+
+    function automatic real axis_point(input int axis, input int i);
+        case (axis)
+            FREQUENCY: return freq_hz[i];
+            TUNE:      return tune_v[i];
+            default:   return gate_v[i];
+        endcase
+    endfunction
+
+    function automatic int axis_points(input int axis);
+        case (axis)
+            FREQUENCY: return FREQUENCIES;
+            TUNE:      return TUNE_POINTS;
+            default:   return GATE_POINTS;
+        endcase
+    endfunction
+
+    function automatic int axis_index(input int axis, input real x);
         int index;
         index = 0;
-        while (index < FREQUENCIES - 2 && f > freq_hz[index + 1])
+        while (index < axis_points(axis) - 2 && x > axis_point(axis, index + 1))
             index++;
         return index;
     endfunction
 
-    function automatic int tune_index(input real v);
-        int index;
-        index = 0;
-        while (index < TUNE_POINTS - 2 && v > tune_v[index + 1])
-            index++;
-        return index;
-    endfunction
-
-    function automatic int gate_index(input real v);
-        int index;
-        index = 0;
-        while (index < GATE_POINTS - 2 && v > gate_v[index + 1])
-            index++;
-        return index;
-    endfunction
-
-    function automatic real freq_share(input real f, input int index);
-        return (f - freq_hz[index]) / (freq_hz[index + 1] - freq_hz[index]);
-    endfunction
-
-    function automatic real tune_share(input real v, input int index);
-        return (v - tune_v[index]) / (tune_v[index + 1] - tune_v[index]);
+    function automatic real axis_share(input int axis, input real x, input int index);
+        return (x - axis_point(axis, index))
+               / (axis_point(axis, index + 1) - axis_point(axis, index));
     endfunction
 
     // ------------------------------------------------------------------------
@@ -171,26 +172,26 @@ module lisvo_model #(
 
     function automatic real coils_l(input real f);
         int n;
-        n = freq_index(f);
-        return mix(l_diff[n], l_diff[n + 1], freq_share(f, n));
+        n = axis_index(FREQUENCY, f);
+        return mix(l_diff[n], l_diff[n + 1], axis_share(FREQUENCY, f, n));
     endfunction
 
     function automatic real coils_g(input real f);
         int n;
-        n = freq_index(f);
-        return mix(g_coils[n], g_coils[n + 1], freq_share(f, n));
+        n = axis_index(FREQUENCY, f);
+        return mix(g_coils[n], g_coils[n + 1], axis_share(FREQUENCY, f, n));
     endfunction
 
     function automatic real bank_c(input int b, input real f);
         int n;
-        n = freq_index(f);
-        return mix(c_bank[b][n], c_bank[b][n + 1], freq_share(f, n));
+        n = axis_index(FREQUENCY, f);
+        return mix(c_bank[b][n], c_bank[b][n + 1], axis_share(FREQUENCY, f, n));
     endfunction
 
     function automatic real bank_g(input int b, input real f);
         int n;
-        n = freq_index(f);
-        return mix(g_bank[b][n], g_bank[b][n + 1], freq_share(f, n));
+        n = axis_index(FREQUENCY, f);
+        return mix(g_bank[b][n], g_bank[b][n + 1], axis_share(FREQUENCY, f, n));
     endfunction
 
     // ------------------------------------------------------------------------
@@ -205,35 +206,35 @@ module lisvo_model #(
         real gate_part;
         real freq_part;
         real corner [0:1][0:1];
-        t = tune_index(tune);
-        g = gate_index(gate);
-        n = freq_index(f);
-        gate_part = (gate - gate_v[g]) / (gate_v[g + 1] - gate_v[g]);
-        freq_part = freq_share(f, n);
+        t = axis_index(TUNE, tune);
+        g = axis_index(GATE, gate);
+        n = axis_index(FREQUENCY, f);
+        gate_part = axis_share(GATE, gate, g);
+        freq_part = axis_share(FREQUENCY, f, n);
         for (int dt = 0; dt < 2; dt++)
             for (int dg = 0; dg < 2; dg++)
                 corner[dt][dg] = mix(c_var[t + dt][g + dg][n], c_var[t + dt][g + dg][n + 1],
                                      freq_part);
         return mix(mix(corner[0][0], corner[0][1], gate_part),
-                   mix(corner[1][0], corner[1][1], gate_part), tune_share(tune, t));
+                   mix(corner[1][0], corner[1][1], gate_part), axis_share(TUNE, tune, t));
     endfunction
 
     function automatic real varactor_share(input real tune);
         int t;
-        t = tune_index(tune);
-        return mix(k_gate[t], k_gate[t + 1], tune_share(tune, t));
+        t = axis_index(TUNE, tune);
+        return mix(k_gate[t], k_gate[t + 1], axis_share(TUNE, tune, t));
     endfunction
 
     function automatic real varactor_g(input real tune, input real f);
         int  t;
         int  n;
         real freq_part;
-        t = tune_index(tune);
-        n = freq_index(f);
-        freq_part = freq_share(f, n);
+        t = axis_index(TUNE, tune);
+        n = axis_index(FREQUENCY, f);
+        freq_part = axis_share(FREQUENCY, f, n);
         return mix(mix(g_var[t][n], g_var[t][n + 1], freq_part),
                    mix(g_var[t + 1][n], g_var[t + 1][n + 1], freq_part),
-                   tune_share(tune, t));
+                   axis_share(TUNE, tune, t));
     endfunction
 
     // C_eff = (1/pi) * integral over one period of C(k A cos(theta)) sin^2(theta),

@@ -51,6 +51,12 @@ Verilog behind kit standard cells on vddl.
 | Buffer | `spice/buffer.spice` | npn13G2 emitter followers on the base taps, 2.5 mA per side |
 | Calibration logic | `spice/cal_logic.spice`, `rtl/cal_fsm.sv` | SAR FSM behind kit cells and bridges of 50 ps edges |
 | Macro | `spice/lisvo_analog.spice`, `spice/lisvo_top.spice` | the blocks with the runs between them, and the FSM |
+| Real-number model | `rtl/lisvo_model.sv` | band, code and vtune to frequency, amplitude and the comparator's answer |
+| FSM flow | `flow/` | the stock OpenROAD flow of ihp-sg13g2 for `cal_fsm` at 250 MHz |
+
+The datasheet (`doc/datasheet.rst`) gives the macro's pins, operating
+conditions, characteristics, calibration timing, phase-noise shares and
+layout in one place.
 
 ## 2 Ports
 
@@ -159,7 +165,8 @@ Drawn core document gives the array map and the checks.
 
 The project needs the tools of the `chip` machine image: ngspice 45 with
 d_cosim, Icarus Verilog 13, Yosys with read_slang, KLayout, Magic, Netgen,
-Python 3.11 and the IHP SG13G2 kit in `$PDK_ROOT`. It also needs `signoff`,
+OpenROAD and OpenSTA with OpenROAD-flow-scripts in `$FLOW_HOME`, Python 3.11
+and the IHP SG13G2 kit in `$PDK_ROOT`. It also needs `signoff`,
 the project's sign-off command, which runs every bench at the corners of the
 locked limits files and holds each figure to the specification. Only its
 last line, SIGNOFF PASS, is signed off. A run that ends SIGNOFF OPEN has
@@ -183,7 +190,11 @@ cores but one and the others beside it. CI runs the same through `.ci/run`.
 While designing, one bench at one corner runs with
 `signoff sim signoff/lisvo.toml BENCH --corner tt`. `make -k -j5 crossings`
 runs each block's shortest bench at the crossings of the corners, outside CI
-(Crossings document).
+(Crossings document). `make flow` runs the FSM through the OpenROAD flow by
+hand. `make model-cases` writes the model's parameter sets at the three
+corners into `tests/cases/model`, where the logic bench reads them, and
+`make model-records` runs the calibration on the model over offset draws at
+the corners and crossings (Real-number model document).
 
 ## 6 Benches and run times
 

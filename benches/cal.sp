@@ -74,7 +74,22 @@ option noinit
 * transient stopped.
 option method=trap reltol=1e-4
 
-tran 0.4p 37n 0 0.4p
+* KLU solves the matrix, as it gives the default solver's waveforms in less
+* time. It would break .noise, which this deck does not run.
+option klu
+
+* trtol stays at its default of 7. The co-simulated FSM would make ngspice
+* cut it to 1, which rejects one tank step in six and shortens the others.
+set xtrtol=7
+
+* Measured vectors only
+save done vddl code0 code1 code2 code3 code4
+save outp outn vcc_s vddl_s vcc#branch vddl#branch
+save xdut.xana.c1 xdut.xana.c2 xdut.xana.tail
+
+* The step is held to 0.5 ps, 30 a period. It moves the calibrated amplitude
+* by under 1 mV from a step of 0.4 ps.
+tran 0.4p 37n 0 0.5p
 
 * Calibration time
 let done_level = v(done) - 0.5 * v(vddl)
@@ -141,5 +156,10 @@ let code = code + 4 * floor(code_2 / logic_high + 0.5)
 let code = code + 8 * floor(code_3 / logic_high + 0.5)
 let code = code + 16 * floor(code_4 / logic_high + 0.5)
 echo "code = $&code"
+
+* Waveforms for the datasheet's calibration plot
+set wr_singlescale
+set wr_vecnames
+wrdata cal_wave.txt v(xdut.xana.c1) v(xdut.xana.c2) v(code0) v(code1) v(code2) v(code3) v(code4) v(done) v(vddl)
 .endc
 .end

@@ -74,7 +74,20 @@ option noinit
 * transient stopped.
 option method=trap reltol=1e-4
 
-tran 0.4p 4.5n 0 0.4p
+* KLU solves the matrix, as it gives the default solver's waveforms in less
+* time. It would break .noise, which this deck does not run.
+option klu
+
+* trtol stays at its default of 7. The co-simulated FSM would make ngspice
+* cut it to 1, which rejects one tank step in six and shortens the others.
+set xtrtol=7
+
+* Measured vectors only
+save xdut.xana.xdac.gref xdut.xana.c1
+
+* The step is held to 0.5 ps, 30 a period. The output step of 0.4 ps stays
+* the grid that linearize gives.
+tran 0.4p 4.5n 0 0.5p
 
 * Gate line settling after the ramp
 * The last crossing of 98 % counts, so that ringing of the line is included.

@@ -199,4 +199,28 @@ the Real-number model document.
 11 Limits and open items
 ========================
 
-OPEN
+The items below are not met and stand in ``signoff/pending`` with their
+reasons. None of them is yet backed by three recorded attempts, so the macro
+is not released.
+
+=========================  ===============================  ==============================
+Item                       Best figure                      State
+=========================  ===============================  ==============================
+code_step_band0            19.8 mV against 12 mV, fast      first attempt; a DAC with finer
+                                                            steps at its low end is next
+code_step_band7            21.0 mV against 12 mV, fast      first attempt, as above
+crossing_slow_hot          no start at code 16 in band 7;   a tail reference that rises
+                           0.355 V at code 31 in band 0;    with temperature and a wider
+                           top band 62.53 GHz               tuning span, not built
+crossing_ss_bcs_band_low   lowest band 58.07 GHz against    larger bank steps, not built
+                           57.0 GHz
+extraction_resistor_body   0.47 fF a resistor body left     the sign-off tool's extraction
+                           off the resistors' terminals
+=========================  ===============================  ==============================
+
+The code-step rows are the project's own and bound one code's step of the
+tank amplitude. The calibrated amplitude itself stays within 5 % of 0.40 V on
+transistors at the three corners (section 5), and on the model within 10 %
+in every offset draw at the corners (Real-number model document, section 5).
+The two crossings lie outside the three corners of section 4, and the
+Crossings document gives their runs.

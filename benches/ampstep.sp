@@ -1,5 +1,5 @@
 * ----------------------------------------------------------------------------
-* ampstep.sp   tank amplitude per tail code in bands 0 and 7
+* ampstep.sp   tank amplitude per tail code in one band
 * ----------------------------------------------------------------------------
 
 .include ../spice/lisvo_analog.spice
@@ -56,6 +56,7 @@ xcmpwire cmp_b    0        cparasitic   c=2f
 
 .param band_sel = 0
 .param code_sel = 0
+.csparam band_now = {band}
 
 * ----------------------------------------------------------------------------
 * Tank seed
@@ -74,129 +75,115 @@ option noinit
 * and reads the amplitude at code 0 4% low.
 option method=trap reltol=1e-3
 
+* KLU and the measured vector only, for run time
+option klu
+save v(xdut.c1)
+
 * ----------------------------------------------------------------------------
 * Codes and results
 * ----------------------------------------------------------------------------
+* One band a run, from the rows' band.
 
 * Adjacent pairs across both carries
 compose codes values 0 1 7 8 15 16 23 24 30 31
 
-* Band 0 in slots 0 to 9, band 7 in 10 to 19
-let amps       = vector(20) * 0
-let failed     = vector(2) * 0
+let amps       = vector(10) * 0
+let failed     = 0
 let settle_max = 0
-let pass       = 0
+let band       = band_now
+set band_name  = $&band
+alterparam band_sel = $&band
 
 * ----------------------------------------------------------------------------
-* Amplitude per band and code
+* Amplitude per code
 * ----------------------------------------------------------------------------
 
-while pass < 2
-  let band = 7 * pass
-  alterparam band_sel = $&band
-  let slot = 0
-  while slot < 10
-    let code = codes[slot]
-    alterparam code_sel = $&code
-    reset
-    tran 0.4p 1.0n 0 0.4p
+let slot = 0
+while slot < 10
+  let code = codes[slot]
+  alterparam code_sel = $&code
+  reset
+  tran 0.4p 1.0n 0 0.4p
 
 * Read the swing from 0.6 ns, when the kicked tank has settled, and compare
 * the window's halves to show what settling is left. Preset each measure to
 * -1, because a failed measure keeps any earlier value.
-    let swing       = -1
-    let swing_early = -1
-    let swing_late  = -1
-    meas tran swing       pp v(xdut.c1) from=0.6n to=1.0n
-    meas tran swing_early pp v(xdut.c1) from=0.6n to=0.8n
-    meas tran swing_late  pp v(xdut.c1) from=0.8n to=1.0n
-    let amp   = -1
-    let drift = 0
-    if swing > 0
-      if swing_early > 0
-        if swing_late > 0
-          let amp   = swing / 2
-          let drift = 500 * abs(swing_late - swing_early)
-        end
+  let swing       = -1
+  let swing_early = -1
+  let swing_late  = -1
+  meas tran swing       pp v(xdut.c1) from=0.6n to=1.0n
+  meas tran swing_early pp v(xdut.c1) from=0.6n to=0.8n
+  meas tran swing_late  pp v(xdut.c1) from=0.8n to=1.0n
+  let amp   = -1
+  let drift = 0
+  if swing > 0
+    if swing_early > 0
+      if swing_late > 0
+        let amp   = swing / 2
+        let drift = 500 * abs(swing_late - swing_early)
       end
     end
-    set measured = "$&amp"
-    set drifted  = "$&drift"
+  end
+  set measured = "$&amp"
+  set drifted  = "$&drift"
 
 * Results are kept in the constants plot, which outlives each transient.
-    destroy all
-    let amps[10 * pass + slot] = $measured
-    if $measured < 0
-      let failed[pass] = 1
-    end
-    if $drifted > settle_max
-      let settle_max = $drifted
-    end
-    set band_name = $&band
-    set code_name = $&code
-    echo "amp_b{$band_name}_c{$code_name}_v = $measured"
-    let slot = slot + 1
+  destroy all
+  let amps[slot] = $measured
+  if $measured < 0
+    let failed = 1
   end
-  let pass = pass + 1
+  if $drifted > settle_max
+    let settle_max = $drifted
+  end
+  set code_name = $&code
+  echo "amp_b{$band_name}_c{$code_name}_v = $measured"
+  let slot = slot + 1
 end
 
 * ----------------------------------------------------------------------------
 * Steps between adjacent codes
 * ----------------------------------------------------------------------------
 
-let steps = vector(2) * 0
-let pass  = 0
-while pass < 2
-  let band = 7 * pass
-  set band_name = $&band
-  let pair = 0
-  while pair < 5
+let step_max = 0
+let pair     = 0
+while pair < 5
 
 * Step per pair
-    let low  = amps[10 * pass + 2 * pair]
-    let high = amps[10 * pass + 2 * pair + 1]
-    let step = 1000 * (high - low)
-    if failed[pass] > 0
-      let step = -1
-    end
-    let code_low  = codes[2 * pair]
-    let code_high = codes[2 * pair + 1]
-    set low_name  = $&code_low
-    set high_name = $&code_high
-    echo "step_b{$band_name}_c{$low_name}_c{$high_name}_mv = $&step"
+  let low  = amps[2 * pair]
+  let high = amps[2 * pair + 1]
+  let step = 1000 * (high - low)
+  if failed > 0
+    let step = -1
+  end
+  let code_low  = codes[2 * pair]
+  let code_high = codes[2 * pair + 1]
+  set low_name  = $&code_low
+  set high_name = $&code_high
+  echo "step_b{$band_name}_c{$low_name}_c{$high_name}_mv = $&step"
 
 * Largest by magnitude
-    if abs(step) > steps[pass]
-      let steps[pass] = abs(step)
-    end
-    let pair = pair + 1
+  if abs(step) > step_max
+    let step_max = abs(step)
   end
-  if failed[pass] > 0
-    let steps[pass] = -1
-  end
-  let pass = pass + 1
+  let pair = pair + 1
 end
 
 * ----------------------------------------------------------------------------
 * Figures
 * ----------------------------------------------------------------------------
 
-let figure = steps[0]
-echo "step_max_b0_mv = $&figure"
-let figure = steps[1]
-echo "step_max_b7_mv = $&figure"
-let figure = amps[0]
-echo "amp_code0_b0_v = $&figure"
-let figure = amps[5]
-echo "amp_code16_b0_v = $&figure"
-let figure = amps[15]
-echo "amp_code16_b7_v = $&figure"
-let figure = amps[19]
-echo "amp_code31_b7_v = $&figure"
-let figure = settle_max
-if failed[0] + failed[1] > 0
-  let figure = -1
+if failed > 0
+  let step_max   = -1
+  let settle_max = -1
 end
-echo "settle_max_mv = $&figure"
+echo "step_max_b{$band_name}_mv = $&step_max"
+let figure = amps[0]
+echo "amp_code0_b{$band_name}_v = $&figure"
+let figure = amps[5]
+echo "amp_code16_b{$band_name}_v = $&figure"
+let figure = amps[9]
+echo "amp_code31_b{$band_name}_v = $&figure"
+echo "settle_max_mv = $&settle_max"
 .endc
 .end

@@ -66,6 +66,10 @@ option noinit
 * 0.2 % of gear at 1e-4 in 0.6 of the time. Gear damps the tank numerically.
 option method=trap reltol=1e-3
 
+* KLU and the measured vectors only, for run time
+option klu
+save v(xdut.c1) v(xdut.c2)
+
 let lows   = vector(8) * 0
 let highs  = vector(8) * 0
 let failed = 0

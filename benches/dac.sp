@@ -49,6 +49,9 @@ xdac     tail  iref  nbias  code0  code1  code2  code3  code4
 set num_threads=1
 option noinit
 
+* KLU, because the array's units are each their own devices here
+option klu
+
 * ----------------------------------------------------------------------------
 * Current per code
 * ----------------------------------------------------------------------------

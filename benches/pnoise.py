@@ -145,7 +145,8 @@ def transient_deck(title, header, netlist, band, code, vtune, vectors, runs,
     # the steady peak and the tank reaches its swing within ten periods.
     lines += [f".ic v(xdut.c1)={{vdd - 0.002 + {SEED_VOLTAGE}}} "
               f"v(xdut.c2)={{vdd - 0.002 - {SEED_VOLTAGE}}}", "",
-              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+              ".control", "set num_threads=1", "option klu", "set wr_singlescale",
+              "set wr_vecnames",
               "save " + " ".join(vectors)]
     for index, (output, height) in enumerate(runs.items()):
         if index or height:

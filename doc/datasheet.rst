@@ -104,7 +104,86 @@ outside CI and recorded in the Crossings document.
 5 Characteristics
 =================
 
-RESULTS
+The characteristics below come from the CI run of commit RUNCOMMIT on a clean
+clone, which ran ``signoff run`` whole on each configuration of
+``signoff/`` at the three corners of section 4. The source column says
+whether a figure comes from transistors with the extracted core (the pair,
+bank and DAC from their extracted layout, every other block from its
+schematic with estimated wire loads), from transistors of schematic blocks
+alone, from the real-number model, from the logic's own tools, or is an
+estimate. Each limit is the specification's, except the rows marked as the
+project's own.
+
+===================  ==========================  ===============  ==============  ===========  ===========
+Row                  Limit                       Worst            Where           Source       Status
+===================  ==========================  ===============  ==============  ===========  ===========
+band_low             at most 57.0 GHz            55.72 GHz        fast            extracted    met
+band_high            at least 63.0 GHz           64.62 GHz        slow            extracted    met
+band_overlap         at least 20 %               33.9 %           fast            extracted    met
+main_typical         0.36 to 0.44 V              0.396 V          tt, band 0      extracted    met
+amplitude            0.36 to 0.44 V              0.417 V          slow, band 7    extracted    met
+amplitude_stretch    0.38 to 0.42 V              0.417 V          slow, band 7    extracted    met, stretch
+cal_time             at most 40 ns               32.17 ns         slow, band 7    extracted    met
+vce_peak             at most 1.5 V               1.315 V          slow, band 7    extracted    met
+buffer_swing         at least 300 mVpp           358.9 mVpp       slow, band 0    extracted    met
+power                at most 30 mW               20.94 mW         tt, band 7      extracted    met
+startup              at most 3.0 ns              1.893 ns         slow, band 7    extracted    met
+offset               sigma at most 4.0 mV        2.10 mV          tt, 30 samples  schematic    met
+phase_noise          at most -100 dBc/Hz         -106.1 dBc/Hz    tt, band 7      estimate     met
+phase_noise_stretch  at most -106 dBc/Hz         -106.1 dBc/Hz    tt, band 7      estimate     met, stretch
+model_frequency      at most 1 %                 0.59 %           fast            model        met
+logic_bench          no failed check             0 of 8673        three sets      logic        met
+logic_reset          no unknown output           0                three sets      logic        met
+logic_setup          slack at least 0 ns         0.098 ns         slow Liberty    flow         met
+logic_hold           slack at least 0 ns         0.054 ns         fast Liberty    flow         met
+logic_routing        no violation                0                                flow         met
+===================  ==========================  ===============  ==============  ===========  ===========
+
+The project's own rows guard findings of the design review and the drawn
+core. They are listed in the following table, with the core's rows from its
+own configuration on Magic's extraction of each cell, and the two rows kept
+from the crossing of slow MOS with best-case passives.
+
+========================  ========================  ==============  ===============  ===========  ===========
+Row                       Limit                     Worst           Where            Source       Status
+========================  ========================  ==============  ===============  ===========  ===========
+detector_headroom         at least 0.4 V            0.464 V         slow             schematic    met
+detector_settle           at most 2.5 ns            1.215 ns        tt               schematic    met
+detector_decision         at most 2.0 ns            1.319 ns        fast             schematic    met
+gate_line                 at most 0.5 ns            0.081 ns        slow, band 2     extracted    met
+code_step_band0           at most 12 mV             19.8 mV         fast             extracted    missed
+code_step_band7           at most 12 mV             21.0 mV         fast             extracted    missed
+code0_amplitude           at most 0.40 V            0.196 V         fast             extracted    met
+model_band_low            at most 57.0 GHz          55.72 GHz       fast             model        met
+model_band_high           at least 63.0 GHz         64.95 GHz       slow             model        met
+model_band_overlap        at least 20 %             39.2 %          slow             model        met
+pair_conductance          at least 5.0 mS           5.88 mS         fast             extracted    met
+bank_q                    at least 3.0              3.64            slow             extracted    met
+bank_steps                at most 10 %              5.17 %          slow             extracted    met
+dac_dnl                   at most 0.5 LSB           0.277 LSB       tt, 30 samples   extracted    met
+detector_decision_ss_bcs  at most 2.0 ns            1.805 ns        ss_bcs           schematic    met
+detector_settle_ss_bcs    at most 2.5 ns            0.346 ns        ss_bcs           schematic    met
+========================  ========================  ==============  ===============  ===========  ===========
+
+The phase noise of the same run is -107.6 and -106.1 dBc/Hz at the typical
+corner in bands 0 and 7, -109.3 and -108.4 dBc/Hz at the slow corner and
+-107.7 and -108.3 dBc/Hz at the fast corner. The FSM draws about 0.23 mW
+from vddl at the slow corner by the flow's power report (``make flow``,
+default switching activity), which the transistor power row does not hold,
+because the co-simulated FSM draws no current.
+
+Four faults, each a slip that a designer could make, are planted in copies
+of the project by the sign-off run, and each fails its row. They are listed
+in the following table.
+
+========================================  ===================================  ======================
+Patch                                     Slip                                 Row that fails
+========================================  ===================================  ======================
+``tests/faults/detector_tail.patch``      hold-node tail drawn a tenth wide    detector_settle
+``tests/faults/varactor_width.patch``     varactor given one finger's width    model_band_overlap
+``tests/faults/bank_bit2_size.patch``     bit 2 drawn with bit 1's capacitor   LVS of band_bank
+``tests/faults/fsm_decision_sense.patch`` comparator's sense swapped in FSM    logic_bench
+========================================  ===================================  ======================
 
 6 Calibration
 =============

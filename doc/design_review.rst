@@ -74,7 +74,14 @@ Rows of the project's own configuration are named as ``bench.figure``.
      - The bench run times exceeded 120 minutes of CI on 2 cores.
      - serious
      - Oscillator decks start near steady amplitude, the pnoise search runs
-       on the core alone, and each bench's minutes are recorded.
+       on the core alone, and each bench's minutes are recorded. The
+       model-moving fault reruns the model bench, about 3 minutes a corner,
+       and not the bands bench. The cal and startup decks solve with KLU,
+       keep the transient's truncation tolerance at its default while the
+       FSM is co-simulated, save only their measured vectors and step at
+       0.5 ps. Run side by side with ``signoff sim`` at the typical corner,
+       the old and new cal decks took 15.3 and 8.0 minutes in band 0 and
+       16.2 and 9.8 minutes in band 7.
      - The run table of the README and the CI log.
    * - R8
      - 100 uA charging the DAC gate line took 2.5 to 4 ns, and a seed at

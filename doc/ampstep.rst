@@ -25,9 +25,10 @@ oscillation. Each point is a 1 ns transient with steps of at most 0.4 ps and
 trapezoidal integration. The amplitude is read from 0.6 to 1.0 ns, and the
 two halves of that window are compared to show the settling that is left.
 
-The codes simulated are 0, 1, 7, 8, 15, 16, 23, 24, 30 and 31, in band 0 and
-in band 7. Steps are taken within each pair, so the carries into bits 3 and 4
-are covered, but steps between codes that were not simulated are not.
+The codes simulated are 0, 1, 7, 8, 15, 16, 23, 24, 30 and 31, in one band a
+run, band 0 and band 7 taken from the rows. Steps are taken within each pair,
+so the carries into bits 3 and 4 are covered, but steps between codes that
+were not simulated are not.
 
 2 Figures
 =========
@@ -40,12 +41,10 @@ Figure               Unit Meaning
 ==================== ==== ===================================================
 amp_bB_cC_v          V    amplitude in band B at code C
 step_bB_cL_cH_mv     mV   amplitude at code H less amplitude at code L
-step_max_b0_mv       mV   largest step in band 0, by magnitude
-step_max_b7_mv       mV   largest step in band 7, by magnitude
-amp_code0_b0_v       V    amplitude at code 0 in band 0
-amp_code16_b0_v      V    amplitude at code 16 in band 0
-amp_code16_b7_v      V    amplitude at code 16 in band 7
-amp_code31_b7_v      V    amplitude at code 31 in band 7
+step_max_bB_mv       mV   largest step in band B, by magnitude
+amp_code0_bB_v       V    amplitude at code 0 in band B
+amp_code16_bB_v      V    amplitude at code 16 in band B
+amp_code31_bB_v      V    amplitude at code 31 in band B
 settle_max_mv        mV   largest change of amplitude between window halves
 ==================== ==== ===================================================
 
@@ -53,7 +52,7 @@ settle_max_mv        mV   largest change of amplitude between window halves
 ==================
 
 The figures below come from the sign-off run named in the README's results,
-on the extracted core, one run a corner. The steps within each pair of codes
+on the extracted core, one run a corner and band. The steps within each pair of codes
 are listed in the following table, in mV.
 
 ========= ======== ======== ======== ======== ======== ========

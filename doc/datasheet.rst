@@ -104,7 +104,7 @@ outside CI and recorded in the Crossings document.
 5 Characteristics
 =================
 
-The characteristics below come from the CI run of commit RUNCOMMIT on a clean
+The characteristics below come from the CI run of commit 0966543 on a clean
 clone, which ran ``signoff run`` whole on each configuration of
 ``signoff/`` at the three corners of section 4. The source column says
 whether a figure comes from transistors with the extracted core (the pair,
@@ -203,23 +203,23 @@ returns the code to 16.
 6.2 Timing
 ----------
 
-The timing of the search is given in the following table. The worst
-transistor figure is the cal_time row of section 5.
+The timing of the search is given in the following table. The answer time
+is the detector_decision row's worst, and en to done spans the six cal runs
+of section 5, against a limit of 40 ns.
 
 =============================================  ==========  ==========
 Quantity                                       Min         Max
 =============================================  ==========  ==========
 Clock period                                   4 ns        4 ns
 en to the first decision                       12 ns       16 ns
-Code change to the comparator's answer                     2.0 ns
-en to done, on the model, any clock phase                  30.9 ns
-en to done, on transistors                                 40 ns
+Code change to the comparator's answer                     1.32 ns
+en to done, on transistors                     32.11 ns    32.17 ns
 en falling to code 16                          8 ns        12 ns
 =============================================  ==========  ==========
 
 The calibration transient below is the cal bench at the typical corner in
-band 7, drawn by ``tools/plot_calibration.py`` from the run named under the
-plot. The tank starts at 0.50 V at code 16, and the search settles at
+band 7 of the CI run of section 5, drawn by ``tools/plot_calibration.py``
+from the run folder named under the plot. The tank starts at 0.50 V at code 16, and the search settles at
 code 9 and 0.40 V.
 
 .. image:: calibration.png
@@ -227,8 +227,9 @@ code 9 and 0.40 V.
 7 Tuning
 ========
 
-Each band tunes over vtune 0.2 to 1.2 V, and the bands are drawn at code 16
-below for the three corners by ``tools/plot_bands.py`` (README, section 3).
+Each band tunes over vtune 0.2 to 1.2 V, and the bands of the CI run of
+section 5 are drawn at code 16 below for the three corners by
+``tools/plot_bands.py``.
 The real-number model gives each band's whole tuning curve, and its
 coverage is listed in the Real-number model document, section 4.
 
@@ -241,12 +242,34 @@ The phase noise at 10 MHz offset is an estimate, because ngspice has no
 periodic noise analysis. It combines an impulse-sensitivity function from
 transient kicks with .noise densities at the operating point, and adds the
 frequency modulation of the tail, the varactor gates and vtune (Phase noise
-estimate, section 1). The share of each source in the worst run is plotted
-below by ``tools/plot_phase_noise.py``. The tail current's frequency
+estimate, section 1). The share of each source in the worst run of the CI run
+of section 5 is plotted below by ``tools/plot_phase_noise.py``. The tail current's frequency
 modulation is the largest share, followed by the tail's own noise through
 the ISF, the pair's base resistances and the coils.
 
 .. image:: phase_noise_shares.png
+
+The shares of the worst run, -106.1 dBc/Hz at the typical corner in band 7,
+are grouped in the following table.
+
+==========================================  =========  ==========================
+Source                                      Share      Path
+==========================================  =========  ==========================
+Tail current at 10 MHz (fm_tail)            41.3 %     frequency modulation
+Pair base resistances (rb_q1, rb_q2)        17.2 %     ISF
+Varactor gate resistors (fm_gate1, 2)       12.2 %     frequency modulation
+Tail current near 2 f0 (tail)               8.9 %      ISF
+Pair collector shot noise (ic_q1, ic_q2)    7.7 %      ISF
+Coils                                       6.5 %      ISF
+Band bank                                   3.1 %      ISF
+Varactor channel                            1.4 %      ISF
+vtune source (fm_vtune)                     0.7 %      frequency modulation
+Pair rest, buffer, other blocks             0.9 %      ISF
+==========================================  =========  ==========================
+
+The tail current's noise at 10 MHz moves the frequency through the pair's
+capacitance, which changes with the tail current by 0.23 GHz/mA in that
+run.
 
 9 Layout
 ========

@@ -78,7 +78,7 @@ The ports of `lisvo_top` are listed in the following table.
 
 ## 3 Results
 
-Every figure below was made by the CI run of commit 17542a0 on a clean
+Every figure below was made by the CI run of commit 0966543 on a clean
 clone (`bash .ci/run` with an empty HOME), which ran `signoff run` on each
 configuration of `signoff/` at the typical (tt, 1.50 V, 27 C), slow (ss,
 1.43 V, -40 C, worst-case passives and HBTs) and fast (ff, 1.57 V, 105 C,
@@ -87,45 +87,57 @@ DAC) is simulated from its extracted layout in every bench that holds it,
 and the other blocks from their schematics with estimated wire loads. A
 figure of a bench that holds the core is marked as from the extracted
 layout. The detector and comparator are not part of the drawn core, so
-their rows are marked as from the schematic. The table gives each row's
-worst value over the corners and the bands it is run at. Rows listed as
-missed stand in `signoff/pending` with their reason. The rows named
-`detector_*`, `gate_line` and `code_*` are the project's own, from the
-design review, and the two rows at the ss_bcs crossing (ss, 1.43 V, -40 C,
-best-case passives and HBTs) come from `signoff/lisvo_crossing_rows.toml`.
+their rows are marked as from the schematic. Model rows come from the
+real-number model fitted at each corner, and logic rows from Icarus and the
+OpenROAD flow. The table gives each row's worst value over the corners and
+the bands it is run at. Rows listed as missed stand in `signoff/pending`
+with their reason. The rows named `detector_*`, `gate_line`, `code_*` and
+`model_band_*` are the project's own, and the two rows at the ss_bcs
+crossing (ss, 1.43 V, -40 C, best-case passives and HBTs) come from
+`signoff/lisvo_crossing_rows.toml`.
 
-| Row | Figure | Limit | Worst value | Where | Source | Status |
-|---|---|---|---|---|---|---|
-| band_low | bands.f_low_ghz | at most 57.0 GHz | 55.72 | fast | extracted | met |
-| band_high | bands.f_high_ghz | at least 63.0 GHz | 64.62 | slow | extracted | met |
-| band_overlap | bands.overlap_min_pct | at least 20.0 % | 33.94 | fast | extracted | met |
-| main_typical | cal.amp_v | 0.36 to 0.44 V | 0.3967 | tt band=0 | extracted | met |
-| amplitude | cal.amp_v | 0.36 to 0.44 V | 0.4164 | slow band=7 | extracted | met |
-| amplitude_stretch | cal.amp_v | 0.38 to 0.42 V | 0.4164 | slow band=7 | extracted | stretch, met |
-| cal_time | cal.t_cal_ns | at most 40.0 ns | 32.17 | slow band=0 | extracted | met |
-| vce_peak | cal.vce_peak_v | at most 1.5 V | 1.315 | slow band=7 | extracted | met |
-| buffer_swing | cal.buf_vpp_mv | at least 300.0 mV | 358.8 | slow band=0 | extracted | met |
-| power | cal.power_mw | at most 30.0 mW | 20.92 | tt band=7 | extracted | met |
-| startup | startup.t_osc_ns | at most 3.0 ns | 1.868 | slow band=7 | extracted | met |
-| offset | offset.trip_mv | at most 4.0 mV | 2.097 | tt, sigma of 30 samples | schematic | met |
-| detector_headroom | detstep.tail_headroom_v | at least 0.4 V | 0.4645 | slow | schematic | met |
-| detector_settle | detstep.settle_ns | at most 2.5 ns | 1.215 | tt | schematic | met |
-| detector_decision | detstep.decide_ns | at most 2.0 ns | 1.319 | fast | schematic | met |
-| gate_line | startup.gate_settle_ns | at most 0.5 ns | 0.0810 | slow band=2 | extracted | met |
-| code_step_band0 | ampstep.step_max_b0_mv | at most 12.0 mV | 19.78 | fast | extracted | missed |
-| code_step_band7 | ampstep.step_max_b7_mv | at most 12.0 mV | 21.03 | fast | extracted | missed |
-| code0_amplitude | ampstep.amp_code0_b0_v | at most 0.4 V | 0.1958 | fast | extracted | met |
-| phase_noise | pnoise.l10m_dbc | at most -100.0 dBc/Hz | -106.1 | tt band=7 | extracted | met, estimate |
-| phase_noise_stretch | pnoise.l10m_dbc | at most -106.0 dBc/Hz | -106.1 | tt band=7 | extracted | stretch, met, estimate |
-| detector_decision_ss_bcs | detstep.decide_ns | at most 2.0 ns | 1.805 | ss_bcs crossing | schematic | met |
-| detector_settle_ss_bcs | detstep.settle_ns | at most 2.5 ns | 0.3459 | ss_bcs crossing | schematic | met |
+| Row | Limit | Worst value | Where | Source | Status |
+|---|---|---|---|---|---|
+| band_low | at most 57.0 GHz | 55.72 | fast | extracted | met |
+| band_high | at least 63.0 GHz | 64.62 | slow | extracted | met |
+| band_overlap | at least 20.0 % | 33.94 | fast | extracted | met |
+| main_typical | 0.36 to 0.44 V | 0.3965 | tt band=0 | extracted | met |
+| amplitude | 0.36 to 0.44 V | 0.4169 | slow band=7 | extracted | met |
+| amplitude_stretch | 0.38 to 0.42 V | 0.4169 | slow band=7 | extracted | stretch, met |
+| cal_time | at most 40.0 ns | 32.17 | slow band=7 | extracted | met |
+| vce_peak | at most 1.5 V | 1.315 | slow band=7 | extracted | met |
+| buffer_swing | at least 300.0 mV | 358.9 | slow band=0 | extracted | met |
+| power | at most 30.0 mW | 20.94 | tt band=7 | extracted | met |
+| startup | at most 3.0 ns | 1.893 | slow band=7 | extracted | met |
+| offset | sigma at most 4.0 mV | 2.097 | tt, 30 samples | schematic | met |
+| phase_noise | at most -100.0 dBc/Hz | -106.1 | tt band=7 | extracted | met, estimate |
+| phase_noise_stretch | at most -106.0 dBc/Hz | -106.1 | tt band=7 | extracted | stretch, met, estimate |
+| model_frequency | at most 1.0 % | 0.586 | fast | model | met |
+| logic_bench | at most 0 failed | 0 of 8673 checks | three parameter sets | Icarus | met |
+| logic_reset | at most 0 unknown | 0 | three parameter sets | Icarus | met |
+| logic_setup | at least 0 ns | 0.0976 | slow Liberty | OpenROAD | met |
+| logic_hold | at least 0 ns | 0.0543 | fast Liberty | OpenROAD | met |
+| logic_routing | at most 0 | 0 | | OpenROAD | met |
+| detector_headroom | at least 0.4 V | 0.4645 | slow | schematic | met |
+| detector_settle | at most 2.5 ns | 1.215 | tt | schematic | met |
+| detector_decision | at most 2.0 ns | 1.319 | fast | schematic | met |
+| gate_line | at most 0.5 ns | 0.0810 | slow band=2 | extracted | met |
+| code_step_band0 | at most 12.0 mV | 19.78 | fast band=0 | extracted | missed |
+| code_step_band7 | at most 12.0 mV | 21.03 | fast band=7 | extracted | missed |
+| code0_amplitude | at most 0.4 V | 0.1958 | fast band=0 | extracted | met |
+| model_band_low | at most 57.0 GHz | 55.72 | fast | model | met |
+| model_band_high | at least 63.0 GHz | 64.95 | slow | model | met |
+| model_band_overlap | at least 20.0 % | 39.18 | slow | model | met |
+| detector_decision_ss_bcs | at most 2.0 ns | 1.805 | ss_bcs crossing | schematic | met |
+| detector_settle_ss_bcs | at most 2.5 ns | 0.3459 | ss_bcs crossing | schematic | met |
 
 The phase noise is an estimate from .noise densities and an impulse
 sensitivity function taken from transient (Phase noise estimate, section 1).
 The same run gave -107.6 and -106.1 dBc/Hz at the typical corner in bands 0
 and 7, -109.3 and -108.4 dBc/Hz at the slow corner, and -107.7 and
--108.3 dBc/Hz at the fast corner. The worst estimate, -106.1 dBc/Hz, meets
-the -100 dBc/Hz row and the -106 dBc/Hz stretch row.
+-108.3 dBc/Hz at the fast corner. The model's frequency error at the points
+that its fit did not use was 0.32 % at the typical, 0.41 % at the slow and
+0.59 % at the fast corner (Real-number model, section 3).
 
 The drawn core's own rows come from `signoff/lisvo_core.toml` in the same
 run, on Magic's extraction of each cell. They are listed in the following
@@ -138,10 +150,13 @@ table.
 | bank_steps | bank.ratio_error_pct | at most 10.0 % | 5.165 | slow | met |
 | dac_dnl | dac.dnl_lsb | at most 0.5 LSB | 0.2768 | tt, worst of 30 samples | met |
 
-The core's DRC found no violation in any cell, LVS matched all three, and
-the planted layout fault was caught by LVS. The planted detector fault was
-caught by the detector_settle row. The three configurations ended SIGNOFF
-OPEN (`lisvo`, every failure listed in `signoff/pending`), SIGNOFF PASS
+The core's DRC found no violation in any cell and LVS matched all three.
+Each of the four planted faults was caught: the detector's hold tail at a
+tenth of its width by detector_settle, the varactor at a ninth of its width
+by model_band_overlap (the model's bands then leave gaps), bank bit 2 drawn
+with bit 1's capacitor by LVS, and the FSM with the comparator's sense
+swapped by the logic bench. The three configurations ended SIGNOFF OPEN
+(`lisvo`, every failure listed in `signoff/pending`), SIGNOFF PASS
 (`lisvo_core`) and SIGNOFF PASS (`lisvo_crossing_rows`).
 
 The band coverage of the same run is plotted below by `tools/plot_bands.py`
@@ -204,31 +219,37 @@ on 8 cores and the other configurations on one core each beside them.
 
 | Configuration | Bench | Kind | Runs | Minutes per run, mean | Minutes per run, longest |
 |---|---|---|---|---|---|
-| lisvo | cal | deck, whole macro with the FSM, about 37 ns | 6 | 17.8 | 20.6 |
-| lisvo | startup | deck, supply ramp at the first code, 4.5 ns | 24 | 1.9 | 2.5 |
-| lisvo | pnoise | command, search, kicks, .noise, sensitivities | 6 | 4.7 | 5.1 |
-| lisvo | bands | deck, 8 bands at vtune 0.2 and 1.2 V | 3 | 5.7 | 6.4 |
-| lisvo | ampstep | deck, amplitude at 20 band and code points | 3 | 5.0 | 5.3 |
-| lisvo | offset | deck, detector and comparator, mismatch | 30 | 0.6 | 0.8 |
-| lisvo | detstep | deck, 0.2 V down-step of the amplitude | 3 | 0.5 | 0.6 |
-| lisvo_core | dac | deck, 32 codes, mismatch | 30 | 0.9 | 1.6 |
-| lisvo_core | pair | deck, AC at 60 GHz | 3 | 0.5 | 0.6 |
-| lisvo_core | bank | deck, AC at 60 GHz, 4 states | 3 | 0.2 | 0.4 |
-| lisvo_crossing_rows | detstep | deck, as above, at ss_bcs | 1 | 0.7 | 0.7 |
+| lisvo | cal | deck, whole macro with the FSM, about 37 ns | 6 | 10.6 | 11.2 |
+| lisvo | startup | deck, supply ramp at the first code, 4.5 ns | 24 | 1.15 | 1.26 |
+| lisvo | pnoise | command, search, kicks, .noise, sensitivities | 6 | 4.4 | 4.7 |
+| lisvo | bands | deck, 8 bands at vtune 0.2 and 1.2 V | 3 | 5.6 | 6.2 |
+| lisvo | ampstep | deck, amplitude at 10 codes of one band | 6 | 2.8 | 3.3 |
+| lisvo | offset | deck, detector and comparator, mismatch | 30 | 0.62 | 0.72 |
+| lisvo | model | command, block simulations, fit, model, check | 3 | 2.0 | 2.1 |
+| lisvo | flow | command, OpenROAD flow and OpenSTA at two corners | 1 | 2.1 | 2.1 |
+| lisvo | logic | command, FSM on the model, three parameter sets | 1 | 1.2 | 1.2 |
+| lisvo | detstep | deck, 0.2 V down-step of the amplitude | 3 | 0.45 | 0.49 |
+| lisvo_core | dac | deck, 32 codes, mismatch | 30 | 0.87 | 1.28 |
+| lisvo_core | pair | deck, AC at 60 GHz | 3 | 0.16 | 0.23 |
+| lisvo_core | bank | deck, AC at 60 GHz, 4 states | 3 | 0.29 | 0.44 |
+| lisvo_crossing_rows | detstep | deck, as above, at ss_bcs | 1 | 0.67 | 0.67 |
 
-The whole `.ci/run` took 33.8 minutes on 8 cores, of which the macro's
-sign-off run took 33.1 minutes (about 232 core-minutes of runs), over CI's
-aim of 30 minutes. The six cal runs alone take 107 core-minutes, and the
-ampstep runs started last, so the run ended on them; the item stands in
-`signoff/pending`.
+The whole `.ci/run` took 28.4 minutes on 8 cores. The macro's benches took
+23.8 minutes (about 180 core-minutes of runs), and its three planted faults
+then took 3.9 minutes, most of it the model bench rerun at the three
+corners under the varactor fault. The cal and startup decks solve with KLU,
+keep the transient's truncation tolerance at its default while the FSM is
+co-simulated, save only their measured vectors and step at 0.5 ps, which
+took the cal runs from 17.8 to 10.6 minutes on average against the CI run
+of commit 17542a0.
 
 ## 7 Open items
 
-Every row that is not met, every part that is not built yet and every case
-that missed at a crossing stands in `signoff/pending` with its reason. The
-real-number model, the logic's bench and flow, and the planted faults of the
-model and the logic come with later work. The code-step rows are missed on
+Every row that is not met and every case that missed at a crossing stands
+in `signoff/pending` with its reason, and the datasheet lists them with
+their best figures (Datasheet, section 11). The code-step rows are missed on
 their first attempt, and the hot slow-process crossing and the slow-MOS,
-best-case-passive crossing miss rows that the corners meet. Review findings
-and their coverage are kept in the Design review results, and design
-failures met on the way in Design failures and their fixes.
+best-case-passive crossing miss rows that the corners meet. None of them has
+three recorded attempts yet, so no release is cut. Review findings and their
+coverage are kept in the Design review results, and design failures met on
+the way in Design failures and their fixes.

@@ -403,7 +403,23 @@ def fit_capacitance(folder, parameters, measured):
 # Band coverage of the model's curves
 # ----------------------------------------------------------------------------
 
+def worst_errors(transistors, models):
+    """Largest frequency and amplitude errors of the model, in %, over paired points."""
+    if not transistors or len(transistors) != len(models):
+        raise BenchError("model check: points and answers do not pair up")
+    freq_errors, amp_errors = [], []
+    for (f_transistor, a_transistor), (f_model, a_model) in zip(transistors, models):
+        if min(f_transistor, a_transistor) <= 0.0:
+            raise BenchError("model check: a transistor run gave no oscillation")
+        freq_errors.append(100.0 * abs(f_model / f_transistor - 1.0))
+        amp_errors.append(100.0 * abs(a_model / a_transistor - 1.0))
+    return max(freq_errors), max(amp_errors)
+
+
 def coverage(curves):
+    """Lowest and highest frequency of eight bands' curves, and their least overlap in %."""
+    if sorted(curves) != list(range(8)) or min(len(curves[band]) for band in curves) < 2:
+        raise BenchError("coverage needs a curve of two or more points in each of eight bands")
     edges = []
     for band in range(8):
         frequencies = [f for _, f in curves[band]]
@@ -438,19 +454,17 @@ def main():
 
     # Check at the points that the fit did not use
     answers, curves = run_model(folder, parameters, CHECK_POINTS, wanted=True)
-    freq_errors, amp_errors = [], []
     for point, (f_model, a_model) in zip(CHECK_POINTS, answers):
         f_transistor, a_transistor = checked[point]
-        freq_errors.append(100.0 * abs(f_model / f_transistor - 1.0))
-        amp_errors.append(100.0 * abs(a_model / a_transistor - 1.0))
         band, vtune, code = point
         print(f"point b{band} v{vtune:.2f} c{code}: transistors {f_transistor / 1e9:.3f} GHz "
               f"{a_transistor:.3f} V, model {f_model / 1e9:.3f} GHz {a_model:.3f} V")
+    freq_error, amp_error = worst_errors([checked[point] for point in CHECK_POINTS], answers)
     f_low, f_high, overlap = coverage(curves)
     table = lookup(parameters)
 
-    print(f"freq_err_pct    = {max(freq_errors):.4f}")
-    print(f"amp_err_pct     = {max(amp_errors):.3f}")
+    print(f"freq_err_pct    = {freq_error:.4f}")
+    print(f"amp_err_pct     = {amp_error:.3f}")
     print(f"f_low_ghz       = {f_low:.3f}")
     print(f"f_high_ghz      = {f_high:.3f}")
     print(f"overlap_min_pct = {overlap:.2f}")

@@ -68,15 +68,16 @@ vddl        supply     1.14 to 1.26 V                 logic, switch drivers, com
 iref        in         100 uA into the macro          tail and detector reference
 vtune       in         0.2 to 1.2 V                   varactor control
 thn         in         vcc - 0.427 V                  detector follower bias
-thp         in         vcc - 0.1 V                    replica bias; thp - thn sets the threshold
+thp         in         vcc - 0.1 V                    replica bias, which sets the threshold with thn
 band[2:0]   in         vddl CMOS                      band select, 0 is the highest band
 clk         in         vddl CMOS, 250 MHz             search clock
 rst_n       in         vddl CMOS                      asynchronous reset, low until both supplies
                                                       are in range
-en          in         vddl CMOS, asynchronous        starts the search; low returns to code 16
+en          in         vddl CMOS, asynchronous        starts the search, low returns to code 16
 done        out        vddl CMOS                      the search has ended
 code[4:0]   out        vddl CMOS                      tail code, 16 from reset and while en is low
 outp, outn  out        RF, 300 mVpp differential      LO into 30 fF per side
+                       or more
 ==========  =========  =============================  ==============================================
 
 4 Operating conditions
@@ -111,8 +112,8 @@ whether a figure comes from transistors with the extracted core (the pair,
 bank and DAC from their extracted layout, every other block from its
 schematic with estimated wire loads), from transistors of schematic blocks
 alone, from the real-number model, from the logic's own tools, or is an
-estimate. Each limit is the specification's, except the rows marked as the
-project's own.
+estimate. The rows of the first table and their limits are the
+specification's.
 
 ===================  ==========================  ===============  ==============  ===========  ===========
 Row                  Limit                       Worst            Where           Source       Status
@@ -169,21 +170,22 @@ The phase noise of the same run is -107.6 and -106.1 dBc/Hz at the typical
 corner in bands 0 and 7, -109.3 and -108.4 dBc/Hz at the slow corner and
 -107.7 and -108.3 dBc/Hz at the fast corner. The FSM draws about 0.23 mW
 from vddl at the slow corner by the flow's power report (``make flow``,
-default switching activity), which the transistor power row does not hold,
-because the co-simulated FSM draws no current.
+default switching activity). The power row does not hold it, because the
+co-simulated FSM draws no current, and with it the typical total is about
+21.2 mW.
 
 Four faults, each a slip that a designer could make, are planted in copies
 of the project by the sign-off run, and each fails its row. They are listed
 in the following table.
 
-========================================  ===================================  ======================
-Patch                                     Slip                                 Row that fails
-========================================  ===================================  ======================
-``tests/faults/detector_tail.patch``      hold-node tail drawn a tenth wide    detector_settle
-``tests/faults/varactor_width.patch``     varactor given one finger's width    model_band_overlap
-``tests/faults/bank_bit2_size.patch``     bit 2 drawn with bit 1's capacitor   LVS of band_bank
-``tests/faults/fsm_decision_sense.patch`` comparator's sense swapped in FSM    logic_bench
-========================================  ===================================  ======================
+==========================================  ====================================  ====================
+Patch                                       Slip                                  Row that fails
+==========================================  ====================================  ====================
+``tests/faults/detector_tail.patch``        hold-node tail drawn a tenth wide     detector_settle
+``tests/faults/varactor_width.patch``       varactor given one finger's width     model_band_overlap
+``tests/faults/bank_bit2_size.patch``       bit 2 drawn with bit 1's capacitor    LVS of band_bank
+``tests/faults/fsm_decision_sense.patch``   comparator's sense swapped in FSM     logic_bench
+==========================================  ====================================  ====================
 
 6 Calibration
 =============

@@ -67,6 +67,11 @@ eta, G_rest            transistor runs of the macro at the two fit points
 C_0, tau               transistor runs of the macro at the two fit points
 =====================  ==========================================================
 
+The logic bench reads copies of these files at the three corners from
+``tests/cases/model``, which ``make model-cases`` writes from the model
+bench. The copies do not follow the circuit by themselves, so they must be
+written again after a change to any block that the model bench simulates.
+
 The fit points are band 0 at vtune 0.2 V and band 7 at vtune 1.2 V, both at
 code 16, which draw 1.8 to 5.6 mA. Each transistor run is a 0.35 ns
 transient of the whole macro started near its steady swing, read over its

@@ -200,8 +200,8 @@ make test
 `make test` installs the Python packages of `requirements.txt`, builds the
 FSM, draws and extracts the core, runs the Python tests (`tests/`), the FSM's
 Icarus bench and its ngspice co-simulation, prints `signoff/pending`, and runs
-`signoff run` whole on each configuration in `signoff/`, the macro's on all
-cores but one and the others beside it. CI runs the same through `.ci/run`.
+`signoff run` whole on each configuration in `signoff/`, the macro's on
+every core and the others on one core each beside it. CI runs the same through `.ci/run`.
 While designing, one bench at one corner runs with
 `signoff sim signoff/lisvo.toml BENCH --corner tt`. `make -k -j5 crossings`
 runs each block's shortest bench at the crossings of the corners, outside CI

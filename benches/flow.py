@@ -68,7 +68,7 @@ def read_text(path):
 # ----------------------------------------------------------------------------
 
 def run_flow(home, work):
-    # A run by hand reuses its folder, and make would keep stale stages.
+    # A run outside signoff reuses its folder, and make would keep stale stages.
     for kind in ("logs", "objects", "reports", "results"):
         shutil.rmtree(stage_folder(work, kind), ignore_errors=True)
     work.mkdir(parents=True, exist_ok=True)

@@ -91,7 +91,7 @@ anywhere else, and on this warning only when gmin stepping did not complete.
 The startup deck took the first crossing of 90 % of the swing at 4.5 to 5 ns
 as the start-up time. That reference was not settled. A run of the slow
 band 7 deck of ``signoff sim signoff/lisvo.toml startup --corner slow --at
-band=7`` by hand to 12 ns, with the inner nodes saved, showed the swing of c1
+band=7`` extended to 12 ns outside the bench, with the inner nodes saved, showed the swing of c1
 at 0.397 V at 1.5 ns, 0.216 V at 2.3 ns and 0.347 V only after about 8 ns,
 while the deck read 1.37 ns from the overshoot.
 
@@ -110,7 +110,7 @@ their nodes bit 0's time constant of about 0.4 ns at the slow corner. The
 bias lines of those bits are driven by the kit's inv_2 and inv_4. The lower
 resistors load the open bits more. In ``signoff sim signoff/lisvo.toml
 ampstep --schematic --corner tt`` the band 0 amplitude at code 16 is 0.433 V,
-against 0.457 V from the same deck run by hand with the 12 kohm resistors and
+against 0.457 V from the same deck run outside CI with the 12 kohm resistors and
 inv_1 drivers, and band 7's is 0.491 V in both.
 
 The startup deck now runs to 4.5 ns and takes the settled swing over its last
@@ -212,11 +212,13 @@ The first model took the rest of the tank (pair, detector, buffer and
 wires) as one fitted capacitance and every admittance at 60 GHz. Its
 frequency error at the check points was 0.46 % at the typical and 0.56 % at
 the slow corner, but 1.40 % at the fast one, low in band 3 at code 8 and
-high in band 6 at code 20. A large-signal transient of the bank and of the
-varactor alone each matched the model within 0.1 fF, and the capacitance
-that each transistor run left for the rest of the tank rose with the tail
-current, from 16.0 fF at 2.3 mA to 19.2 fF at 5.6 mA. The rest of the tank
-is now C_0 + tau I_tail, for the pair's diffusion charge, fitted at two
+high in band 6 at code 20. Large-signal transients of the bank and of the
+varactor alone, run once at the fast corner's models outside the benches
+and not kept, each matched the model within 0.1 fF. The capacitance that
+each of the model bench's transistor runs at the fast corner left for the
+rest of the tank, computed from their frequencies outside the bench, rose
+with the tail current, from 16.0 fF at 2.3 mA to 19.2 fF at 5.6 mA. The rest
+of the tank is now C_0 + tau I_tail, for the pair's diffusion charge, fitted at two
 points that draw different currents, and the admittances are tabled from 50
 to 70 GHz. The fast corner's error fell to 0.59 %.
 

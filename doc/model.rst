@@ -1,3 +1,7 @@
+.. ----------------------------------------------------------------------------
+.. model.rst   real-number model, parameters, agreement and records
+.. ----------------------------------------------------------------------------
+
 LISVO real-number model
 =======================
 
@@ -28,8 +32,9 @@ charge,
 
 where C_ss is the small-signal capacitance with its gate moved from its bias
 and k the share of the tank's swing that reaches the gate. A transient of
-the varactor alone with 0.4 to 0.55 V of swing at the fast corner agreed
-with this integral within 0.1 fF at six points of vtune, where the
+the varactor alone, driven by 0.4 to 0.55 V of 60 GHz swing at the fast
+corner's models and run once outside the benches (not kept), gave the fundamental
+capacitance within 0.1 fF of this integral at six points of vtune, where the
 small-signal capacitance alone was off by up to 0.6 fF.
 
 The single-ended amplitude follows from a pair that switches the whole tail

@@ -45,7 +45,7 @@ def band_edges(log):
 # Plot
 # ----------------------------------------------------------------------------
 
-def plot(runs, output):
+def plot(runs, output, source):
     figure, axes = plt.subplots(figsize=(6.4, 3.6), dpi=100)
     offsets = {"slow": -0.25, "tt": 0.0, "fast": 0.25}
     colours = {"slow": "tab:blue", "tt": "tab:green", "fast": "tab:red"}
@@ -62,7 +62,9 @@ def plot(runs, output):
     axes.invert_yaxis()
     axes.grid(axis="x", linewidth=0.3)
     axes.legend(loc="lower right", fontsize=8)
-    figure.tight_layout()
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    figure.text(0.99, 0.01, f"plot_bands.py from {source}", ha="right", va="bottom",
+                fontsize=6, color="0.35")
     figure.savefig(output)
 
 
@@ -76,7 +78,7 @@ def main(argv=None):
     except PlotError as error:
         print(f"plot_bands: {error}", file=sys.stderr)
         return 2
-    plot(runs, args.output)
+    plot(runs, args.output, args.run)
     return 0
 
 

@@ -8,6 +8,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -37,7 +38,8 @@ CHECK_POINTS  = [(1, 0.95, 24), (3, 0.45, 8), (4, 0.7, 16), (6, 0.3, 20)]
 CURVE_STEP    = 0.05                     # V, model's tuning curves
 CURVE_CODE    = 16                       # the bands bench's code
 MODEL_SOURCES = ["rtl/lisvo_model.sv", "benches/model_sweep.sv"]
-RESULTS       = "results.txt"             # each block deck's echoed rows
+ROWS          = "{deck}_rows.txt"         # each block deck's echoed rows
+WORKERS       = 4                        # simulations at once, one thread each
 
 
 AC_LINE = f"ac lin {len(F_GRID)} {F_GRID[0]:g} {F_GRID[-1]:g}"
@@ -84,7 +86,7 @@ def admittance_lines(label, keys):
     return ["let ydiff = -i(vd1) / (v(c1) - v(c2))",
             "let yreal = real(ydiff)",
             "let yimag = imag(ydiff)",
-            f"echo {label} {keys} $&yreal $&yimag >> {RESULTS}"]
+            f"echo {label} {keys} $&yreal $&yimag >> {ROWS.format(deck=label)}"]
 
 
 def coils_deck(header, netlist):
@@ -123,7 +125,7 @@ def varactor_deck(header, netlist):
             lines += admittance_lines("varactor", f"{t} {g}")
             if abs(gate) < 1e-9:
                 lines += [f"let share = abs(v(xvar.vg1)[{F_SHARE}]) / abs(v(c1)[{F_SHARE}])",
-                          f"echo share {t} 0 $&share >> {RESULTS}"]
+                          f"echo share {t} 0 $&share >> {ROWS.format(deck='varactor')}"]
             lines += ["destroy all"]
     return finished(lines)
 
@@ -146,7 +148,8 @@ def dac_deck(header, netlist):
         for code in range(32):
             lines += input_lines("band", band, 3) + input_lines("code", code, 5)
             lines += ["op", "let current = -i(vtail)",
-                      f"echo dac {band} {code} $&current >> {RESULTS}", "destroy all"]
+                      f"echo dac {band} {code} $&current >> {ROWS.format(deck='dac')}",
+                      "destroy all"]
     return finished(lines)
 
 
@@ -184,10 +187,11 @@ def expect(rows, keys, what):
 
 def run_deck(folder, name, deck):
     """Runs a block deck and gives the file of its echoed rows."""
-    results = folder / RESULTS
+    rows = ROWS.format(deck=name)
+    results = folder / rows
     if results.exists():
         results.unlink()
-    pnoise.simulate(folder, name, deck, [RESULTS])
+    pnoise.simulate(folder, name, deck, [rows])
     return results.rename(folder / f"{name}.txt")
 
 
@@ -207,15 +211,14 @@ def admittances(row):
     return ([b / (2.0 * math.pi * f) for b, f in zip(susceptances, F_GRID)], conductances)
 
 
-def block_parameters(folder, header, netlist):
+def block_parameters(rows_files, trip_log):
     parameters = [("freq_hz", n, 0, 0, f) for n, f in enumerate(F_GRID)]
     parameters += [("tune_v", t, 0, 0, tune) for t, tune in enumerate(TUNE_GRID)]
     parameters += [("gate_v", g, 0, 0, gate) for g, gate in enumerate(GATE_GRID)]
     count = 2 * len(F_GRID)
 
     # Coils
-    rows = expect(echoed(run_deck(folder, "coils", coils_deck(header, netlist)),
-                         "coils", count), [(0, 0)], "coils")
+    rows = expect(echoed(rows_files["coils"], "coils", count), [(0, 0)], "coils")
     conductances, susceptances = rows[(0, 0)][:len(F_GRID)], rows[(0, 0)][len(F_GRID):]
     if max(susceptances) >= 0.0:
         raise BenchError("coil admittance is not inductive")
@@ -224,8 +227,7 @@ def block_parameters(folder, header, netlist):
                        ("g_coils", 0, 0, n, conductances[n])]
 
     # Band bank
-    log = run_deck(folder, "bank", bank_deck(header, netlist))
-    rows = expect(echoed(log, "bank", count), [(band, 0) for band in range(8)], "bank")
+    rows = expect(echoed(rows_files["bank"], "bank", count), [(band, 0) for band in range(8)], "bank")
     for band in range(8):
         capacitances, conductances = admittances(rows[(band, 0)])
         for n in range(len(F_GRID)):
@@ -233,10 +235,9 @@ def block_parameters(folder, header, netlist):
                            ("g_bank", band, 0, n, conductances[n])]
 
     # Varactor
-    log = run_deck(folder, "varactor", varactor_deck(header, netlist))
     keys = [(t, g) for t in range(len(TUNE_GRID)) for g in range(len(GATE_GRID))]
-    rows = expect(echoed(log, "varactor", count), keys, "varactor")
-    shares = expect(echoed(log, "share", 1), [(t, 0) for t in range(len(TUNE_GRID))],
+    rows = expect(echoed(rows_files["varactor"], "varactor", count), keys, "varactor")
+    shares = expect(echoed(rows_files["varactor"], "share", 1), [(t, 0) for t in range(len(TUNE_GRID))],
                     "varactor share")
     centre = GATE_GRID.index(min(GATE_GRID, key=abs))
     for t in range(len(TUNE_GRID)):
@@ -249,9 +250,8 @@ def block_parameters(folder, header, netlist):
         parameters += [("k_gate", t, 0, 0, shares[(t, 0)][0])]
 
     # Tail DAC
-    log = run_deck(folder, "dac", dac_deck(header, netlist))
     keys = [(band, code) for band in range(8) for code in range(32)]
-    rows = expect(echoed(log, "dac", 1), keys, "dac")
+    rows = expect(echoed(rows_files["dac"], "dac", 1), keys, "dac")
     for band, code in keys:
         current = rows[(band, code)][0]
         if current <= 0.0:
@@ -259,29 +259,43 @@ def block_parameters(folder, header, netlist):
         parameters += [("i_tail", band, code, 0, current)]
 
     # Detector and comparator trip
-    pnoise.simulate(folder, "trip", trip_deck(header, netlist), [])
-    log = folder / "trip.log"
-    match = re.search(rf"^trip_mv\s*=\s*({NUMBER})", Path(log).read_text(errors="replace"),
-                      re.MULTILINE)
+    match = re.search(rf"^trip_mv\s*=\s*({NUMBER})",
+                      Path(trip_log).read_text(errors="replace"), re.MULTILINE)
     if not match or not 100.0 < float(match.group(1)) < 1000.0:
-        raise BenchError(f"trip: no trip amplitude in {log}")
+        raise BenchError(f"trip: no trip amplitude in {trip_log}")
     parameters += [("a_trip", 0, 0, 0, float(match.group(1)) / 1000.0)]
     return parameters
 
 
 # ----------------------------------------------------------------------------
-# Transistor runs
+# Simulations of one corner
 # ----------------------------------------------------------------------------
 
-def transistor_runs(folder, header, netlist, points):
+def transistor_run(folder, header, netlist, pair, point):
+    """Frequency (Hz) and amplitude (V) of a short run of the macro's core."""
+    band, vtune, code = point
+    name = f"osc_b{band}_v{round(vtune * 100):03d}_c{code:02d}"
+    run = pnoise.short_run((folder, header, netlist, band, pair), name, code, vtune)
+    return run["frequency"], run["amplitude"]
+
+
+def simulations(folder, header, netlist):
+    """Block rows files, the trip log and the transistor runs, WORKERS at a time."""
     pair = pnoise.pair_devices(netlist)
-    results = {}
-    for band, vtune, code in points:
-        context = (folder, header, netlist, band, pair)
-        name = f"osc_b{band}_v{round(vtune * 100):03d}_c{code:02d}"
-        run = pnoise.short_run(context, name, code, vtune)
-        results[(band, vtune, code)] = (run["frequency"], run["amplitude"])
-    return results
+
+    # Longest first
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        trip = pool.submit(pnoise.simulate, folder, "trip", trip_deck(header, netlist), [])
+        blocks = {name: pool.submit(run_deck, folder, name, deck(header, netlist))
+                  for name, deck in (("dac", dac_deck), ("varactor", varactor_deck),
+                                     ("bank", bank_deck), ("coils", coils_deck))}
+        runs = {point: pool.submit(transistor_run, folder, header, netlist, pair, point)
+                for point in FIT_POINTS + CHECK_POINTS}
+
+    trip.result()
+    rows_files = {name: future.result() for name, future in blocks.items()}
+    results = {point: future.result() for point, future in runs.items()}
+    return rows_files, folder / "trip.log", results
 
 
 # ----------------------------------------------------------------------------
@@ -442,9 +456,10 @@ def main():
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
 
     # Blocks and transistor runs
-    parameters = block_parameters(folder, header, netlist)
-    fitted = transistor_runs(folder, header, netlist, FIT_POINTS)
-    checked = transistor_runs(folder, header, netlist, CHECK_POINTS)
+    rows_files, trip_log, results = simulations(folder, header, netlist)
+    parameters = block_parameters(rows_files, trip_log)
+    fitted = {point: results[point] for point in FIT_POINTS}
+    checked = {point: results[point] for point in CHECK_POINTS}
 
     # Fits
     eta, g_rest = fit_amplitude(parameters, fitted)

@@ -8,7 +8,7 @@
 * The tail carries band 7's current at code 16, and each base sees k_f of the
 * opposite collector's swing, as the coils' taps give it.
 
-.param i_tail = 4.8m           $ band 7 at code 16, from the dac bench at tt
+.param i_tail = 4.41m          $ band 7 at code 16, from the dac bench at tt
 .param k_f    = 0.28           $ 0.5 L1 / (0.5 L1 + L2)
 
 * ----------------------------------------------------------------------------

@@ -31,23 +31,27 @@ resistors lie mirrored under the switch. Gate, bias and ground trunks run
 down the axis on Metal3, and c1 and c2 are 5 um TopMetal1 buses over their
 side's top plates.
 
-The tail DAC's output legs and its reference diode are one array of unit
-transistors (w = 2.1 um, l = 0.28 um), ringed by dummy units with every
+The tail DAC's output legs and its reference diode are one array of 105 unit
+transistors (w = 2.1 um, l = 0.4 um), ringed by 48 dummy units with every
 terminal on gnd. The map below is the script's own, seen from above with the
 top row first. F is the fixed leg, 0 to 4 the code legs, R the reference
-diode and D a dummy. Every leg's units are point-symmetric about the centre
-unit, which is leg 0's single unit, except three units of F and three inner
-dummies, which form two triangles whose centroids are also the centre. The
-script checks each leg's count and centroid whenever it runs.
+diode and D a dummy. Every row reads the same from either end and the map
+reads the same upside down, so each leg's units are symmetric about both
+axes through the centre unit, which is leg 0's single unit. Each row holds
+at most four of the legs whose drains need a track, and R needs none, since
+its drains join the gate line. The script checks each leg's count and
+centroid whenever it runs.
 
 ::
 
     DDDDDDDDDDDDDDDDD
-    DDF4RDF3R4FRF24FD
-    DFR3F4RF2RF43RF4D
-    DF4F34R101R43F4DD
-    D4FR34FR2FR4F3RFD
-    DF42DRF4R3FFR4FDD
+    DF3RF4FRFRF4FR3FD
+    DF4F2FRF4FRF2F4FD
+    DFR4FRF3F3FRF4RFD
+    DFRR14RR0RR41RRFD
+    DFR4FRF3F3FRF4RFD
+    DF4F2FRF4FRF2F4FD
+    DF3RF4FRFRF4FR3FD
     DDDDDDDDDDDDDDDDD
 
 The series switches lie in a column right of the array, and the input
@@ -83,7 +87,7 @@ bank were reduced from 22 to 15 fF a side to make room for this wiring.
 Each cell has a row of its own in the core's configuration, judged on the
 extracted netlist at the three corners. The pair's bench drives c1 and c2
 differentially at 60 GHz with each base at k_f of the opposite collector and
-4.8 mA in the tail (band 7 at code 16). The bank's bench switches each bit
+4.41 mA in the tail (band 7 at code 16). The bank's bench switches each bit
 on alone against all bits off at 60 GHz. The DAC's bench holds the tail one
 VBE under vcc in band 7 and steps through the 32 codes, once for each of 30
 mismatch samples at the typical corner. The rows and their worst figures
@@ -99,15 +103,19 @@ dac_dnl           worst DNL over 30 samples       0.5 LSB max  0.277 LSB   tt
 ================  ==============================  ===========  ==========  ========
 
 The DAC's units were first 1.5 um by 0.2 um, which gave a worst DNL of
-0.533 LSB over the same 30 samples. The units of 2.1 um by 0.28 um halve
-each unit's mismatch variance.
+0.533 LSB over the same 30 samples, and then 2.1 um by 0.28 um. When the
+fixed leg grew from 23 to 46 units, each unit's current fell by about a
+third, to 32 uA in band 0, and at l = 0.28 um the worst DNL of the
+schematic over 30 samples at each of the three corners reached 0.50 LSB. At
+l = 0.4 um each unit keeps its earlier overdrive (Design failures and their
+fixes, section 17).
 
 4 Extracted netlists in the macro
 =================================
 
 Every bench of the macro simulates the drawn core from its extraction.
 Magic extracts each finger of the bank's switches and each unit of the DAC
-as a device of its own, and the DAC's 49 dummies too, which made the macro's
+as a device of its own, and the DAC's 48 dummies too, which made the macro's
 benches about three times slower. ``make extract`` therefore runs
 ``signoff extract`` and then ``tools/merge_devices.py``, which merges the
 fingers that share every terminal, length and flag into one device with

@@ -13,8 +13,13 @@ The plan was reviewed before any design work by reviewers who had only the
 specification and the plan, and again later by a second reading of the plan.
 The first circuit was then reviewed by re-running its start-up and cal decks
 with longer stop times and more nodes saved (rows C1 to C3). Each finding
-below held when checked. The table gives the failing case, its
-severity, the fix taken into the design and the test or run that covers it.
+below held when checked. Two later changes, the DAC's narrower span and the
+larger tank of Design failures and their fixes, section 18, were each
+reviewed in the same way with only the specification, the plan, the changed
+netlists and the run figures quoted in the rows (rows D1 to D5 and T1 to
+T4). The T rows were worked by hand and the larger tank was not kept. The
+table gives the failing case, its severity, the fix taken into the design
+and the test or run that covers it.
 Rows of the project's own configuration are named as ``bench.figure``.
 
 .. list-table::
@@ -173,3 +178,78 @@ Rows of the project's own configuration are named as ``bench.figure``.
      - CI runs on the 8 cores of this machine. The item was removed, and the
        run-time table of the README comes from a run of its own.
      - The CI log's time and the README's run-time table.
+   * - D1
+     - Found in the review of the DAC's span. At the hot slow-process
+       crossing band 7 did not start at code 16 with the first DAC, and the
+       narrower span gives band 7 about 15 % less current at code 16 and band
+       0 about 6 % less at code 31.
+     - serious
+     - None inside a 5-bit linear DAC whose step stays under 12 mV, whose
+       span is at most about 1.7, while that crossing and the fast corner
+       need more than twice the current of one another in band 7. The case
+       stands in the list of open items as crossing_slow_hot.
+     - ``make -k -j5 crossings``, startup and cal at the crossing (Crossings
+       document, section 4).
+   * - D2
+     - Found in the same review. At the fast corner band 7's code 0 lies
+       near the lowest trip, and a gain error of the band reference
+       (xnref, xleg_base), which no mismatch bench covers, moves the whole
+       range.
+     - minor
+     - The band step puts code 0 at 0.374 V in band 7 at the fast corner,
+       14 mV under the lowest trip, and code 31 at 0.435 V at the slow
+       corner. The reference's own mismatch is not simulated.
+     - The rows code0_amplitude, code0_amplitude_band7,
+       code31_amplitude_band0 and code31_amplitude_band7 at every corner.
+   * - D3
+     - Found in the same review. The gate line carries 2.1 times the gate
+       area of the first DAC, with about 1.3 times the diode current, so it
+       settles more slowly after the supply ramp.
+     - minor
+     - None needed, the line settles within the row's 0.5 ns.
+     - The gate_line row in all eight bands at every corner.
+   * - D4
+     - Found in the same review. The largest step, 11.7 mV with 44 fixed
+       units in the schematic, leaves no room for the units' mismatch.
+     - minor
+     - The fixed leg is 46 units and the band step was set again, which
+       took the extracted core's largest step at the fast corner from 11.9
+       to 11.4 mV. The step with mismatch
+       is not simulated, and dac_dnl holds the DNL.
+     - The code-step rows and dac_dnl.
+   * - D5
+     - Found in the same review. The plan's DAC span, band currents and
+       reference power no longer hold.
+     - minor
+     - The DAC's netlist and the datasheet carry the new figures, and the
+       power row holds the total.
+     - The power row at the typical corner.
+   * - T1
+     - Found in the review of the larger tank. With the fixed capacitors cut
+       from 15 to 5 fF a side, the common-mode resonance moves toward twice
+       the carrier in band 7 and the detector reads the amplitude low.
+     - serious
+     - Confirmed by the cal bench, and a 7 pH centre-tap feed did not mend
+       it (Design failures and their fixes, section 19). The tank was not
+       kept.
+     - The cal bench in band 7, ``cal.c1_rise_v`` against ``cal.c1_fall_v``.
+   * - T2
+     - Found in the same review. Band 7's loss rises by about 8 %, so its
+       codes rise by about 5.
+     - serious
+     - Confirmed by the ampstep bench, where band 7's code 31 gave 0.389 V at
+       the slow corner. The tank was not kept.
+     - The code31_amplitude_band7 row.
+   * - T3
+     - Found in the same review. The wider varactor raises the tuning
+       sensitivity and with it the gate-bias and vtune noise by about 2 dB.
+     - minor
+     - Not run, since the tank was not kept.
+     - The phase-noise rows.
+   * - T4
+     - Found in the same review. The drawn bank's wiring could take the top
+       band at the hot slow-process crossing back under 63 GHz.
+     - minor
+     - Not run on the extracted larger tank at the crossings, since the
+       tank was not kept.
+     - ``make -k -j5 crossings``, bands.

@@ -230,3 +230,57 @@ edge, although code and done were known. Icarus 13 answers $isunknown with
 1 for any concatenation, even of known bits. The bench reads the reduction
 XOR of the outputs against x instead, and the planted logic fault and a
 clean run were both checked with it.
+
+17 Amplitude step over 12 mV a code
+====================================
+
+The first DAC spanned 0.6 to 1.4 times each band's code-16 current, with 23
+fixed units and a band step of 68.5 uA. One code moved the tank amplitude by
+up to 19.8 mV in band 0 and 21.0 mV in band 7 at the fast corner (CI run of
+commit 0966543), because the amplitude rises fastest with the tail current
+at low amplitude and at the fast corner. The corners calibrated to codes 4
+to 22, so a third of the range went unused. The fixed leg is now 46 units
+and the reference diode 28, so that the codes span 0.74 to 1.24 times code
+16's current. The units then carried about a third less current, and at
+l = 0.28 um the schematic's worst DNL over 30 mismatch samples at each
+corner reached 0.50 LSB, so the units are now 0.4 um long. The band step
+was set from ampstep runs at the three corners (``signoff sim
+signoff/lisvo.toml ampstep --corner tt,slow,fast``). At 65.4 uA band 7's
+code 0 gave 0.383 V at the fast corner, 17 mV under the target, and at
+61.5 uA its code 0 and code 31 lie about as far under and over the
+comparator's trip at the fast and slow corners. FILL_STEP
+
+18 Bands missed at two crossings
+================================
+
+At ss, 1.43 V, 105 C with worst-case passives and HBTs the highest band
+reached 62.53 GHz, and at ss, 1.43 V, -40 C with best-case passives and HBTs
+the lowest band reached 58.07 GHz (Crossings document). The bands needed a
+tuning span of about 1.27 against the 1.19 to 1.23 that they had. Bands
+bench runs with the bank and varactor from their schematics, at those two
+crossings and the fast corner, compared three tanks. Bank bits 1.2 times
+larger, with the fixed capacitors cut from 15 to 5 fF a side, moved the
+lowest band at the cold crossing from 59.80 to 58.50 GHz and the highest at
+the hot one from 66.72 to 67.82 GHz, but the least overlap fell from 28.1 to
+12.7 % at the hot crossing and to 19.4 % at the fast corner. A varactor 1.3
+times wider, with coupling capacitors 1.3 times larger, restored it to
+33.9 and 39.1 % and gave 57.80 and 68.11 GHz at the two edges. That tank
+was drawn and run on the extracted core, where its bands met every band row
+at the three corners, but it failed in calibration (section 19), so the
+tank was returned to its earlier sizes and both crossings stay open.
+
+19 Detector reading low in band 7 with the larger tank
+======================================================
+
+With the tank of section 18 the cal bench in band 7 at the typical corner
+found c1 falling 0.448 V below its mean but rising only 0.400 V, against
+0.419 and 0.386 V with the earlier tank. The detector reads the positive
+peak, so the search settled at 0.424 V there, and at the slow corner band 7
+needed code 30. The fixed capacitors go to ground so that they add
+common-mode capacitance (row C2 of the Design review results), and a hand
+calculation puts the tank's common-mode resonance nearer twice the carrier
+once they are cut from 15 to 5 fF. A 7 pH centre-tap feed in the coils,
+which adds common-mode inductance only, brought the amplitude at the
+typical corner to 0.417 V, but c1 still fell 0.441 V and rose 0.393 V, and
+at the slow corner the search ran to code 31. The cause was not settled
+further, and the larger tank was not kept.

@@ -15,21 +15,24 @@ LAYER = dict(kit.LAYER, NWell=(31, 0))
 # ----------------------------------------------------------------------------
 # Seen from above, top row first. F is the fixed leg xleg_f, 0 to 4 the code
 # legs xleg_0 to xleg_4, R the reference diode xdref and D a dummy with every
-# terminal on gnd. Each leg's units are point-symmetric about the centre unit
-# (the single unit of leg 0), except three units of F and three inner dummies,
-# which form two triangles whose centroids are also the centre.
+# terminal on gnd. Every row reads the same from either end, and the map the
+# same upside down, so each leg's units are symmetric about both axes through
+# the centre unit, the single unit of leg 0. Each row holds four tracked legs
+# at most, and R has no track, because its drains join the gate line.
 
 ARRAY = [
     "DDDDDDDDDDDDDDDDD",
-    "DDF4RDF3R4FRF24FD",
-    "DFR3F4RF2RF43RF4D",
-    "DF4F34R101R43F4DD",
-    "D4FR34FR2FR4F3RFD",
-    "DF42DRF4R3FFR4FDD",
+    "DF3RF4FRFRF4FR3FD",
+    "DF4F2FRF4FRF2F4FD",
+    "DFR4FRF3F3FRF4RFD",
+    "DFRR14RR0RR41RRFD",
+    "DFR4FRF3F3FRF4RFD",
+    "DF4F2FRF4FRF2F4FD",
+    "DF3RF4FRFRF4FR3FD",
     "DDDDDDDDDDDDDDDDD",
 ]
 
-LEG_COUNT = {"F": 23, "0": 1, "1": 2, "2": 4, "3": 8, "4": 16, "R": 16}
+LEG_COUNT = {"F": 46, "0": 1, "1": 2, "2": 4, "3": 8, "4": 16, "R": 28}
 LEG_ORDER = "F43210"
 
 # ----------------------------------------------------------------------------
@@ -37,13 +40,14 @@ LEG_ORDER = "F43210"
 # ----------------------------------------------------------------------------
 
 UNIT_W       = 2.1
-UNIT_L       = 0.28
-UNIT_PITCH   = 1.18     # Activ space 0.22
+UNIT_L       = 0.40
+UNIT_PITCH   = UNIT_L + 0.90        # Activ space 0.22
+GATE_PAD     = max(UNIT_L, 0.30)    # Cont 0.16 enclosed by 0.07
 TRACK_W      = 0.40
 TRACK_PITCH  = 0.61
 STRIP_W      = 0.16
 STRIP_OFFSET = 0.07
-STRIP_VIA_W  = 0.21     # strip widened where Via1 lands (V1.c 0.01)
+STRIP_VIA_W  = 0.21                 # strip widened where Via1 lands (V1.c 0.01)
 
 SWITCH_FINGER = 2.3
 SWITCH_L      = 0.13
@@ -52,7 +56,10 @@ SWITCH_BASE   = 1.2
 SWITCHES = [            # bottom row first: leg, fingers, gate net
     ("F", 8, "vddl"),   # xsw_f in rows of eight fingers, parallel
     ("F", 8, "vddl"),
-    ("F", 7, "vddl"),
+    ("F", 8, "vddl"),
+    ("F", 8, "vddl"),
+    ("F", 8, "vddl"),
+    ("F", 6, "vddl"),
     ("4", 8, "codeg4"),
     ("4", 8, "codeg4"),
     ("3", 8, "codeg3"),
@@ -213,9 +220,10 @@ def array_rows():
     nets = [[leg for leg in LEG_ORDER if leg in row] for row in rows]
 
     # Every row faces its gates up at one pitch, so that the map's centroids are
-    # the silicon's. A row's highest track clears the next row's risers by 0.21 um.
+    # the silicon's. A row's highest track clears the next row's risers by 0.21 um,
+    # and its gate line clears the next row's gnd rail by 0.22 um (M1.e).
     most = max(len(row_nets) for row_nets in nets)
-    gap = kit.snap((most - 1) * TRACK_PITCH + 0.21 - 0.15)
+    gap = kit.snap(max((most - 1) * TRACK_PITCH + 0.21 - 0.15, 0.46 + 0.22 + 0.90))
     bottoms = [kit.snap(index * (UNIT_W + gap)) for index in range(len(rows))]
     return rows, nets, bottoms
 
@@ -223,7 +231,7 @@ def array_rows():
 def draw_array(sheet, x0):
     check_array()
     rows, nets, bottoms = array_rows()
-    x_end = x0 + (len(rows[0]) - 1) * UNIT_PITCH + 0.96
+    x_end = x0 + (len(rows[0]) - 1) * UNIT_PITCH + UNIT_L + 0.68
     tracks = {leg: [] for leg in LEG_ORDER}
 
     for index, (row, bottom) in enumerate(zip(rows, bottoms)):
@@ -242,10 +250,10 @@ def draw_array(sheet, x0):
             strip_extend(sheet, unit, 0, bottom - 0.30)
             if mark == "D":
                 strip_extend(sheet, unit, 1, bottom - 0.30)
-                sheet.rect("GatPoly", middle - 0.15, bottom - 0.18, middle + 0.15, bottom - 0.70)
+                sheet.rect("GatPoly", middle - GATE_PAD / 2, bottom - 0.18, middle + GATE_PAD / 2, bottom - 0.70)
                 sheet.rect("Cont", middle - 0.08, bottom - 0.47, middle + 0.08, bottom - 0.63)
                 continue
-            sheet.rect("GatPoly", middle - 0.15, top + 0.18, middle + 0.15, top + 0.48)
+            sheet.rect("GatPoly", middle - GATE_PAD / 2, top + 0.18, middle + GATE_PAD / 2, top + 0.48)
             sheet.rect("Cont", middle - 0.08, top + 0.25, middle + 0.08, top + 0.41)
             if mark == "R":
                 strip_extend(sheet, unit, 1, top + 0.30)
@@ -370,8 +378,8 @@ def draw_reference(sheet, x0, y_nmos, x_left, rail_end, gref_bus):
     x = x0 + 0.3
     placed = {}
     for name, w, l in [("xnbias", 2.0, 0.5), ("xleg_nb", 1.0, 0.25), ("xnref", 1.0, 0.25),
-                       ("xleg_base", 2.35, 0.25), ("xleg_b0", 0.685, 0.25), ("xsw_b0", 2.0, 0.13),
-                       ("xleg_b1", 1.37, 0.25), ("xsw_b1", 2.0, 0.13), ("xleg_b2", 2.74, 0.25),
+                       ("xleg_base", 2.68, 0.25), ("xleg_b0", 0.525, 0.25), ("xsw_b0", 2.0, 0.13),
+                       ("xleg_b1", 1.05, 0.25), ("xsw_b1", 2.0, 0.13), ("xleg_b2", 2.1, 0.25),
                        ("xsw_b2", 4.0, 0.13)]:
         fingers = 2 if name == "xsw_b2" else 1
         placed[name] = sheet.device("nmos", w, l, fingers, x, y_nmos)

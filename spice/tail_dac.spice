@@ -16,21 +16,21 @@
 xnref      iref    iref    gnd     gnd   sg13_lv_nmos  w=1u     l=0.25u  ng=1   $ 100 uA
 
 * ----------------------------------------------------------------------------
-* Band scaling, I_ref = 3.2 (235 + 68.5 band) uA
+* Band scaling, I_ref = 3.2 (268 + 52.5 band) uA
 * ----------------------------------------------------------------------------
 * The band bits add binary legs to a base leg, so that the DAC's unit current
-* follows the tank loss, which rises with the bank's capacitance. Code 16 then
-* gives each band its typical tail current, 1.83 mA in band 0 to 5.57 mA in
-* band 7. The slow corner needs the most current, so code 16 sits 10 % above
-* the typical corner's need and code 31 still reaches 0.40 V there.
+* follows the tank loss, which rises with the bank's capacitance. The unit is
+* 30.6 uA in band 0 and 72.6 uA in band 7. The step is set so that band 7's
+* codes at the slow and fast corners sit inside the range with the detector's
+* 3-sigma offset at each end, as band 0's do.
 
-xleg_base  pmir    iref    gnd     gnd   sg13_lv_nmos  w=2.35u  l=0.25u  ng=1   $ 235 uA
-xleg_b0    lb0     iref    gnd     gnd   sg13_lv_nmos  w=0.685u l=0.25u  ng=1   $ 68.5 uA
-xleg_b1    lb1     iref    gnd     gnd   sg13_lv_nmos  w=1.37u  l=0.25u  ng=1   $ 137 uA
-xleg_b2    lb2     iref    gnd     gnd   sg13_lv_nmos  w=2.74u  l=0.25u  ng=1   $ 274 uA
-xsw_b0     pmir    bandg0  lb0     gnd   sg13_lv_nmos  w=2u     l=0.13u  ng=1   $ 50 mV at 68 uA
-xsw_b1     pmir    bandg1  lb1     gnd   sg13_lv_nmos  w=2u     l=0.13u  ng=1  $ 50 mV at 137 uA
-xsw_b2     pmir    bandg2  lb2     gnd   sg13_lv_nmos  w=4u     l=0.13u  ng=2  $ 50 mV at 274 uA
+xleg_base  pmir    iref    gnd     gnd   sg13_lv_nmos  w=2.68u  l=0.25u  ng=1   $ 268 uA
+xleg_b0    lb0     iref    gnd     gnd   sg13_lv_nmos  w=0.525u l=0.25u  ng=1   $ 52.5 uA
+xleg_b1    lb1     iref    gnd     gnd   sg13_lv_nmos  w=1.05u  l=0.25u  ng=1   $ 105 uA
+xleg_b2    lb2     iref    gnd     gnd   sg13_lv_nmos  w=2.1u   l=0.25u  ng=1   $ 210 uA
+xsw_b0     pmir    bandg0  lb0     gnd   sg13_lv_nmos  w=2u     l=0.13u  ng=1   $ 50 mV at 53 uA
+xsw_b1     pmir    bandg1  lb1     gnd   sg13_lv_nmos  w=2u     l=0.13u  ng=1   $ 50 mV at 105 uA
+xsw_b2     pmir    bandg2  lb2     gnd   sg13_lv_nmos  w=4u     l=0.13u  ng=2   $ 50 mV at 210 uA
 
 * ----------------------------------------------------------------------------
 * PMOS mirror, gain 3.2
@@ -38,41 +38,43 @@ xsw_b2     pmir    bandg2  lb2     gnd   sg13_lv_nmos  w=4u     l=0.13u  ng=2  $
 * l = 0.2 um keeps this gate near 110 fF, so that the mirror follows the
 * supply ramp within 0.2 ns. Its ratio error is inside the search's range.
 
-xpmir      pmir    pmir    vcc     vcc   sg13_lv_pmos  w=16u    l=0.2u   ng=4   $ 0.24 to 0.72 mA
+xpmir      pmir    pmir    vcc     vcc   sg13_lv_pmos  w=16u    l=0.2u   ng=4   $ 0.27 to 0.64 mA
 xpout      gref    pmir    vcc     vcc   sg13_lv_pmos  w=51.2u  l=0.2u   ng=16  $ 3.2 times pmir
 
 * ----------------------------------------------------------------------------
 * DAC gate line
 * ----------------------------------------------------------------------------
-* The reference diode is sixteen units, 0.4 of the output array at code 16,
-* so that its own current settles the gate line of about 0.4 pF within 0.5 ns
-* of the supply ramp and no follower loop is needed on the line. With the
-* earlier units of 1.5 um by 0.2 um, ten units took 0.55 ns in band 0 at the
-* fast corner.
+* The reference diode is 28 units, 0.45 of the output array at code 16,
+* so that its own current settles the gate line within 0.5 ns of the supply
+* ramp and no follower loop is needed on the line.
 
-xdref      gref    gref    gnd     gnd   sg13_lv_nmos  w=33.6u  l=0.28u  ng=16  $ sixteen units
+xdref      gref    gref    gnd     gnd   sg13_lv_nmos  w=58.8u  l=0.4u   ng=28  $ 28 units
 
 * ----------------------------------------------------------------------------
-* Output legs, I = I_unit (23 + code)
+* Output legs, I = I_unit (46 + code)
 * ----------------------------------------------------------------------------
-* A unit is w = 2.1 um at l = 0.28 um and carries I_ref / 16. Its area holds
-* the worst DNL of 30 mismatch samples near 0.3 LSB, where units of 1.5 um by
-* 0.2 um reached 0.53 LSB. The series switch is 2.3 um a unit, which drops
-* under 50 mV and leaves the leg in saturation at the emitter node's lowest
-* level of 0.45 V.
+* The 46 fixed units put code 0 at 0.74 and code 31 at 1.24 times code 16's
+* current. That range holds every corner's calibrated code with the detector's
+* 3-sigma offset at each end, and it keeps one code under 12 mV of amplitude
+* at the fast corner, where the amplitude rises fastest with the current.
+* A unit is w = 2.1 um at l = 0.4 um and carries I_ref / 28. At l = 0.28 um
+* the units' lower current left too little overdrive, and the worst DNL of 90
+* mismatch samples reached 0.50 LSB. The series switch is 2.3 um a unit, which
+* drops under 50 mV and leaves the leg in saturation at the emitter node's
+* lowest level of 0.45 V.
 
-xleg_f     sf      gref    gnd     gnd   sg13_lv_nmos  w=48.3u  l=0.28u  ng=23  $ 23 units, fixed
-xleg_0     s0      gref    gnd     gnd   sg13_lv_nmos  w=2.1u   l=0.28u  ng=1   $ 1 unit
-xleg_1     s1      gref    gnd     gnd   sg13_lv_nmos  w=4.2u   l=0.28u  ng=2   $ 2 units
-xleg_2     s2      gref    gnd     gnd   sg13_lv_nmos  w=8.4u   l=0.28u  ng=4   $ 4 units
-xleg_3     s3      gref    gnd     gnd   sg13_lv_nmos  w=16.8u  l=0.28u  ng=8   $ 8 units
-xleg_4     s4      gref    gnd     gnd   sg13_lv_nmos  w=33.6u  l=0.28u  ng=16  $ 16 units
+xleg_f     sf      gref    gnd     gnd   sg13_lv_nmos  w=96.6u  l=0.4u   ng=46  $ 46 units, fixed
+xleg_0     s0      gref    gnd     gnd   sg13_lv_nmos  w=2.1u   l=0.4u   ng=1   $ 1 unit
+xleg_1     s1      gref    gnd     gnd   sg13_lv_nmos  w=4.2u   l=0.4u   ng=2   $ 2 units
+xleg_2     s2      gref    gnd     gnd   sg13_lv_nmos  w=8.4u   l=0.4u   ng=4   $ 4 units
+xleg_3     s3      gref    gnd     gnd   sg13_lv_nmos  w=16.8u  l=0.4u   ng=8   $ 8 units
+xleg_4     s4      gref    gnd     gnd   sg13_lv_nmos  w=33.6u  l=0.4u   ng=16  $ 16 units
 
-xsw_f      tail    vddl    sf      gnd   sg13_lv_nmos  w=52.9u  l=0.13u  ng=23  $ always on, matches the code switches
-xsw_0      tail    codeg0  s0      gnd   sg13_lv_nmos  w=2.3u   l=0.13u  ng=1  $ 2.3 um a unit
-xsw_1      tail    codeg1  s1      gnd   sg13_lv_nmos  w=4.6u   l=0.13u  ng=2  $ 2.3 um a unit
-xsw_2      tail    codeg2  s2      gnd   sg13_lv_nmos  w=9.2u   l=0.13u  ng=4  $ 2.3 um a unit
-xsw_3      tail    codeg3  s3      gnd   sg13_lv_nmos  w=18.4u  l=0.13u  ng=8  $ 2.3 um a unit
+xsw_f      tail    vddl    sf      gnd   sg13_lv_nmos  w=105.8u l=0.13u  ng=46  $ always on, matches the code switches
+xsw_0      tail    codeg0  s0      gnd   sg13_lv_nmos  w=2.3u   l=0.13u  ng=1   $ 2.3 um a unit
+xsw_1      tail    codeg1  s1      gnd   sg13_lv_nmos  w=4.6u   l=0.13u  ng=2   $ 2.3 um a unit
+xsw_2      tail    codeg2  s2      gnd   sg13_lv_nmos  w=9.2u   l=0.13u  ng=4   $ 2.3 um a unit
+xsw_3      tail    codeg3  s3      gnd   sg13_lv_nmos  w=18.4u  l=0.13u  ng=8   $ 2.3 um a unit
 xsw_4      tail    codeg4  s4      gnd   sg13_lv_nmos  w=36.8u  l=0.13u  ng=16  $ 2.3 um a unit
 
 * ----------------------------------------------------------------------------

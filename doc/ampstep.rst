@@ -12,8 +12,9 @@ Amplitude per tail code
 ``benches/ampstep.sp`` sets band and tail code on ``lisvo_analog`` and reads
 the settled single-ended tank amplitude, half the peak-to-peak of v(c1). It
 checks two things. One code must move the amplitude by at most 12 mV in every
-band at every corner (LISVO architecture, section 4). Code 0 in band 0 must
-stay under 0.40 V at the fast corner, or calibration cannot reach the target.
+band at every corner (LISVO architecture, section 4). Code 0 must stay under
+0.40 V and code 31 over it in bands 0 and 7 at every corner, or calibration
+cannot reach the target.
 
 The band and code bits come from sources at 0 or vddl through 100 ohm. vtune
 is 0.7 V through 1 kohm, thn is vdd - 0.427 V and thp is vdd - 0.1 V, each
@@ -52,43 +53,41 @@ settle_max_mv        mV   largest change of amplitude between window halves
 ==================
 
 The figures below come from the sign-off run named in the README's results,
-on the extracted core, one run a corner and band. The steps within each pair of codes
-are listed in the following table, in mV.
+on the extracted core, one run a corner and band. The DAC's codes span 0.74
+to 1.24 times code 16's current. The steps within each pair of codes are
+listed in the following table, in mV.
 
 ========= ======== ======== ======== ======== ======== ========
 Codes     tt, b0   tt, b7   slow, b0 slow, b7 fast, b0 fast, b7
 ========= ======== ======== ======== ======== ======== ========
-0 to 1    16.7     17.4     12.6     13.7     19.8     21.0
-7 to 8    13.8     15.8     10.8     11.9     15.5     14.5
-15 to 16  11.9     11.6     10.2     11.4     11.6     7.4
-23 to 24  9.5      6.5      9.6      10.5     5.9      4.4
-30 to 31  6.0      4.1      9.1      7.4      4.3      3.4
+0 to 1    8.9      9.9      7.2      7.6      10.1     11.4
+7 to 8    8.2      9.4      6.9      7.1      8.9      8.1
+15 to 16  7.7      8.1      6.7      6.9      6.1      5.1
+23 to 24  6.2      5.4      6.4      6.7      4.2      3.7
+30 to 31  4.5      3.9      6.2      6.5      3.0      2.9
 ========= ======== ======== ======== ======== ======== ========
 
-The amplitudes at the codes that the rows name are listed in the following
-table, in V.
+The amplitudes at the ends of the search and at its first code are listed
+in the following table, in V.
 
-================ ====== ====== ======
-Figure           tt     slow   fast
-================ ====== ====== ======
-amp_code0_b0_v   0.178  0.154  0.196
-amp_code16_b0_v  0.398  0.330  0.444
-amp_code16_b7_v  0.494  0.369  0.534
-amp_code31_b7_v  0.593  0.520  0.606
-================ ====== ====== ======
+========= ======== ======== ======== ======== ======== ========
+Code      tt, b0   tt, b7   slow, b0 slow, b7 fast, b0 fast, b7
+========= ======== ======== ======== ======== ======== ========
+0         0.299    0.308    0.251    0.220    0.331    0.374
+16        0.430    0.456    0.363    0.334    0.467    0.502
+31        0.523    0.540    0.459    0.434    0.532    0.560
+========= ======== ======== ======== ======== ======== ========
 
 4 Reading
 =========
 
-Code 0 in band 0 stays well under 0.40 V at every corner, so the buffer's
-negative conductance leaves calibration room to reach the target. One code
-moves the amplitude by more than 12 mV at low codes at every corner, by up to
-21.0 mV at the fast corner, because the amplitude rises fastest with the tail
-current at low amplitude and at the fast corner's low losses. Near the codes
-where calibration ends (codes 4 to 22 in the same run) the step is 7 to
-16 mV, and 15.8 mV at codes 7 to 8 in band 7 at the typical corner, where
-calibration ends at code 9. Both code-step rows stand in the list of open
-items.
+One code moves the amplitude by at most 11.4 mV, at codes 0 to 1 in band 7
+at the fast corner, where the amplitude rises fastest with the tail current.
+The first DAC spanned 0.6 to 1.4 times code 16's current and moved the
+amplitude by up to 21.0 mV a code (Design failures and their fixes, section
+17). The ends of the search bracket the target at every corner. The closest
+end is band 7's code 0 at the fast corner, 0.374 V, which lies 14 mV under the
+comparator's trip less its 3-sigma offset.
 
 5 Time step
 ===========

@@ -40,10 +40,12 @@ comparator does not load the tank, whose swing sets their figures. The
 detstep runs were made twice, before and after the comparator's tail was
 raised to 700 uA (section 3), and so were four of the cal runs.
 
-2 Results
-=========
+2 Results with the first DAC
+============================
 
-The start-up runs gave the following figures at code 16.
+The runs of this section were made with the first tail DAC, whose codes
+spanned 0.6 to 1.4 times code 16's current. The start-up runs gave the
+following figures at code 16.
 
 =================  ====  ==============  ===========  ==============
 Crossing           Band  Start-up (ns)   Settled (V)  Gate line (ns)

@@ -15,7 +15,9 @@ varactor over each, and it sets its own tail current at start-up. A
 successive-approximation search on a 5-bit tail DAC, clocked at 250 MHz,
 stops at the code that brings the tank to 0.40 V peak, so that the tank is
 neither current-limited at the slow corner nor pushed toward breakdown at
-the fast one.
+the fast one. The DAC's reference is scaled by band[2:0] with the tank's
+loss, and its 32 codes span 0.74 to 1.24 times code 16's current, so that
+one code moves the amplitude by less than 12 mV.
 
 The core is an npn13G2 cross-coupled pair whose bases are fed from an
 inductive divider on the tank coils, at k_f = 0.28 of the collector swing.

@@ -239,16 +239,18 @@ fixed units and a band step of 68.5 uA. One code moved the tank amplitude by
 up to 19.8 mV in band 0 and 21.0 mV in band 7 at the fast corner (CI run of
 commit 0966543), because the amplitude rises fastest with the tail current
 at low amplitude and at the fast corner. The corners calibrated to codes 4
-to 22, so a third of the range went unused. The fixed leg is now 46 units
-and the reference diode 28, so that the codes span 0.74 to 1.24 times code
-16's current. The units then carried about a third less current, and at
+to 22, so a third of the range went unused. The fixed leg went to 44 units
+and the reference diode to 30, so that the codes spanned 0.73 to 1.25 times
+code 16's current. The units then carried about a third less current, and at
 l = 0.28 um the schematic's worst DNL over 30 mismatch samples at each
 corner reached 0.50 LSB, so the units are now 0.4 um long. The band step
 was set from ampstep runs at the three corners (``signoff sim
-signoff/lisvo.toml ampstep --corner tt,slow,fast``). At 65.4 uA band 7's
-code 0 gave 0.383 V at the fast corner, 17 mV under the target, and at
-61.5 uA its code 0 and code 31 lie about as far under and over the
-comparator's trip at the fast and slow corners. FILL_STEP
+signoff/lisvo.toml ampstep --corner tt,slow,fast``). With 44 fixed units the
+largest step on the extracted core was 11.9 mV, at the fast corner in band
+7, so the fixed leg went to 46 units and the reference diode to 28, and the
+band step was set to 52.5 uA. The largest step is now 11.4 mV, at the same
+place, and the cal bench of the sign-off run named in the README ends at
+codes 2 to 27 in bands 0 and 7.
 
 18 Bands missed at two crossings
 ================================

@@ -14,8 +14,8 @@ on the coils, so they see k_f = 0.5 L1 / (0.5 L1 + L2) = 0.28 of the collector
 swing and the tank can swing 2 / (1 + k_f) times further before the pair
 saturates (Low-Phase-Noise 54-GHz Transformer-Coupled Quadrature VCO and
 76-/90-GHz VCOs in 65-nm CMOS, Section III). A 5-bit binary current-mirror DAC
-feeds the tail, and band[2:0] scales its reference so that code 16 gives each
-band its typical current. After power-up a successive-approximation FSM
+feeds the tail. band[2:0] scales its reference with the tank's loss, and the
+32 codes span 0.74 to 1.24 times code 16's current. After power-up a successive-approximation FSM
 searches the code until a peak detector with a matched replica and an npn
 comparator report the target amplitude. An emitter-follower buffer on the
 base taps drives 30 fF per side.

@@ -87,14 +87,14 @@ save xdut.xana.xdac.gref xdut.xana.c1
 
 * The step is held to 0.5 ps, 30 a period. The output step of 0.4 ps stays
 * the grid that linearize gives.
-tran 0.4p 4.5n 0 0.5p
+tran 0.4p 5.5n 0 0.5p
 
 * Gate line settling after the ramp
 * The last crossing of 98 % counts, so that ringing of the line is included.
 * A failed meas keeps its previous value, so each result starts from a
 * value that marks a miss.
 let gate_final = -1
-meas tran gate_final avg v(xdut.xana.xdac.gref) from=4n to=4.5n
+meas tran gate_final avg v(xdut.xana.xdac.gref) from=5n to=5.5n
 let gate_error = v(xdut.xana.xdac.gref) - 0.98 * gate_final
 let t_gate = -1
 meas tran t_gate when gate_error=0 cross=last

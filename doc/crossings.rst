@@ -148,8 +148,127 @@ lowest band reaches only 58.07 GHz against the band_low row's 57.0 GHz. With
 62.53 GHz at the top at slow_hot, the eight bands would need a tuning span of
 about 1.27, against the 1.19 to 1.23 that they have at any one crossing. Both
 cases stand in the list of open items, with a tail reference that rises with
-temperature and larger bank steps as their fixes.
+temperature and larger bank steps as the fixes to try (section 5).
 
-One code moves the amplitude by more than 12 mV at every crossing, as it
-does at the sign-off corners, and those rows are open already. Every other
+With the first DAC one code moved the amplitude by more than 12 mV at every
+crossing, as it did at the sign-off corners. Every other figure of these
+runs met its row.
+
+4 Results with the narrower DAC
+===============================
+
+The DAC's codes now span 0.74 to 1.24 times code 16's current (Design
+failures and their fixes, section 17), and every crossing was run again
+with ``make -k -j5 crossings`` on the extracted core of commit 972a249. The
+detstep runs' worst figures (decision 1.81 ns at ss_bcs, settling 1.40 ns
+at ff_wcs, headroom 0.481 V at ss_bcs) are those of section 2, since the
+detector and comparator did not change. The start-up runs gave the
+following figures at code 16.
+
+=================  ====  ==============  ===========  ==============
+Crossing           Band  Start-up (ns)   Settled (V)  Gate line (ns)
+=================  ====  ==============  ===========  ==============
+slow_hot           0     3.108           0.236        0.273
+slow_hot           7     none            0.000        0.133
+fast_low           0     1.570           0.450        0.191
+fast_low           7     1.546           0.463        0.062
+ss_bcs             0     1.372           0.488        0.154
+ss_bcs             7     1.397           0.500        0.047
+ff_wcs             0     2.190           0.318        0.157
+ff_wcs             7     2.538           0.311        0.021
+vcc_high_vddl_low  0     1.546           0.450        0.120
+vcc_high_vddl_low  7     1.670           0.445        0.019
+vcc_low_vddl_high  0     1.570           0.426        0.158
+vcc_low_vddl_high  7     1.595           0.467        0.018
+=================  ====  ==============  ===========  ==============
+
+The bands runs gave the following band edges.
+
+=================  =============  ==============  ===========
+Crossing           Lowest (GHz)   Highest (GHz)   Overlap (%)
+=================  =============  ==============  ===========
+slow_hot           50.92          62.55           33.9
+fast_low           56.56          67.83           49.3
+ss_bcs             58.02          69.08           53.8
+ff_wcs             50.58          63.02           46.6
+vcc_high_vddl_low  54.62          66.22           47.3
+vcc_low_vddl_high  54.45          66.22           46.2
+=================  =============  ==============  ===========
+
+The ampstep runs gave the following largest steps and amplitudes at the
+ends of the search.
+
+=================  ====  ===========  ============  =============
+Crossing           Band  Step (mV)    Code 0 (V)    Code 31 (V)
+=================  ====  ===========  ============  =============
+slow_hot           0     11.3         0.065         0.327
+slow_hot           7     10.4         0.008         0.250
+fast_low           0     10.0         0.304         0.514
+fast_low           7     11.2         0.311         0.527
+ss_bcs             0     8.4          0.348         0.574
+ss_bcs             7     9.1          0.356         0.578
+ff_wcs             0     13.1         0.150         0.412
+ff_wcs             7     17.3         0.108         0.415
+vcc_high_vddl_low  0     8.8          0.308         0.529
+vcc_high_vddl_low  7     9.6          0.294         0.529
+vcc_low_vddl_high  0     9.0          0.283         0.513
+vcc_low_vddl_high  7     10.0         0.312         0.544
+=================  ====  ===========  ============  =============
+
+The cal runs in band 0 gave the following figures.
+
+=================  ===========  ====  ===========  ==========  ==========  ========
+Crossing           Amplitude    Code  Cal time     Peak VCE    Buffer      Power
+=================  ===========  ====  ===========  ==========  ==========  ========
+slow_hot           0.337 V      31    32.17 ns     1.090 V     290 mV      13.3 mW
+fast_low           0.390 V      8     32.12 ns     1.155 V     392 mV      14.9 mW
+ss_bcs             0.392 V      4     32.17 ns     1.287 V     411 mV      14.0 mW
+ff_wcs             0.384 V      25    32.11 ns     1.171 V     365 mV      17.9 mW
+vcc_high_vddl_low  0.387 V      8     32.14 ns     1.222 V     398 mV      16.9 mW
+vcc_low_vddl_high  0.395 V      12    32.13 ns     1.213 V     382 mV      14.4 mW
+=================  ===========  ====  ===========  ==========  ==========  ========
+
+At slow_hot the narrower DAC makes matters worse, as its review foresaw
+(Design review results, row D1). Band 0 starts only after 3.11 ns at code
+16 and calibrates to code 31 at 0.337 V, with 290 mVpp at the buffer, and
+band 7 reaches 0.250 V at code 31. At ff_wcs, the fast MOS with worst-case
+passives and HBTs, one code moves the amplitude by 13.1 mV in band 0 and
+17.3 mV in band 7 at codes 0 to 1, where the tank barely oscillates, against
+20.5 and 19.3 mV with the first DAC. Calibration there ends at code 25 in
+band 0, between the steps of 7.0 mV at codes 23 to 24 and 6.0 mV at codes
+30 to 31. The band edges moved by 0.2 GHz at most. Every other
 figure of these runs meets its row.
+
+5 Attempts at the missed crossings
+==================================
+
+Each missed crossing is listed in ``signoff/pending`` with its attempts,
+which are recorded here.
+
+At slow_hot the first DAC (section 2) and the narrower DAC (section 4) both
+missed. The third attempt was a study of a tail reference that rises with
+temperature. The ampstep bench was run with iref at 145 uA in place of
+100 uA, at slow_hot and at the fast corner, which is also at 105 C, in a
+copy of the project at commit 972a249 (``signoff sim
+signoff/crossings/lisvo_crossings.toml ampstep --corner slow_hot,fast``).
+At slow_hot band 0 then reached 0.446 V at code 31 but band 7 only 0.372 V,
+while at the fast corner code 0 gave 0.455 V in band 0 and 0.489 V in band
+7, over the target, so calibration could no longer reach 0.40 V there. At
+105 C band 7 needs more than 1.45 times code 31's current at slow_hot, and
+calibrates at code 2 at the fast corner, a ratio of more than 2.3, while a
+5-bit DAC whose step stays under 12 mV spans about 1.7. The pair and the
+bank set that spread (section 3), so the case is out of reach for this core
+and DAC.
+
+At ss_bcs the lowest band sits about 1 GHz above the band_low row, and at
+slow_hot the highest band 0.45 GHz under the band_high row. The second and
+third attempts were the larger bank steps and the larger bank with a wider
+varactor of Design failures and their fixes, section 18. Their bands runs,
+with the bank and varactor from their schematics, showed the second to lose
+its overlap and the third to meet both edges. The third was drawn and run on
+the extracted core, but its detector read band 7 low (Design failures and
+their fixes, section 19), so it was not kept and the case stays open.
+
+At ff_wcs the code steps of section 4 miss the code-step rows. The first
+DAC gave 20.5 and 19.3 mV and the narrower one 13.1 and 17.3 mV, both at
+codes 0 to 1, and no third attempt has been made.

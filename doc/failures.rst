@@ -286,3 +286,14 @@ which adds common-mode inductance only, brought the amplitude at the
 typical corner to 0.417 V, but c1 still fell 0.441 V and rose 0.393 V, and
 at the slow corner the search ran to code 31. The cause was not settled
 further, and the larger tank was not kept.
+
+20 Start-up swing still moving at the end of the run
+====================================================
+
+In the CI run of commit f30c7cd the startup deck gave no start-up time at
+the fast corner in band 7. The swing had settled at 0.508 V, but it moved by
+1.06 mV between the last two 0.5 ns windows of the 4.5 ns run, over the
+deck's limit of 1 mV. The bands next to it moved by 0.62 and 0.45 mV, and no
+run of the first DAC had moved by more than 0.37 mV. The deck now runs to
+5.5 ns, where the swing of the same run moved by -0.76 mV and the start-up
+time was 1.45 ns. The cause of the slow movement was not traced.

@@ -93,9 +93,9 @@ three corners. The amplitude error is printed by the bench and gates nothing.
 =======  ==================  ===================  ==============  ==============
 Corner   Frequency error     Amplitude error      C_0             tau
 =======  ==================  ===================  ==============  ==============
-tt       0.32 %              3.9 %                16.5 fF         0.21 fF/mA
-slow     0.41 %              3.9 %                17.8 fF         0.28 fF/mA
-fast     0.59 %              11.1 %               14.1 fF         0.85 fF/mA
+tt       0.15 %              3.0 %                17.1 fF         0.06 fF/mA
+slow     0.31 %              2.6 %                17.7 fF         0.36 fF/mA
+fast     0.49 %              8.7 %                15.0 fF         0.58 fF/mA
 =======  ==================  ===================  ==============  ==============
 
 The model_frequency row holds the frequency error to 1 % at every corner.
@@ -120,9 +120,9 @@ rows' limits. From ``make model-cases``:
 =======  ============  =============  ==============
 Corner   Lowest        Highest        Least overlap
 =======  ============  =============  ==============
-tt       54.61 GHz     66.85 GHz      45.2 %
-slow     52.69 GHz     64.95 GHz      39.2 %
-fast     55.72 GHz     68.35 GHz      40.0 %
+tt       54.71 GHz     66.69 GHz      46.8 %
+slow     52.64 GHz     64.85 GHz      39.2 %
+fast     56.14 GHz     68.06 GHz      45.3 %
 =======  ============  =============  ==============
 
 The planted circuit fault ``tests/faults/varactor_width.patch`` draws the

@@ -220,7 +220,7 @@ on 8 cores and the other configurations on one core each beside them.
 | Configuration | Bench | Kind | Runs | Minutes per run, mean | Minutes per run, longest |
 |---|---|---|---|---|---|
 | lisvo | cal | deck, whole macro with the FSM, about 37 ns | 6 | 10.6 | 11.2 |
-| lisvo | startup | deck, supply ramp at the first code, 4.5 ns | 24 | 1.15 | 1.26 |
+| lisvo | startup | deck, supply ramp at the first code, 5.5 ns | 24 | 1.15 | 1.26 |
 | lisvo | pnoise | command, search, kicks, .noise, sensitivities | 6 | 4.4 | 4.7 |
 | lisvo | bands | deck, 8 bands at vtune 0.2 and 1.2 V | 3 | 5.6 | 6.2 |
 | lisvo | ampstep | deck, amplitude at 10 codes of one band | 6 | 2.8 | 3.3 |
@@ -245,11 +245,13 @@ of commit 17542a0.
 
 ## 7 Open items
 
-Every row that is not met and every case that missed at a crossing stands
-in `signoff/pending` with its reason, and the datasheet lists them with
-their best figures (Datasheet, section 11). The code-step rows are missed on
-their first attempt, and the hot slow-process crossing and the slow-MOS,
-best-case-passive crossing miss rows that the corners meet. None of them has
-three recorded attempts yet, so no release is cut. Review findings and their
+Every row of the sign-off corners is met. Three crossings of the corners
+miss rows that the corners meet, and they stand in `signoff/pending` with
+their reasons and attempts: the hot slow-process crossing, which two DACs
+and a temperature-tracking reference could not calibrate and which is out
+of reach for this core and a 5-bit DAC, the slow-MOS, best-case-passive
+crossing, whose lowest band stays 1 GHz high, and the code steps at the
+fast-MOS, worst-case-passive crossing. The datasheet lists them with their
+best figures (Datasheet, section 11). FILL_CI_README Review findings and their
 coverage are kept in the Design review results, and design failures met on
 the way in Design failures and their fixes.

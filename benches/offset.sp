@@ -82,6 +82,10 @@ xload        cmp_buffered  cmp  vddl  0  sg13g2_buf_1
 set num_threads=1
 save v(c1) v(c2) v(cmp)
 
+* KLU solves the matrix. At the typical corner it gave the same trip in a
+* quarter less time.
+option klu
+
 * tune the source to the tank's resonance
 ac lin 201 50e9 70e9
 let response = abs(v(c1))

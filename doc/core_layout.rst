@@ -64,14 +64,14 @@ it. The tail leaves on a 4 um Metal4 and Metal5 bus along the right side.
 ``signoff run signoff/lisvo_core.toml`` runs the kit's KLayout DRC deck,
 LVS against each cell's schematic and a capacitance-only extraction, and
 simulates the extracted netlists in the core's own benches. The cells'
-figures from that run are listed in the following table.
+figures from the CI run of commit 6bea7da are listed in the following table.
 
 ==========  ==============  =========  ======  ========================  ==============
 Cell        Size (um)       Area       DRC     LVS                       Wiring
 ==========  ==============  =========  ======  ========================  ==============
 core_pair   23.60 x 7.68    181 um2    clean   2 devices, 6 ports        14.3 fF
 band_bank   16.96 x 35.44   601 um2    clean   17 devices, 9 ports       60.8 fF
-tail_dac    45.25 x 49.55   2242 um2   clean   27 devices, 14 ports      300.9 fF
+tail_dac    47.29 x 53.87   2548 um2   clean   27 devices, 14 ports      390.8 fF
 ==========  ==============  =========  ======  ========================  ==============
 
 Each collector of the pair carries 4.4 fF of wiring, 2.8 fF of it to
@@ -91,15 +91,15 @@ differentially at 60 GHz with each base at k_f of the opposite collector and
 on alone against all bits off at 60 GHz. The DAC's bench holds the tail one
 VBE under vcc in band 7 and steps through the 32 codes, once for each of 30
 mismatch samples at the typical corner. The rows and their worst figures
-are listed in the following table.
+in the same run are listed in the following table.
 
 ================  ==============================  ===========  ==========  ========
 Row               Figure                          Limit        Worst       Where
 ================  ==============================  ===========  ==========  ========
-pair_conductance  negative conductance            5.0 mS min   5.88 mS     fast
+pair_conductance  negative conductance            5.0 mS min   5.56 mS     fast
 bank_q            least Q of a bit's step         3.0 min      3.64        slow
 bank_steps        departure from binary steps     10 % max     5.17 %      slow
-dac_dnl           worst DNL over 30 samples       0.5 LSB max  0.277 LSB   tt
+dac_dnl           worst DNL over 30 samples       0.5 LSB max  0.256 LSB   tt
 ================  ==============================  ===========  ==========  ========
 
 The DAC's units were first 1.5 um by 0.2 um, which gave a worst DNL of

@@ -163,7 +163,8 @@ with ``make -k -j5 crossings`` on the extracted core of commit 972a249. The
 detstep runs' worst figures (decision 1.81 ns at ss_bcs, settling 1.40 ns
 at ff_wcs, headroom 0.481 V at ss_bcs) are those of section 2, since the
 detector and comparator did not change. The start-up runs gave the
-following figures at code 16.
+following figures at code 16. They ran to 4.5 ns, and the deck now runs to
+5.5 ns (Design failures and their fixes, section 20).
 
 =================  ====  ==============  ===========  ==============
 Crossing           Band  Start-up (ns)   Settled (V)  Gate line (ns)

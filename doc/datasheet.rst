@@ -107,7 +107,7 @@ outside CI and recorded in the Crossings document.
 5 Characteristics
 =================
 
-The characteristics below come from the CI run of commit 0966543 on a clean
+The characteristics below come from the CI run of commit 6bea7da on a clean
 clone, which ran ``signoff run`` whole on each configuration of
 ``signoff/`` at the three corners of section 4. The source column says
 whether a figure comes from transistors with the extracted core (the pair,
@@ -120,21 +120,21 @@ specification's.
 ===================  ==========================  ===============  ==============  ===========  ===========
 Row                  Limit                       Worst            Where           Source       Status
 ===================  ==========================  ===============  ==============  ===========  ===========
-band_low             at most 57.0 GHz            55.72 GHz        fast            extracted    met
-band_high            at least 63.0 GHz           64.62 GHz        slow            extracted    met
-band_overlap         at least 20 %               33.9 %           fast            extracted    met
-main_typical         0.36 to 0.44 V              0.396 V          tt, band 0      extracted    met
-amplitude            0.36 to 0.44 V              0.417 V          slow, band 7    extracted    met
-amplitude_stretch    0.38 to 0.42 V              0.417 V          slow, band 7    extracted    met, stretch
+band_low             at most 57.0 GHz            56.10 GHz        fast            extracted    met
+band_high            at least 63.0 GHz           64.50 GHz        slow            extracted    met
+band_overlap         at least 20 %               41.6 %           fast            extracted    met
+main_typical         0.36 to 0.44 V              0.409 V          tt, band 7      extracted    met
+amplitude            0.36 to 0.44 V              0.413 V          slow, band 7    extracted    met
+amplitude_stretch    0.38 to 0.42 V              0.413 V          slow, band 7    extracted    met, stretch
 cal_time             at most 40 ns               32.17 ns         slow, band 7    extracted    met
-vce_peak             at most 1.5 V               1.315 V          slow, band 7    extracted    met
-buffer_swing         at least 300 mVpp           358.9 mVpp       slow, band 0    extracted    met
-power                at most 30 mW               20.94 mW         tt, band 7      extracted    met
-startup              at most 3.0 ns              1.893 ns         slow, band 7    extracted    met
+vce_peak             at most 1.5 V               1.283 V          slow, band 7    extracted    met
+buffer_swing         at least 300 mVpp           353.4 mVpp       slow, band 0    extracted    met
+power                at most 30 mW               20.64 mW         tt, band 7      extracted    met
+startup              at most 3.0 ns              1.918 ns         slow, band 7    extracted    met
 offset               sigma at most 4.0 mV        2.10 mV          tt, 30 samples  schematic    met
 phase_noise          at most -100 dBc/Hz         -106.1 dBc/Hz    tt, band 7      estimate     met
 phase_noise_stretch  at most -106 dBc/Hz         -106.1 dBc/Hz    tt, band 7      estimate     met, stretch
-model_frequency      at most 1 %                 0.59 %           fast            model        met
+model_frequency      at most 1 %                 0.49 %           fast            model        met
 logic_bench          no failed check             0 of 8673        three sets      logic        met
 logic_reset          no unknown output           0                three sets      logic        met
 logic_setup          slack at least 0 ns         0.098 ns         slow Liberty    flow         met
@@ -153,28 +153,31 @@ Row                       Limit                     Worst           Where       
 detector_headroom         at least 0.4 V            0.464 V         slow             schematic    met
 detector_settle           at most 2.5 ns            1.215 ns        tt               schematic    met
 detector_decision         at most 2.0 ns            1.319 ns        fast             schematic    met
-gate_line                 at most 0.5 ns            0.081 ns        slow, band 2     extracted    met
-code_step_band0           at most 12 mV             19.8 mV         fast             extracted    missed
-code_step_band7           at most 12 mV             21.0 mV         fast             extracted    missed
-code0_amplitude           at most 0.40 V            0.196 V         fast             extracted    met
-model_band_low            at most 57.0 GHz          55.72 GHz       fast             model        met
-model_band_high           at least 63.0 GHz         64.95 GHz       slow             model        met
+gate_line                 at most 0.5 ns            0.156 ns        fast, band 0     extracted    met
+code_step_band0           at most 12 mV             10.1 mV         fast             extracted    met
+code_step_band7           at most 12 mV             11.4 mV         fast             extracted    met
+code0_amplitude           at most 0.40 V            0.331 V         fast             extracted    met
+code0_amplitude_band7     at most 0.40 V            0.374 V         fast             extracted    met
+code31_amplitude_band0    at least 0.40 V           0.459 V         slow             extracted    met
+code31_amplitude_band7    at least 0.40 V           0.435 V         slow             extracted    met
+model_band_low            at most 57.0 GHz          56.14 GHz       fast             model        met
+model_band_high           at least 63.0 GHz         64.85 GHz       slow             model        met
 model_band_overlap        at least 20 %             39.2 %          slow             model        met
-pair_conductance          at least 5.0 mS           5.88 mS         fast             extracted    met
+pair_conductance          at least 5.0 mS           5.56 mS         fast             extracted    met
 bank_q                    at least 3.0              3.64            slow             extracted    met
 bank_steps                at most 10 %              5.17 %          slow             extracted    met
-dac_dnl                   at most 0.5 LSB           0.277 LSB       tt, 30 samples   extracted    met
+dac_dnl                   at most 0.5 LSB           0.256 LSB       tt, 30 samples   extracted    met
 detector_decision_ss_bcs  at most 2.0 ns            1.805 ns        ss_bcs           schematic    met
 detector_settle_ss_bcs    at most 2.5 ns            0.346 ns        ss_bcs           schematic    met
 ========================  ========================  ==============  ===============  ===========  ===========
 
-The phase noise of the same run is -107.6 and -106.1 dBc/Hz at the typical
-corner in bands 0 and 7, -109.3 and -108.4 dBc/Hz at the slow corner and
--107.7 and -108.3 dBc/Hz at the fast corner. The FSM draws about 0.23 mW
+The phase noise of the same run is -107.1 and -106.1 dBc/Hz at the typical
+corner in bands 0 and 7, -109.3 and -108.5 dBc/Hz at the slow corner and
+-107.4 and -108.9 dBc/Hz at the fast corner. The FSM draws about 0.23 mW
 from vddl at the slow corner by the flow's power report (``make flow``,
 default switching activity). The power row does not hold it, because the
 co-simulated FSM draws no current, and with it the typical total is about
-21.2 mW.
+20.9 mW.
 
 Four faults, each a slip that a designer could make, are planted in copies
 of the project by the sign-off run, and each fails its row. They are listed
@@ -223,8 +226,8 @@ en falling to code 16                          8 ns        12 ns
 
 The calibration transient below is the cal bench at the typical corner in
 band 7 of the CI run of section 5, drawn by ``tools/plot_calibration.py``
-from the run folder named under the plot. The tank starts at 0.50 V at code 16, and the search settles at
-code 9 and 0.40 V.
+from the run folder named under the plot. The tank starts at 0.46 V at code 16, and the search settles at
+code 10 and 0.41 V.
 
 .. image:: calibration.png
 
@@ -248,8 +251,8 @@ transient kicks with .noise densities at the operating point, and adds the
 frequency modulation of the tail, the varactor gates and vtune (Phase noise
 estimate, section 1). The share of each source in the worst run of the CI run
 of section 5 is plotted below by ``tools/plot_phase_noise.py``. The tail current's frequency
-modulation is the largest share, followed by the tail's own noise through
-the ISF, the pair's base resistances and the coils.
+modulation is the largest share, followed by the varactor's gate resistors,
+the pair's base resistances and the tail's own noise through the ISF.
 
 .. image:: phase_noise_shares.png
 
@@ -259,20 +262,20 @@ are grouped in the following table.
 ==========================================  =========  ==========================
 Source                                      Share      Path
 ==========================================  =========  ==========================
-Tail current at 10 MHz (fm_tail)            41.3 %     frequency modulation
-Pair base resistances (rb_q1, rb_q2)        17.2 %     ISF
-Varactor gate resistors (fm_gate1, 2)       12.2 %     frequency modulation
-Tail current near 2 f0 (tail)               8.9 %      ISF
-Pair collector shot noise (ic_q1, ic_q2)    7.7 %      ISF
-Coils                                       6.5 %      ISF
-Band bank                                   3.1 %      ISF
-Varactor channel                            1.4 %      ISF
-vtune source (fm_vtune)                     0.7 %      frequency modulation
-Pair rest, buffer, other blocks             0.9 %      ISF
+Tail current at 10 MHz (fm_tail)            49.3 %     frequency modulation
+Varactor gate resistors (fm_gate1, 2)       11.7 %     frequency modulation
+Pair base resistances (rb_q1, rb_q2)        11.4 %     ISF
+Tail current near 2 f0 (tail)               10.3 %     ISF
+Pair collector shot noise (ic_q1, ic_q2)    6.0 %      ISF
+Coils                                       5.8 %      ISF
+Band bank                                   2.8 %      ISF
+Varactor channel                            1.3 %      ISF
+vtune source (fm_vtune)                     0.6 %      frequency modulation
+Pair rest, buffer, other blocks             0.8 %      ISF
 ==========================================  =========  ==========================
 
 The tail current's noise at 10 MHz moves the frequency through the pair's
-capacitance, which changes with the tail current by 0.23 GHz/mA in that
+capacitance, which changes with the tail current by 0.25 GHz/mA in that
 run.
 
 9 Layout
@@ -282,7 +285,7 @@ The pair, the band bank and the tail DAC are drawn from the kit's PCells by
 ``layout/draw_core.py``, which also draws the picture below. The pair is
 symmetric about the tank's axis, the bank is mirrored side for side, and the
 DAC's units form a common-centroid array with dummies. The cells measure
-23.60 by 7.68 um (pair), 16.96 by 35.44 um (bank) and 45.25 by 49.55 um
+23.60 by 7.68 um (pair), 16.96 by 35.44 um (bank) and 47.29 by 53.87 um
 (DAC), and each is DRC clean and matches its schematic in LVS (Drawn core
 document, section 2). The coils, the detector, the comparator, the buffer
 and the logic are not drawn.
@@ -306,7 +309,8 @@ the Real-number model document.
 ========================
 
 The items below are not met and stand in ``signoff/pending`` with their
-reasons and attempts. None of them is a row that the sign-off corners miss.
+reasons and attempts. None of them is a row that the sign-off corners miss,
+and ci_time is CI's own run time.
 The crossings lie outside the three corners of section 4, and the Crossings
 document, section 5, records the attempts.
 
@@ -325,7 +329,8 @@ crossing_ff_wcs_code_step  13.1 mV in band 0 and 17.3 mV    missed after two att
                            codes 0 to 1
 extraction_resistor_body   0.47 fF a resistor body left     the sign-off tool's extraction
                            off the resistors' terminals
-ci_time                    FILL_CI                          FILL_CI_STATE
+ci_time                    30.0 minutes for .ci/run,        second attempt; the same work
+                           23.7 in the run before           took 23.7 and 30.0 minutes
 =========================  ===============================  ==============================
 
 At slow_hot (ss, 1.43 V, 105 C, worst-case passives and HBTs) the macro
@@ -334,3 +339,8 @@ the search's first code, so the macro is not specified there. At ff_wcs (ff, 1.5
 passives and HBTs) calibration ends at code 25 in band 0, where one code
 moves the amplitude by about 7 mV, and the large steps lie at codes where
 the tank barely oscillates.
+
+Sign-off calibrates bands 0 and 7 on transistors. On the model at the slow
+corner, band 3 ends at codes 26 to 31 over 1000 offset draws, nearer the end
+of the range than bands 0 and 7, and still within 5 % of 0.40 V (Real-number
+model document, section 5).

@@ -144,24 +144,29 @@ its eight bands (the worst band for the shares inside 10 % and 5 % of
 ===================  ==========  =================  =========  =========  =========
 Parameter set        Codes       Amplitude          In 10 %    In 5 %     Done
 ===================  ==========  =================  =========  =========  =========
-tt                   7 to 17     0.378 to 0.414 V   100.0 %    99.9 %     30.9 ns
-slow                 17 to 24    0.382 to 0.416 V   100.0 %    100.0 %    30.9 ns
-fast                 5 to 12     0.373 to 0.409 V   100.0 %    97.9 %     30.9 ns
-slow_hot             31          0.256 to 0.270 V   0.0 %      0.0 %      30.9 ns
-fast_low             8 to 15     0.376 to 0.413 V   100.0 %    98.9 %     30.9 ns
-ss_bcs               5 to 11     0.378 to 0.410 V   100.0 %    88.5 %     30.9 ns
-ff_wcs               18 to 31    0.384 to 0.413 V   100.0 %    100.0 %    30.9 ns
-vcc_high_vddl_low    8 to 15     0.378 to 0.411 V   100.0 %    99.3 %     30.9 ns
-vcc_low_vddl_high    7 to 19     0.378 to 0.413 V   100.0 %    99.6 %     30.9 ns
+tt                   6 to 14     0.383 to 0.415 V   100.0 %    100.0 %    30.9 ns
+slow                 17 to 31    0.386 to 0.417 V   100.0 %    100.0 %    30.9 ns
+fast                 2 to 8      0.379 to 0.409 V   100.0 %    99.9 %     30.9 ns
+slow_hot             31          0.190 to 0.294 V   0.0 %      0.0 %      30.9 ns
+fast_low             6 to 12     0.380 to 0.411 V   100.0 %    100.0 %    30.9 ns
+ss_bcs               1 to 7      0.376 to 0.411 V   100.0 %    99.3 %     30.9 ns
+ff_wcs               31          0.372 to 0.387 V   100.0 %    0.0 %      30.9 ns
+vcc_high_vddl_low    7 to 14     0.382 to 0.415 V   100.0 %    100.0 %    30.9 ns
+vcc_low_vddl_high    6 to 15     0.383 to 0.415 V   100.0 %    100.0 %    30.9 ns
 ===================  ==========  =================  =========  =========  =========
 
 The search ends 30.9 ns after en in every draw, because the FSM takes a
-fixed number of clocks. At slow_hot the model runs out of code in every
-band, as the transistors did in the crossings document, but it puts the
-amplitude at code 31 near 0.26 V where the cal bench at that crossing
-reached 0.355 V in band 0. The model's amplitude error is 43.7 % there
-(17.6 % at ff_wcs), because the pair does not switch its tail fully at the
-hot slow corner, so the records at those two crossings show where the codes
-run out and not the amplitude reached. In band 0 at ff_wcs every draw ends at
-code 31, the end of the range, with 0.387 V. The model's
-frequency error stays at or under 0.60 % at every crossing.
+fixed number of clocks. The records were made with the DAC whose codes span
+0.74 to 1.24 times code 16's current. At the slow corner the middle bands
+end higher than bands 0 and 7, which the cal bench runs on transistors:
+band 0 ends at codes 17 to 21, band 7 at 25 to 30 and band 3 at 26 to 31,
+so band 3 reaches the end of the range in some draws and still lands within
+5 % of 0.40 V. At slow_hot the model runs out of code in every band, as the
+transistors did in the crossings document, and its amplitude at code 31,
+0.19 to 0.29 V, lies under the cal bench's 0.337 V in band 0 there. The
+model's amplitude error is 20.6 % at slow_hot and 11.1 % at ff_wcs, because
+the pair does not switch its tail fully there, so the records at those two
+crossings show where the codes run out and not the amplitude reached. At
+ff_wcs every draw ends at code 31, while the cal bench on transistors ended
+at code 25 in band 0 with 0.384 V. The model's frequency error stays at or
+under 0.45 % at every crossing.

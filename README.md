@@ -78,7 +78,7 @@ The ports of `lisvo_top` are listed in the following table.
 
 ## 3 Results
 
-Every figure below was made by the CI run of commit 0966543 on a clean
+Every figure below was made by the CI run of commit 6bea7da on a clean
 clone (`bash .ci/run` with an empty HOME), which ran `signoff run` on each
 configuration of `signoff/` at the typical (tt, 1.50 V, 27 C), slow (ss,
 1.43 V, -40 C, worst-case passives and HBTs) and fast (ff, 1.57 V, 105 C,
@@ -98,21 +98,21 @@ crossing (ss, 1.43 V, -40 C, best-case passives and HBTs) come from
 
 | Row | Limit | Worst value | Where | Source | Status |
 |---|---|---|---|---|---|
-| band_low | at most 57.0 GHz | 55.72 | fast | extracted | met |
-| band_high | at least 63.0 GHz | 64.62 | slow | extracted | met |
-| band_overlap | at least 20.0 % | 33.94 | fast | extracted | met |
-| main_typical | 0.36 to 0.44 V | 0.3965 | tt band=0 | extracted | met |
-| amplitude | 0.36 to 0.44 V | 0.4169 | slow band=7 | extracted | met |
-| amplitude_stretch | 0.38 to 0.42 V | 0.4169 | slow band=7 | extracted | stretch, met |
+| band_low | at most 57.0 GHz | 56.10 | fast | extracted | met |
+| band_high | at least 63.0 GHz | 64.50 | slow | extracted | met |
+| band_overlap | at least 20.0 % | 41.62 | fast | extracted | met |
+| main_typical | 0.36 to 0.44 V | 0.4093 | tt band=7 | extracted | met |
+| amplitude | 0.36 to 0.44 V | 0.4130 | slow band=7 | extracted | met |
+| amplitude_stretch | 0.38 to 0.42 V | 0.4130 | slow band=7 | extracted | stretch, met |
 | cal_time | at most 40.0 ns | 32.17 | slow band=7 | extracted | met |
-| vce_peak | at most 1.5 V | 1.315 | slow band=7 | extracted | met |
-| buffer_swing | at least 300.0 mV | 358.9 | slow band=0 | extracted | met |
-| power | at most 30.0 mW | 20.94 | tt band=7 | extracted | met |
-| startup | at most 3.0 ns | 1.893 | slow band=7 | extracted | met |
+| vce_peak | at most 1.5 V | 1.283 | slow band=7 | extracted | met |
+| buffer_swing | at least 300.0 mV | 353.4 | slow band=0 | extracted | met |
+| power | at most 30.0 mW | 20.64 | tt band=7 | extracted | met |
+| startup | at most 3.0 ns | 1.918 | slow band=7 | extracted | met |
 | offset | sigma at most 4.0 mV | 2.097 | tt, 30 samples | schematic | met |
 | phase_noise | at most -100.0 dBc/Hz | -106.1 | tt band=7 | extracted | met, estimate |
 | phase_noise_stretch | at most -106.0 dBc/Hz | -106.1 | tt band=7 | extracted | stretch, met, estimate |
-| model_frequency | at most 1.0 % | 0.586 | fast | model | met |
+| model_frequency | at most 1.0 % | 0.492 | fast | model | met |
 | logic_bench | at most 0 failed | 0 of 8673 checks | three parameter sets | Icarus | met |
 | logic_reset | at most 0 unknown | 0 | three parameter sets | Icarus | met |
 | logic_setup | at least 0 ns | 0.0976 | slow Liberty | OpenROAD | met |
@@ -121,23 +121,26 @@ crossing (ss, 1.43 V, -40 C, best-case passives and HBTs) come from
 | detector_headroom | at least 0.4 V | 0.4645 | slow | schematic | met |
 | detector_settle | at most 2.5 ns | 1.215 | tt | schematic | met |
 | detector_decision | at most 2.0 ns | 1.319 | fast | schematic | met |
-| gate_line | at most 0.5 ns | 0.0810 | slow band=2 | extracted | met |
-| code_step_band0 | at most 12.0 mV | 19.78 | fast band=0 | extracted | missed |
-| code_step_band7 | at most 12.0 mV | 21.03 | fast band=7 | extracted | missed |
-| code0_amplitude | at most 0.4 V | 0.1958 | fast band=0 | extracted | met |
-| model_band_low | at most 57.0 GHz | 55.72 | fast | model | met |
-| model_band_high | at least 63.0 GHz | 64.95 | slow | model | met |
+| gate_line | at most 0.5 ns | 0.1562 | fast band=0 | extracted | met |
+| code_step_band0 | at most 12.0 mV | 10.06 | fast band=0 | extracted | met |
+| code_step_band7 | at most 12.0 mV | 11.41 | fast band=7 | extracted | met |
+| code0_amplitude | at most 0.4 V | 0.3306 | fast band=0 | extracted | met |
+| code0_amplitude_band7 | at most 0.4 V | 0.3740 | fast band=7 | extracted | met |
+| code31_amplitude_band0 | at least 0.4 V | 0.4588 | slow band=0 | extracted | met |
+| code31_amplitude_band7 | at least 0.4 V | 0.4345 | slow band=7 | extracted | met |
+| model_band_low | at most 57.0 GHz | 56.14 | fast | model | met |
+| model_band_high | at least 63.0 GHz | 64.85 | slow | model | met |
 | model_band_overlap | at least 20.0 % | 39.18 | slow | model | met |
 | detector_decision_ss_bcs | at most 2.0 ns | 1.805 | ss_bcs crossing | schematic | met |
 | detector_settle_ss_bcs | at most 2.5 ns | 0.3459 | ss_bcs crossing | schematic | met |
 
 The phase noise is an estimate from .noise densities and an impulse
 sensitivity function taken from transient (Phase noise estimate, section 1).
-The same run gave -107.6 and -106.1 dBc/Hz at the typical corner in bands 0
-and 7, -109.3 and -108.4 dBc/Hz at the slow corner, and -107.7 and
--108.3 dBc/Hz at the fast corner. The model's frequency error at the points
-that its fit did not use was 0.32 % at the typical, 0.41 % at the slow and
-0.59 % at the fast corner (Real-number model, section 3).
+The same run gave -107.1 and -106.1 dBc/Hz at the typical corner in bands 0
+and 7, -109.3 and -108.5 dBc/Hz at the slow corner, and -107.4 and
+-108.9 dBc/Hz at the fast corner. The model's frequency error at the points
+that its fit did not use was 0.15 % at the typical, 0.31 % at the slow and
+0.49 % at the fast corner (Real-number model, section 3).
 
 The drawn core's own rows come from `signoff/lisvo_core.toml` in the same
 run, on Magic's extraction of each cell. They are listed in the following
@@ -145,19 +148,17 @@ table.
 
 | Row | Figure | Limit | Worst value | Where | Status |
 |---|---|---|---|---|---|
-| pair_conductance | pair.gneg_ms | at least 5.0 mS | 5.880 | fast | met |
+| pair_conductance | pair.gneg_ms | at least 5.0 mS | 5.557 | fast | met |
 | bank_q | bank.q_min | at least 3.0 | 3.640 | slow | met |
 | bank_steps | bank.ratio_error_pct | at most 10.0 % | 5.165 | slow | met |
-| dac_dnl | dac.dnl_lsb | at most 0.5 LSB | 0.2768 | tt, worst of 30 samples | met |
+| dac_dnl | dac.dnl_lsb | at most 0.5 LSB | 0.2563 | tt, worst of 30 samples | met |
 
 The core's DRC found no violation in any cell and LVS matched all three.
 Each of the four planted faults was caught: the detector's hold tail at a
 tenth of its width by detector_settle, the varactor at a ninth of its width
 by model_band_overlap (the model's bands then leave gaps), bank bit 2 drawn
 with bit 1's capacitor by LVS, and the FSM with the comparator's sense
-swapped by the logic bench. The three configurations ended SIGNOFF OPEN
-(`lisvo`, every failure listed in `signoff/pending`), SIGNOFF PASS
-(`lisvo_core`) and SIGNOFF PASS (`lisvo_crossing_rows`).
+swapped by the logic bench. All three configurations ended SIGNOFF PASS.
 
 The band coverage of the same run is plotted below by `tools/plot_bands.py`
 (`python3 tools/plot_bands.py build/signoff/lisvo/spec/bands doc/bands.png`),
@@ -219,29 +220,35 @@ on 8 cores and the other configurations on one core each beside them.
 
 | Configuration | Bench | Kind | Runs | Minutes per run, mean | Minutes per run, longest |
 |---|---|---|---|---|---|
-| lisvo | cal | deck, whole macro with the FSM, about 37 ns | 6 | 10.6 | 11.2 |
-| lisvo | startup | deck, supply ramp at the first code, 5.5 ns | 24 | 1.15 | 1.26 |
-| lisvo | pnoise | command, search, kicks, .noise, sensitivities | 6 | 4.4 | 4.7 |
-| lisvo | bands | deck, 8 bands at vtune 0.2 and 1.2 V | 3 | 5.6 | 6.2 |
-| lisvo | ampstep | deck, amplitude at 10 codes of one band | 6 | 2.8 | 3.3 |
-| lisvo | offset | deck, detector and comparator, mismatch | 30 | 0.62 | 0.72 |
-| lisvo | model | command, block simulations, fit, model, check | 3 | 2.0 | 2.1 |
+| lisvo | cal | deck, whole macro with the FSM, about 37 ns | 6 | 11.7 | 12.6 |
+| lisvo | startup | deck, supply ramp at the first code, 5.5 ns | 24 | 1.57 | 1.85 |
+| lisvo | pnoise | command, search, kicks, .noise, sensitivities | 6 | 5.4 | 5.8 |
+| lisvo | bands | deck, 8 bands at vtune 0.2 and 1.2 V | 3 | 6.0 | 6.5 |
+| lisvo | ampstep | deck, amplitude at 10 codes of one band | 6 | 2.6 | 2.7 |
+| lisvo | offset | deck, detector and comparator, mismatch | 30 | 0.81 | 0.89 |
+| lisvo | model | command, block simulations four at a time, fit, model, check | 3 | 1.2 | 1.3 |
 | lisvo | flow | command, OpenROAD flow and OpenSTA at two corners | 1 | 2.1 | 2.1 |
-| lisvo | logic | command, FSM on the model, three parameter sets | 1 | 1.2 | 1.2 |
-| lisvo | detstep | deck, 0.2 V down-step of the amplitude | 3 | 0.45 | 0.49 |
-| lisvo_core | dac | deck, 32 codes, mismatch | 30 | 0.87 | 1.28 |
-| lisvo_core | pair | deck, AC at 60 GHz | 3 | 0.16 | 0.23 |
-| lisvo_core | bank | deck, AC at 60 GHz, 4 states | 3 | 0.29 | 0.44 |
-| lisvo_crossing_rows | detstep | deck, as above, at ss_bcs | 1 | 0.67 | 0.67 |
+| lisvo | logic | command, FSM on the model, three parameter sets | 1 | 1.4 | 1.4 |
+| lisvo | detstep | deck, 0.2 V down-step of the amplitude | 3 | 0.42 | 0.44 |
+| lisvo_core | dac | deck, 32 codes, mismatch | 30 | 1.16 | 1.73 |
+| lisvo_core | pair | deck, AC at 60 GHz | 3 | 0.40 | 0.51 |
+| lisvo_core | bank | deck, AC at 60 GHz, 4 states | 3 | 0.13 | 0.33 |
+| lisvo_crossing_rows | detstep | deck, as above, at ss_bcs | 1 | 0.71 | 0.71 |
 
-The whole `.ci/run` took 28.4 minutes on 8 cores. The macro's benches took
-23.8 minutes (about 180 core-minutes of runs), and its three planted faults
-then took 3.9 minutes, most of it the model bench rerun at the three
-corners under the varactor fault. The cal and startup decks solve with KLU,
-keep the transient's truncation tolerance at its default while the FSM is
-co-simulated, save only their measured vectors and step at 0.5 ps, which
-took the cal runs from 17.8 to 10.6 minutes on average against the CI run
-of commit 17542a0.
+The whole `.ci/run` took 30.0 minutes on 8 cores in that run. The macro's
+benches took 27.4 minutes and its three planted faults 1.9 minutes after
+them. The clean-clone CI run of commit f30c7cd, with the same benches
+except a startup deck of 4.5 ns, took 23.7 minutes, its macro's benches
+20.9 minutes. Every bench took longer in the later run on the same work,
+cal 16 % and offset 80 % longer a run, so most of the difference came from
+the machine's speed and not from the longer startup deck, which adds about
+6 core-minutes. The model bench runs
+its block simulations and transistor runs four at a time, which took the
+faults' model reruns from 3.9 to under 2 minutes, and the cal and startup
+decks solve with KLU, keep the transient's truncation tolerance at its
+default while the FSM is co-simulated, save only their measured vectors and
+step at 0.5 ps. The offset deck has solved with KLU since that run, which
+gave the same trip in a quarter less time at the typical corner.
 
 ## 7 Open items
 
@@ -252,6 +259,8 @@ and a temperature-tracking reference could not calibrate and which is out
 of reach for this core and a 5-bit DAC, the slow-MOS, best-case-passive
 crossing, whose lowest band stays 1 GHz high, and the code steps at the
 fast-MOS, worst-case-passive crossing. The datasheet lists them with their
-best figures (Datasheet, section 11). FILL_CI_README Review findings and their
+best figures (Datasheet, section 11). CI took 23.7 and 30.0 minutes in
+its last two clean-clone runs, at the edge of its aim of 30 minutes, and
+that item stays in the list too. Review findings and their
 coverage are kept in the Design review results, and design failures met on
 the way in Design failures and their fixes.

@@ -243,9 +243,12 @@ to 22, so a third of the range went unused. The fixed leg went to 44 units
 and the reference diode to 30, so that the codes spanned 0.73 to 1.25 times
 code 16's current. The units then carried about a third less current, and at
 l = 0.28 um the schematic's worst DNL over 30 mismatch samples at each
-corner reached 0.50 LSB, so the units are now 0.4 um long. The band step
-was set from ampstep runs at the three corners (``signoff sim
-signoff/lisvo.toml ampstep --corner tt,slow,fast``). With 44 fixed units the
+corner reached 0.50 LSB (``signoff sim signoff/lisvo_core.toml dac
+--schematic --corner tt,slow,fast``), so the units are now 0.4 um long. The
+band step was set from ampstep runs at the three corners (``signoff sim
+signoff/lisvo.toml ampstep --corner tt,slow,fast``). These runs were made
+outside CI on the working tree between commits 34f990b and 972a249, and
+their folders were not kept. With 44 fixed units the
 largest step on the extracted core was 11.9 mV, at the fast corner in band
 7, so the fixed leg went to 46 units and the reference diode to 28, and the
 band step was set to 52.5 uA. The largest step is now 11.4 mV, at the same
@@ -260,7 +263,10 @@ reached 62.53 GHz, and at ss, 1.43 V, -40 C with best-case passives and HBTs
 the lowest band reached 58.07 GHz (Crossings document). The bands needed a
 tuning span of about 1.27 against the 1.19 to 1.23 that they had. Bands
 bench runs with the bank and varactor from their schematics, at those two
-crossings and the fast corner, compared three tanks. Bank bits 1.2 times
+crossings and the fast corner, compared three tanks (``signoff sim
+signoff/crossings/lisvo_crossings.toml bands --corner ss_bcs,slow_hot,fast``
+in copies of the project at commit 34f990b whose configuration took the bank
+from its schematic, folders not kept). Bank bits 1.2 times
 larger, with the fixed capacitors cut from 15 to 5 fF a side, moved the
 lowest band at the cold crossing from 59.80 to 58.50 GHz and the highest at
 the hot one from 66.72 to 67.82 GHz, but the least overlap fell from 28.1 to
@@ -275,7 +281,8 @@ tank was returned to its earlier sizes and both crossings stay open.
 ======================================================
 
 With the tank of section 18 the cal bench in band 7 at the typical corner
-found c1 falling 0.448 V below its mean but rising only 0.400 V, against
+(``signoff sim signoff/lisvo.toml cal --corner tt,slow,fast`` on the
+extracted core of that tank, outside CI, folders not kept) found c1 falling 0.448 V below its mean but rising only 0.400 V, against
 0.419 and 0.386 V with the earlier tank. The detector reads the positive
 peak, so the search settled at 0.424 V there, and at the slow corner band 7
 needed code 30. The fixed capacitors go to ground so that they add

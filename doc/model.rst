@@ -87,8 +87,8 @@ last ten periods.
 
 The model is checked at four points that the fit does not use, at other
 bands, vtunes and codes. The following table gives the worst frequency error
-at each corner, from ``make model-cases``, which runs the model bench at the
-three corners. The amplitude error is printed by the bench and gates nothing.
+at each corner, from ``make model-cases`` at commit 972a249, which runs the
+model bench at the three corners. The amplitude error is printed by the bench and gates nothing.
 
 =======  ==================  ===================  ==============  ==============
 Corner   Frequency error     Amplitude error      C_0             tau
@@ -115,7 +115,7 @@ cal bench.
 The model bench also prints the coverage of its own tuning curves, every
 band at code 16 from vtune 0.2 to 1.2 V in 0.05 V steps, which the rows
 model_band_low, model_band_high and model_band_overlap hold to the band
-rows' limits. From ``make model-cases``:
+rows' limits. From the same ``make model-cases`` run:
 
 =======  ============  =============  ==============
 Corner   Lowest        Highest        Least overlap
@@ -139,7 +139,8 @@ sets and with those of the six crossings of the crossings document, which
 ``make model-crossings`` writes. The following table sums up each set over
 its eight bands (the worst band for the shares inside 10 % and 5 % of
 0.40 V); the target's full output, band by band, is in
-``build/model/records``.
+``build/model/records``. The table comes from a run at commit 6bea7da, with
+the offset deck's KLU line of the next commit, which gives the same trip.
 
 ===================  ==========  =================  =========  =========  =========
 Parameter set        Codes       Amplitude          In 10 %    In 5 %     Done

@@ -323,7 +323,8 @@ crossing_slow_hot          band 0 at 0.355 V on code 31;    out of reach after t
                                                             corner's current at 105 C
 crossing_ss_bcs_band_low   lowest band 58.02 GHz against    missed after three attempts;
                            57.0 GHz                         the larger tank that met it
-                                                            read band 7 low
+                                                            in a schematic study read
+                                                            band 7 low
 crossing_ff_wcs_code_step  13.1 mV in band 0 and 17.3 mV    missed after two attempts
                            in band 7 against 12 mV, at
                            codes 0 to 1

@@ -1,8 +1,8 @@
 * ----------------------------------------------------------------------------
-* tail_dac.spice   5-bit tail current DAC with band-scaled reference
+* tail_dac.spice   6-bit tail current DAC with band-scaled reference
 * ----------------------------------------------------------------------------
 
-.subckt tail_dac tail iref nbias codeg0 codeg1 codeg2 codeg3 codeg4
+.subckt tail_dac tail iref nbias codeg0 codeg1 codeg2 codeg3 codeg4 codeg5
 + bandg0 bandg1 bandg2 vcc vddl gnd
 
 * ----------------------------------------------------------------------------
@@ -16,48 +16,61 @@
 xnref      iref    iref    gnd     gnd   sg13_lv_nmos  w=1u     l=0.25u  ng=1   $ 100 uA
 
 * ----------------------------------------------------------------------------
-* Band scaling, I_ref = 3.2 (268 + 52.5 band) uA
+* Band scaling, I_ref = 220 + 39 band uA
 * ----------------------------------------------------------------------------
 * The band bits add binary legs to a base leg, so that the DAC's unit current
 * follows the tank loss, which rises with the bank's capacitance. The unit is
-* 30.6 uA in band 0 and 72.6 uA in band 7. The step is set so that band 7's
-* codes at the slow and fast corners sit inside the range with the detector's
-* 3-sigma offset at each end, as band 0's do.
+* 25 uA in band 0 and 56 uA in band 7 at the typical corner. Base and step
+* put the current that gives the trip in bands 0 and 7 inside the range at
+* all five corners, with the detector's 3-sigma offset at each end.
 
-xleg_base  pmir    iref    gnd     gnd   sg13_lv_nmos  w=2.68u  l=0.25u  ng=1   $ 268 uA
-xleg_b0    lb0     iref    gnd     gnd   sg13_lv_nmos  w=0.525u l=0.25u  ng=1   $ 52.5 uA
-xleg_b1    lb1     iref    gnd     gnd   sg13_lv_nmos  w=1.05u  l=0.25u  ng=1   $ 105 uA
-xleg_b2    lb2     iref    gnd     gnd   sg13_lv_nmos  w=2.1u   l=0.25u  ng=1   $ 210 uA
-xsw_b0     pmir    bandg0  lb0     gnd   sg13_lv_nmos  w=2u     l=0.13u  ng=1   $ 50 mV at 53 uA
-xsw_b1     pmir    bandg1  lb1     gnd   sg13_lv_nmos  w=2u     l=0.13u  ng=1   $ 50 mV at 105 uA
-xsw_b2     pmir    bandg2  lb2     gnd   sg13_lv_nmos  w=4u     l=0.13u  ng=2   $ 50 mV at 210 uA
+xleg_base  pmir    iref    gnd     gnd   sg13_lv_nmos  w=2.2u   l=0.25u  ng=1   $ 220 uA
+xleg_b0    lb0     iref    gnd     gnd   sg13_lv_nmos  w=0.39u  l=0.25u  ng=1   $ 39 uA
+xleg_b1    lb1     iref    gnd     gnd   sg13_lv_nmos  w=0.78u  l=0.25u  ng=1   $ 78 uA
+xleg_b2    lb2     iref    gnd     gnd   sg13_lv_nmos  w=1.56u  l=0.25u  ng=1   $ 156 uA
+xsw_b0     pmir    bandg0  lb0     gnd   sg13_lv_nmos  w=2u     l=0.13u  ng=1   $ 40 mV at 39 uA
+xsw_b1     pmir    bandg1  lb1     gnd   sg13_lv_nmos  w=2u     l=0.13u  ng=1   $ 40 mV at 78 uA
+xsw_b2     pmir    bandg2  lb2     gnd   sg13_lv_nmos  w=4u     l=0.13u  ng=2   $ 40 mV at 156 uA
 
 * ----------------------------------------------------------------------------
-* PMOS mirror, gain 3.2
+* PMOS mirror, gain 3.2 or 5.8 by range
 * ----------------------------------------------------------------------------
-* l = 0.2 um keeps this gate near 110 fF, so that the mirror follows the
+* l = 0.2 um keeps this gate near 150 fF, so that the mirror follows the
 * supply ramp within 0.2 ns. Its ratio error is inside the search's range.
 
-xpmir      pmir    pmir    vcc     vcc   sg13_lv_pmos  w=16u    l=0.2u   ng=4   $ 0.27 to 0.64 mA
+xpmir      pmir    pmir    vcc     vcc   sg13_lv_pmos  w=16u    l=0.2u   ng=4   $ 0.22 to 0.49 mA
 xpout      gref    pmir    vcc     vcc   sg13_lv_pmos  w=51.2u  l=0.2u   ng=16  $ 3.2 times pmir
+
+* Range leg
+* code5 adds 2.6 times pmir to the gate line, so that the upper range's code
+* 0 sits just above the lower range's code 31 at every corner. The switch is
+* a PMOS on the leg's drain, gated by codeg5 low. An NMOS pass device to the
+* gate line had too little gate drive at vddl and did not conduct at the slow
+* corner.
+
+xpout_r    prange  pmir    vcc     vcc   sg13_lv_pmos  w=41.6u  l=0.2u   ng=13  $ 2.6 times pmir
+xsw_range  gref    codeg5  prange  vcc   sg13_lv_pmos  w=20u    l=0.13u  ng=10  $ on with codeg5 low
 
 * ----------------------------------------------------------------------------
 * DAC gate line
 * ----------------------------------------------------------------------------
 * The reference diode is 28 units, 0.45 of the output array at code 16,
 * so that its own current settles the gate line within 0.5 ns of the supply
-* ramp and no follower loop is needed on the line.
+* ramp and no follower loop is needed on the line. Its drain takes a switch of
+* the output legs' size and bias, so that the diode sees the drain voltage
+* that the switches leave the legs. Without it the legs copied 15 % less at
+* slow_hot than at fast_cold, where vddl sets the switches' drop.
 
-xdref      gref    gref    gnd     gnd   sg13_lv_nmos  w=58.8u  l=0.4u   ng=28  $ 28 units
+xsw_r      gref    vddl    dref    gnd   sg13_lv_nmos  w=64.4u  l=0.13u  ng=28  $ replica of 28 unit switches
+xdref      dref    gref    gnd     gnd   sg13_lv_nmos  w=58.8u  l=0.4u   ng=28  $ 28 units
 
 * ----------------------------------------------------------------------------
-* Output legs, I = I_unit (46 + code)
+* Output legs, I = I_unit (46 + code) in each range
 * ----------------------------------------------------------------------------
-* The 46 fixed units put code 0 at 0.74 and code 31 at 1.24 times code 16's
-* current. That range holds every corner's calibrated code with the detector's
-* 3-sigma offset at each end, and it keeps one code under 12 mV of amplitude
-* at the fast corner, where the amplitude rises fastest with the current.
-* A unit is w = 2.1 um at l = 0.4 um and carries I_ref / 28. At l = 0.28 um
+* The 46 fixed units keep one code at 2.2 % of the current or less, under
+* 12 mV of amplitude where the amplitude rises fastest with the current. The
+* two ranges together span 2.9 to 1.
+* A unit is w = 2.1 um at l = 0.4 um and carries a 28th of the gate line. At l = 0.28 um
 * the units' lower current left too little overdrive, and the worst DNL of 90
 * mismatch samples reached 0.50 LSB. The series switch is 2.3 um a unit, which
 * drops under 50 mV and leaves the leg in saturation at the emitter node's

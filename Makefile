@@ -17,7 +17,7 @@ COSIM_DIR := build/cosim
 FLOW_DIR  := build/flow
 
 .PHONY: setup main test test-python signoff pending rtl layout extract crossings test-rtl test-cosim synth-check flow
-.PHONY: model-cases model-crossings model-records
+.PHONY: model-cases model-crossings model-records tail-need
 
 # ----------------------------------------------------------------------------
 # Set-up, main job and tests
@@ -89,6 +89,13 @@ crossings-cal: rtl extract
 
 crossings-%: rtl extract
 	$(SIGNOFF) sim $(CROSSINGS_CONFIG) $* -j 1 --corner $(CROSSINGS) --out $(CROSSINGS_DIR)/$*
+
+# Tank amplitude and the pair's VCE against an ideal added tail current, in
+# bands 0 and 7 at the five locked corners, for the tail's range (Tail range
+# document). tools/tail_need.py reads the runs into the document's table.
+tail-need: rtl extract
+	$(SIGNOFF) sim $(CROSSINGS_CONFIG) tailneed -j 5 --corner tt,slow,fast,slow_hot,fast_cold --at band=0,7 --out $(CROSSINGS_DIR)/tailneed
+	$(PYTHON) tools/tail_need.py $(CROSSINGS_DIR)/tailneed/spec/tailneed
 
 # ----------------------------------------------------------------------------
 # Drawn core

@@ -37,18 +37,20 @@ vcode1   code1_s  0        {vddl * (floor(code_sel / 2) % 2)}
 vcode2   code2_s  0        {vddl * (floor(code_sel / 4) % 2)}
 vcode3   code3_s  0        {vddl * (floor(code_sel / 8) % 2)}
 vcode4   code4_s  0        {vddl * (floor(code_sel / 16) % 2)}
+vcode5   code5_s  0        {vddl * (floor(code_sel / 32) % 2)}
 rcode0   code0_s  code0    100
 rcode1   code1_s  code1    100
 rcode2   code2_s  code2    100
 rcode3   code3_s  code3    100
 rcode4   code4_s  code4    100
+rcode5   code5_s  code5    100
 
 * ----------------------------------------------------------------------------
 * Macro and load
 * ----------------------------------------------------------------------------
 
 xdut     vcc 0 vddl iref vtune thn thp band0 band1 band2
-+        code0 code1 code2 code3 code4 cmp outp outn     lisvo_analog
++        code0 code1 code2 code3 code4 code5 cmp outp outn     lisvo_analog
 xloadp   outp     0        cap_cmim     w=4.4u  l=4.4u
 xloadn   outn     0        cap_cmim     w=4.4u  l=4.4u
 xcmpload cmp_b    cmp      vddl   0     sg13g2_buf_1
@@ -84,10 +86,12 @@ save v(xdut.c1)
 * ----------------------------------------------------------------------------
 * One band a run, from the rows' band.
 
-* Adjacent pairs across both carries
-compose codes values 0 1 7 8 15 16 23 24 30 31
+* Adjacent pairs at both ends and the middle of each range, and across the
+* step from the lower range's top to the upper range's code 0
+compose codes values 0 1 15 16 30 31 32 33 47 48 62 63
+compose pairs values 0 2 4 5 6 8 10
 
-let amps       = vector(10) * 0
+let amps       = vector(12) * 0
 let failed     = 0
 let settle_max = 0
 let band       = band_now
@@ -99,7 +103,7 @@ alterparam band_sel = $&band
 * ----------------------------------------------------------------------------
 
 let slot = 0
-while slot < 10
+while slot < 12
   let code = codes[slot]
   alterparam code_sel = $&code
   reset
@@ -147,17 +151,18 @@ end
 
 let step_max = 0
 let pair     = 0
-while pair < 5
+while pair < 7
 
 * Step per pair
-  let low  = amps[2 * pair]
-  let high = amps[2 * pair + 1]
+  let first = pairs[pair]
+  let low   = amps[first]
+  let high  = amps[first + 1]
   let step = 1000 * (high - low)
   if failed > 0
     let step = -1
   end
-  let code_low  = codes[2 * pair]
-  let code_high = codes[2 * pair + 1]
+  let code_low  = codes[first]
+  let code_high = codes[first + 1]
   set low_name  = $&code_low
   set high_name = $&code_high
   echo "step_b{$band_name}_c{$low_name}_c{$high_name}_mv = $&step"
@@ -180,10 +185,10 @@ end
 echo "step_max_b{$band_name}_mv = $&step_max"
 let figure = amps[0]
 echo "amp_code0_b{$band_name}_v = $&figure"
-let figure = amps[5]
-echo "amp_code16_b{$band_name}_v = $&figure"
-let figure = amps[9]
-echo "amp_code31_b{$band_name}_v = $&figure"
+let figure = amps[6]
+echo "amp_code32_b{$band_name}_v = $&figure"
+let figure = amps[11]
+echo "amp_code63_b{$band_name}_v = $&figure"
 echo "settle_max_mv = $&settle_max"
 .endc
 .end

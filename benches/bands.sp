@@ -1,5 +1,5 @@
 * ----------------------------------------------------------------------------
-* bands.sp   band edges at vtune 0.2 and 1.2 V, code 16
+* bands.sp   band edges at vtune 0.2 and 1.2 V, first trial code
 * ----------------------------------------------------------------------------
 
 .include ../spice/lisvo_analog.spice
@@ -31,19 +31,20 @@ vband2   band2_s  0        {vddl * (floor(band_sel / 4) % 2)}
 rband0   band0_s  band0    100
 rband1   band1_s  band1    100
 rband2   band2_s  band2    100
-vcode4   code4_s  0        {vddl}
-rcode4   code4_s  code4    100
+vcode5   code5_s  0        {vddl}
+rcode5   code5_s  code5    100
 rcode0   code0    0        10k
 rcode1   code1    0        10k
 rcode2   code2    0        10k
 rcode3   code3    0        10k
+rcode4   code4    0        10k
 
 * ----------------------------------------------------------------------------
 * Macro and load
 * ----------------------------------------------------------------------------
 
 xdut     vcc 0 vddl iref vtune thn thp band0 band1 band2
-+        code0 code1 code2 code3 code4 cmp outp outn     lisvo_analog
++        code0 code1 code2 code3 code4 code5 cmp outp outn     lisvo_analog
 xloadp   outp     0        cap_cmim     w=4.4u  l=4.4u
 xloadn   outn     0        cap_cmim     w=4.4u  l=4.4u
 xcmpload cmp_b    cmp      vddl   0     sg13g2_buf_1

@@ -47,7 +47,8 @@ ren      en_s     en       100
 * ----------------------------------------------------------------------------
 
 xdut     vcc 0 vddl iref vtune thn thp band0 band1 band2
-+        clk rst_n en done code0 code1 code2 code3 code4 outp outn   lisvo_top
++        clk rst_n en done code0 code1 code2 code3 code4 code5 outp outn
++                                                                    lisvo_top
 xloadp   outp     0        cap_cmim     w=4.4u  l=4.4u               $ 30 fF
 xloadn   outn     0        cap_cmim     w=4.4u  l=4.4u
 xdoneld  done     0        cparasitic   c=5f
@@ -56,6 +57,7 @@ xcode1   code1    0        cparasitic   c=5f
 xcode2   code2    0        cparasitic   c=5f
 xcode3   code3    0        cparasitic   c=5f
 xcode4   code4    0        cparasitic   c=5f
+xcode5   code5    0        cparasitic   c=5f
 
 * ----------------------------------------------------------------------------
 * Tank seed
@@ -83,13 +85,13 @@ option klu
 set xtrtol=7
 
 * Measured vectors only
-save done vddl code0 code1 code2 code3 code4
+save done vddl code0 code1 code2 code3 code4 code5
 save outp outn vcc_s vddl_s vcc#branch vddl#branch
 save xdut.xana.c1 xdut.xana.c2 xdut.xana.tail
 
 * The step is held to 0.5 ps, 30 a period. It moves the calibrated amplitude
 * by under 1 mV from a step of 0.4 ps.
-tran 0.4p 37n 0 0.5p
+tran 0.4p 41n 0 0.5p
 
 * Calibration time
 let done_level = v(done) - 0.5 * v(vddl)
@@ -149,17 +151,19 @@ meas tran code_1 avg v(code1) from=$&t_from to=$&t_to
 meas tran code_2 avg v(code2) from=$&t_from to=$&t_to
 meas tran code_3 avg v(code3) from=$&t_from to=$&t_to
 meas tran code_4 avg v(code4) from=$&t_from to=$&t_to
+meas tran code_5 avg v(code5) from=$&t_from to=$&t_to
 meas tran logic_high avg v(vddl) from=$&t_from to=$&t_to
 let code = floor(code_0 / logic_high + 0.5)
 let code = code + 2 * floor(code_1 / logic_high + 0.5)
 let code = code + 4 * floor(code_2 / logic_high + 0.5)
 let code = code + 8 * floor(code_3 / logic_high + 0.5)
 let code = code + 16 * floor(code_4 / logic_high + 0.5)
+let code = code + 32 * floor(code_5 / logic_high + 0.5)
 echo "code = $&code"
 
 * Waveforms for the datasheet's calibration plot
 set wr_singlescale
 set wr_vecnames
-wrdata cal_wave.txt v(xdut.xana.c1) v(xdut.xana.c2) v(code0) v(code1) v(code2) v(code3) v(code4) v(done) v(vddl)
+wrdata cal_wave.txt v(xdut.xana.c1) v(xdut.xana.c2) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(done) v(vddl)
 .endc
 .end

@@ -10,6 +10,7 @@
 
 .param band_sel = 7            $ band 7 draws the largest current
 .param code_sel = 0
+.param vcc_level = {vdd}        $ the range switch's gate is driven from vcc
 .param vbe      = 0.9          $ pair VBE at the DAC's output
 
 * ----------------------------------------------------------------------------
@@ -37,12 +38,13 @@ vcode1   code1    0        {vddl * (floor(code_sel / 2) % 2)}
 vcode2   code2    0        {vddl * (floor(code_sel / 4) % 2)}
 vcode3   code3    0        {vddl * (floor(code_sel / 8) % 2)}
 vcode4   code4    0        {vddl * (floor(code_sel / 16) % 2)}
+vcode5   code5    0        {vcc_level * (1 - floor(code_sel / 32) % 2)}
 
 * ----------------------------------------------------------------------------
 * DAC
 * ----------------------------------------------------------------------------
 
-xdac     tail  iref  nbias  code0  code1  code2  code3  code4
+xdac     tail  iref  nbias  code0  code1  code2  code3  code4  code5
 +        band0  band1  band2  vcc  vddl  0                    tail_dac
 
 .control
@@ -56,9 +58,9 @@ option klu
 * Current per code
 * ----------------------------------------------------------------------------
 
-let currents = vector(32) * 0
+let currents = vector(64) * 0
 let code = 0
-while code < 32
+while code < 64
   alterparam code_sel = $&code
   reset
   op
@@ -68,13 +70,15 @@ while code < 32
 end
 
 * ----------------------------------------------------------------------------
-* Nonlinearity
+* Nonlinearity in each range, and the step between the ranges
 * ----------------------------------------------------------------------------
-* A code that lowers the current has a step of -1 LSB or less, so the
-* worst step counts in either direction.
+* Each range's LSB is its own end-point slope. The step from the lower
+* range's code 31 to the upper range's code 0 is given in the lower range's
+* LSB, and the search needs it above 0.
 
-let lsb = (currents[31] - currents[0]) / 31
-if lsb <= 0
+let lsb_low  = (currents[31] - currents[0]) / 31
+let lsb_high = (currents[63] - currents[32]) / 31
+if lsb_low <= 0 or lsb_high <= 0
   echo "dac: current does not rise with the code"
   echo "dnl_lsb = 99"
   quit 1
@@ -82,22 +86,30 @@ end
 
 let dnl_worst = 0
 let code = 0
-while code < 31
-  let dnl = abs((currents[code + 1] - currents[code]) / lsb - 1)
-  if dnl > dnl_worst
+while code < 63
+  if code < 31
+    let dnl = abs((currents[code + 1] - currents[code]) / lsb_low - 1)
+  else
+    let dnl = abs((currents[code + 1] - currents[code]) / lsb_high - 1)
+  end
+  if code <> 31 and dnl > dnl_worst
     let dnl_worst = dnl
   end
   let code = code + 1
 end
+let range_step = (currents[32] - currents[31]) / lsb_low
 
 let i_code0  = currents[0] * 1000
-let i_code16 = currents[16] * 1000
-let i_code31 = currents[31] * 1000
-let lsb_ua   = lsb * 1e6
+let i_code32 = currents[32] * 1000
+let i_code63 = currents[63] * 1000
+let lsb_ua   = lsb_low * 1e6
+let ratio    = currents[32] / currents[0]
 echo "i_code0_ma = $&i_code0"
-echo "i_code16_ma = $&i_code16"
-echo "i_code31_ma = $&i_code31"
+echo "i_code32_ma = $&i_code32"
+echo "i_code63_ma = $&i_code63"
 echo "lsb_ua = $&lsb_ua"
+echo "range_ratio = $&ratio"
+echo "range_step_lsb = $&range_step"
 echo "dnl_lsb = $&dnl_worst"
 .endc
 .end

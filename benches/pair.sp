@@ -5,10 +5,11 @@
 * ----------------------------------------------------------------------------
 * Settings
 * ----------------------------------------------------------------------------
-* The tail carries band 7's current at code 16, and each base sees k_f of the
-* opposite collector's swing, as the coils' taps give it.
+* The tail carries band 7's current at the first code, 101100, which the DAC
+* gives at this corner, and each base sees k_f of the opposite collector's
+* swing, as the coils' taps give it.
 
-.param i_tail = 4.41m          $ band 7 at code 16, from the dac bench at tt
+.param i_tail = 5m             $ replaced by the DAC's current
 .param k_f    = 0.28           $ 0.5 L1 / (0.5 L1 + L2)
 
 * ----------------------------------------------------------------------------
@@ -24,6 +25,20 @@ eb2      b2       vcc      c1  vcc  {k_f}
 itail    tail     0        {i_tail}
 
 * ----------------------------------------------------------------------------
+* DAC at the first code
+* ----------------------------------------------------------------------------
+* A DAC of its own, its output held one VBE under vcc, gives the current. The
+* range switch's gate is low for the upper range.
+
+vddl     vddl     0        {vddl}
+iref     vcc      iref     100u
+vdac     dac_out  0        {vdd - 0.9}
+vband    band_on  0        {vddl}
+vcode    code_on  0        {vddl}
+xdac     dac_out  iref  nbias  0  0  code_on  code_on  0  0
++        band_on  band_on  band_on  vcc  vddl  0                 tail_dac
+
+* ----------------------------------------------------------------------------
 * Pair
 * ----------------------------------------------------------------------------
 
@@ -32,6 +47,19 @@ xpair    c1  c2  b1  b2  tail  0                              core_pair
 .control
 set num_threads=1
 option noinit
+
+* Tail current from the DAC
+op
+let dac_current = -i(vdac)
+if dac_current <= 0
+  echo "pair: the DAC gives no current"
+  echo "gneg_ms = -1"
+  quit 1
+end
+let dac_milliamps = dac_current * 1000
+echo "i_tail_ma = $&dac_milliamps"
+alterparam i_tail = $&dac_current
+reset
 
 ac lin 1 60e9 60e9
 

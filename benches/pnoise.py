@@ -20,7 +20,10 @@ import phase_noise as pn
 # ----------------------------------------------------------------------------
 
 TARGET_AMPLITUDE = 0.40          # V peak on c1
-FIRST_CODE       = 16
+FIRST_CODE       = 44            # the FSM's first code, 101100
+TOP_CODE         = 63
+RANGE_STEP       = 1.7           # upper range's current over the lower's
+FIXED_UNITS      = 46
 SEARCH_RUNS      = 6
 TUNE_POINTS      = [0.2, 0.367, 0.533, 0.7, 0.867, 1.033, 1.2]
 TUNE_STEP        = 0.04          # V either side of the steepest point
@@ -108,14 +111,14 @@ def bench_lines(header, netlist, band, code, vtune):
              "vthp     thp_s    0        {vdd - 0.1}",
              "rthp     thp_s    thp      1k", "",
              "* Band and code inputs"]
-    for name, value, width in (("band", band, 3), ("code", code, 5)):
+    for name, value, width in (("band", band, 3), ("code", code, 6)):
         for bit in range(width):
             level = "{vddl}" if (value >> bit) & 1 else "0"
             lines += [f"v{name}{bit}   {name}{bit}_s  0        {level}",
                       f"r{name}{bit}   {name}{bit}_s  {name}{bit}    100"]
     lines += ["", "* Macro and loads",
               "xdut     vcc 0 vddl iref vtune thn thp band0 band1 band2",
-              "+        code0 code1 code2 code3 code4 cmp outp outn     lisvo_analog",
+              "+        code0 code1 code2 code3 code4 code5 cmp outp outn lisvo_analog",
               "xloadp   outp     0        cap_cmim     w=4.4u  l=4.4u",
               "xloadn   outn     0        cap_cmim     w=4.4u  l=4.4u",
               "xcmpload cmp_b    cmp      vddl   0     sg13g2_buf_1",
@@ -288,6 +291,19 @@ def steepest_tuning(context):
     return middle
 
 
+def dac_units(code):
+    """Tail current of a code in lower-range units."""
+    scale = RANGE_STEP if code > 31 else 1.0
+    return scale * (FIXED_UNITS + code % 32)
+
+
+def code_for_units(units):
+    """Nearest code to a tail current in lower-range units."""
+    if units < (FIXED_UNITS + 31 + RANGE_STEP * FIXED_UNITS) / 2:
+        return min(max(round(units - FIXED_UNITS), 0), 31)
+    return min(max(round(units / RANGE_STEP - FIXED_UNITS) + 32, 32), TOP_CODE)
+
+
 def search_code(context, vtune):
     """Code whose amplitude lies nearest the target, by secant on the DAC units."""
     runs = {}
@@ -298,18 +314,18 @@ def search_code(context, vtune):
         above = [c for c in runs if runs[c]["amplitude"] > TARGET_AMPLITUDE]
         if below and above and min(above) - max(below) == 1:
             break
-        if (not above and 31 in runs) or (not below and 0 in runs):
+        if (not above and TOP_CODE in runs) or (not below and 0 in runs):
             break
 
-        # Amplitude scales with the tail current, 23 + code units
-        amplitude = runs[code]["amplitude"]
-        guess = round((23 + code) * TARGET_AMPLITUDE / amplitude - 23)
+        # Amplitude scales with the tail current. A tank that barely swings
+        # is taken at 0.1 V, so that the guess stays finite.
+        amplitude = max(runs[code]["amplitude"], 0.1)
+        guess = code_for_units(dac_units(code) * TARGET_AMPLITUDE / amplitude)
         if below and above:
             guess = min(max(guess, max(below) + 1), min(above) - 1)
-        guess = min(max(guess, 0), 31)
         if guess in runs:
             guess = guess + 1 if runs[code]["amplitude"] <= TARGET_AMPLITUDE else guess - 1
-            guess = min(max(guess, 0), 31)
+            guess = min(max(guess, 0), TOP_CODE)
         if guess in runs:
             break
         code = guess
@@ -350,7 +366,7 @@ def main():
     k_vtune = (upper["frequency"] - lower["frequency"]) / (2.0 * TUNE_STEP)
     gate = short_run(context, "fm_gate", code, vtune, PROBE_VOLTAGE)
     k_gate = (gate["frequency"] - base["frequency"]) / (gate["gate"] - base["gate"])
-    step_code = code + 1 if code < 31 else code - 1
+    step_code = code + 1 if code < TOP_CODE else code - 1
     stepped = short_run(context, f"fm_code_{step_code:02d}", step_code, vtune)
     k_tail = (stepped["frequency"] - base["frequency"]) / (stepped["current"] - base["current"])
 

@@ -24,7 +24,8 @@ rthp     thp_s    thp      1k
 * ----------------------------------------------------------------------------
 * Band and logic inputs
 * ----------------------------------------------------------------------------
-* rst_n is held low, so the FSM drives its first code, 10000. The clock's
+* rst_n is held low, so the FSM drives its first code, 101100, the upper
+* range's code 12. The clock's
 * first edge comes during the ramp, because the co-simulated flip-flops take
 * their reset on a clock edge where a kit flip-flop takes it at once.
 
@@ -46,7 +47,8 @@ ren      en_s     en       100
 * ----------------------------------------------------------------------------
 
 xdut     vcc 0 vddl iref vtune thn thp band0 band1 band2
-+        clk rst_n en done code0 code1 code2 code3 code4 outp outn   lisvo_top
++        clk rst_n en done code0 code1 code2 code3 code4 code5 outp outn
++                                                                    lisvo_top
 xloadp   outp     0        cap_cmim     w=4.4u  l=4.4u               $ 30 fF
 xloadn   outn     0        cap_cmim     w=4.4u  l=4.4u
 xdoneld  done     0        cparasitic   c=5f
@@ -55,6 +57,7 @@ xcode1   code1    0        cparasitic   c=5f
 xcode2   code2    0        cparasitic   c=5f
 xcode3   code3    0        cparasitic   c=5f
 xcode4   code4    0        cparasitic   c=5f
+xcode5   code5    0        cparasitic   c=5f
 
 * ----------------------------------------------------------------------------
 * Tank seed

@@ -28,19 +28,22 @@ vband2   band2    0        {vddl * (floor(band_sel / 4) % 2)}
 * ----------------------------------------------------------------------------
 * Tank blocks with an ideal tail
 * ----------------------------------------------------------------------------
-* The blocks of lisvo_analog around the tank, with the DAC's output parked on
-* its own node and the pair's tail fed by a swept current. The DAC stays for
-* the detector's bias. This is a study stimulus, not part of the macro.
+* The blocks of lisvo_analog, with the DAC at code 0 of the lower range and a
+* swept current added at the tail, so that the tail node keeps the DAC's
+* capacitance. A probe in
+* the DAC's output reads its share. The added current is a study stimulus,
+* not part of the macro.
 
 xcoils   c1  c2  b1  b2  vcc                                   coils
 xcore    c1  c2  b1  b2  tail  0                               core_pair
 xbank    c1  c2  gate0  gate1  gate2  bias0  bias1  bias2  0    band_bank
 xvar     c1  c2  vtune  vddl  0                                varactor
-xdac     park  iref  nbias  0  0  0  0  0
+xdac     dactail  iref  nbias  0  0  0  0  0  vcc
 +        bandg0  bandg1  bandg2  vcc  vddl  0                  tail_dac
-xdrv     band0  band1  band2  0  0  0  0  0
+xdrv     band0  band1  band2  0  0  0  0  0  0
 +        gate0  gate1  gate2  bias0  bias1  bias2  bandg0  bandg1  bandg2
-+        codeg0  codeg1  codeg2  codeg3  codeg4  vddl  0       core_drivers
++        codeg0  codeg1  codeg2  codeg3  codeg4  codeg5  vcc  vddl  0
++                                                              core_drivers
 xdet     c1  c2  thn  thp  detector  replica  nbias  vcc  0    peak_detector
 xcmp     detector  replica  nbias  vcc  vddl  0  cmp           comparator
 xbuf     b1  b2  outp  outn  vcc  0                            buffer
@@ -51,14 +54,13 @@ xwc2     c2       0        cparasitic   c=4f
 xwb1     b1       0        cparasitic   c=2f
 xwb2     b2       0        cparasitic   c=2f
 
-vpark    park_s   0        {vdd - 0.85}
-rpark    park_s   park     1
-itail    tail     0        {i_tail}
+vprobe   dactail  tail     0
+iextra   tail     0        {i_extra}
 
 ikick    c2       c1       pulse(0 3m 20p 2p 2p 5p 1)
 
 .param band_sel = 0
-.param i_tail   = 4m
+.param i_extra  = 0
 .csparam band_now = {band}
 
 .control
@@ -66,24 +68,26 @@ set num_threads=1
 option noinit
 option method=trap reltol=1e-3
 option klu
-save v(c1) v(c2) v(tail)
+save v(c1) v(c2) v(tail) i(vprobe)
 
 * ----------------------------------------------------------------------------
 * Amplitude and least VCE per current
 * ----------------------------------------------------------------------------
 
-compose currents values 1.5m 2m 2.5m 3m 4m 5m 6m 7m 8.5m 10m
+compose currents values (-1.2m) (-0.9m) (-0.6m) (-0.3m) 0 0.5m 1m 2m 3m 4m 5m
 let band = band_now
 set band_name = $&band
 alterparam band_sel = $&band
 
 let slot = 0
-while slot < 10
+while slot < 11
   let current = currents[slot]
-  alterparam i_tail = $&current
+  alterparam i_extra = $&current
   reset
   tran 0.4p 1.0n 0 0.4p
 
+  let dac_mean = -1
+  meas tran dac_mean avg i(vprobe) from=0.6n to=1.0n
   let swing    = -1
   let vce_low  = -1
   let vce_high = -1
@@ -92,14 +96,15 @@ while slot < 10
   meas tran vce_low  min vce from=0.6n to=1.0n
   meas tran vce_high max vce from=0.6n to=1.0n
   let amp = swing / 2
+  let milliamps = (current - dac_mean) * 1000
   set amp_text  = "$&amp"
+  set ma_text   = "$&milliamps"
   set low_text  = "$&vce_low"
   set high_text = "$&vce_high"
   destroy all
 
-  let milliamps = current * 1000
   set current_name = $&slot
-  echo "i_b{$band_name}_{$current_name}_ma = $&milliamps"
+  echo "i_b{$band_name}_{$current_name}_ma = $ma_text"
   echo "amp_b{$band_name}_{$current_name}_v = $amp_text"
   echo "vce_min_b{$band_name}_{$current_name}_v = $low_text"
   echo "vce_max_b{$band_name}_{$current_name}_v = $high_text"

@@ -2,9 +2,9 @@
 * core_drivers.spice   logic drivers of the band bank and tail DAC
 * ----------------------------------------------------------------------------
 
-.subckt core_drivers band0 band1 band2 code0 code1 code2 code3 code4
+.subckt core_drivers band0 band1 band2 code0 code1 code2 code3 code4 code5
 + gate0 gate1 gate2 bias0 bias1 bias2 bandg0 bandg1 bandg2
-+ codeg0 codeg1 codeg2 codeg3 codeg4 vddl gnd
++ codeg0 codeg1 codeg2 codeg3 codeg4 codeg5 vcc vddl gnd
 
 * ----------------------------------------------------------------------------
 * Band bank switches
@@ -39,5 +39,11 @@ xbuf_c1    codeg1  code1   vddl  gnd  sg13g2_buf_1  $ 3 fF of gate
 xbuf_c2    codeg2  code2   vddl  gnd  sg13g2_buf_1  $ 6 fF of gate
 xbuf_c3    codeg3  code3   vddl  gnd  sg13g2_buf_2  $ 12 fF of gate
 xbuf_c4    codeg4  code4   vddl  gnd  sg13g2_buf_4  $ 24 fF of gate, within 50 ps
+
+* Range switch
+* The range leg's PMOS switch sits at up to vcc, so its gate is driven from an
+* inverter on vcc. A vddl level left 0.3 V of gate drive on the open switch,
+* which leaked into the gate line at the fast corner.
+xinv_c5    codeg5  code5   vcc   gnd  sg13g2_inv_1  $ 26 fF of gate, low for the upper range
 
 .ends core_drivers

@@ -3,7 +3,7 @@
 * ----------------------------------------------------------------------------
 
 .subckt lisvo_analog vcc gnd vddl iref vtune thn thp band0 band1 band2
-+ code0 code1 code2 code3 code4 cmp outp outn
++ code0 code1 code2 code3 code4 code5 cmp outp outn
 
 * ----------------------------------------------------------------------------
 * Tank and core
@@ -18,16 +18,17 @@ xvar     c1  c2  vtune  vddl  gnd                              varactor
 * Tail
 * ----------------------------------------------------------------------------
 
-xdac     tail  iref  nbias  codeg0  codeg1  codeg2  codeg3  codeg4
+xdac     tail  iref  nbias  codeg0  codeg1  codeg2  codeg3  codeg4  codeg5
 +        bandg0  bandg1  bandg2  vcc  vddl  gnd                tail_dac
 
 * ----------------------------------------------------------------------------
 * Logic drivers of the drawn core
 * ----------------------------------------------------------------------------
 
-xdrv     band0  band1  band2  code0  code1  code2  code3  code4
+xdrv     band0  band1  band2  code0  code1  code2  code3  code4  code5
 +        gate0  gate1  gate2  bias0  bias1  bias2  bandg0  bandg1  bandg2
-+        codeg0  codeg1  codeg2  codeg3  codeg4  vddl  gnd     core_drivers
++        codeg0  codeg1  codeg2  codeg3  codeg4  codeg5  vcc  vddl  gnd
++                                                              core_drivers
 
 * ----------------------------------------------------------------------------
 * Amplitude detection

@@ -121,7 +121,7 @@ STEP      = 1e-12
 FREQUENCY = 2e9
 VDDL      = 1.2
 HEADER    = ("time v(xdut.xana.c1) v(xdut.xana.c2) v(code0) v(code1) v(code2) "
-             "v(code3) v(code4) v(done) v(vddl)")
+             "v(code3) v(code4) v(code5) v(done) v(vddl)")
 
 
 def cal_columns(samples=20000):
@@ -130,7 +130,7 @@ def cal_columns(samples=20000):
     amplitude = np.where(index < 5000, 0.30, 0.40)
     swing = amplitude * np.sin(2.0 * math.pi * FREQUENCY * time)
     code = np.select([index < 4000, index < 8000], [16, 24], 20)
-    bits = [VDDL * ((code >> weight) & 1) for weight in range(5)]
+    bits = [VDDL * ((code >> weight) & 1) for weight in range(6)]
     done = np.clip((time - 14.99e-9) / 0.02e-9, 0.0, 1.0) * VDDL
     return [time, 0.9 + swing, 0.9 - swing, *bits, done, np.full(samples, VDDL)]
 
@@ -163,7 +163,7 @@ def test_bit_skew_dropped(tmp_path):
 
 def test_code_threshold_is_half_vddl(tmp_path):
     columns = cal_columns(200)
-    columns[3:8] = [np.full(200, 0.61), np.full(200, 0.59), *[np.zeros(200)] * 3]
+    columns[3:9] = [np.full(200, 0.61), np.full(200, 0.59), *[np.zeros(200)] * 4]
     wave = cal_plot.read_wave(write_wave(tmp_path / "run", columns))
     assert set(cal_plot.tail_code(wave)) == {1}
 
@@ -196,13 +196,13 @@ def test_done_time(tmp_path):
 
 def test_done_never_rises(tmp_path):
     columns = cal_columns(2000)
-    columns[8] = np.zeros(2000)
+    columns[9] = np.zeros(2000)
     wave = cal_plot.read_wave(write_wave(tmp_path / "run", columns))
     assert cal_plot.done_time(wave) is None
 
 
 @pytest.mark.parametrize("header, extra, message", [
-    (HEADER, "1e-8 0.9 0.9 oops 0 0 0 0 0 1.2\n", "not numeric"),
+    (HEADER, "1e-8 0.9 0.9 oops 0 0 0 0 0 0 1.2\n", "not numeric"),
     (HEADER.replace(" v(done)", ""), "", "fields, header has"),
     ("", "", "no header"),
 ])

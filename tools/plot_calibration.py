@@ -20,7 +20,7 @@ from phase_noise import PhaseNoiseError, read_wrdata, rising_crossings
 
 WAVE_FILE     = "cal_wave.txt"
 TANK          = ["xdut.xana.c1", "xdut.xana.c2"]
-CODE_BITS     = ["code0", "code1", "code2", "code3", "code4"]
+CODE_BITS     = ["code0", "code1", "code2", "code3", "code4", "code5"]
 NODES         = TANK + CODE_BITS + ["done", "vddl"]
 TARGET_V      = 0.40
 BAND_PCT      = 10.0
@@ -84,7 +84,7 @@ def code_changes(time, code, least_hold=LEAST_HOLD_S):
     times, codes = list(time[starts]), list(code[starts])
 
     # Bit skew
-    # The five bits switch a few ps apart, so a change of code can show another
+    # The six bits switch a few ps apart, so a change of code can show another
     # value for a moment. A value held for less than least_hold is dropped.
     kept_times, kept_codes = [], []
     for index, (start, value) in enumerate(zip(times, codes)):
@@ -151,8 +151,8 @@ def plot(wave, folder, output):
                    label=f"code from the bits, values held under {LEAST_HOLD_S * 1e12:.0f} ps dropped")
     code_axes.legend(loc="lower right", fontsize=7)
     code_axes.set_ylabel("tail code", fontsize=8)
-    code_axes.set_ylim(-1, 32)
-    code_axes.set_yticks([0, 8, 16, 24, 31])
+    code_axes.set_ylim(-1, 64)
+    code_axes.set_yticks([0, 16, 32, 48, 63])
 
     # Amplitude panel
     low, high = TARGET_V * (1 - BAND_PCT / 100), TARGET_V * (1 + BAND_PCT / 100)

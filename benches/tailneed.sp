@@ -49,10 +49,11 @@ xcmp     detector  replica  nbias  vcc  vddl  0  cmp           comparator
 xbuf     b1  b2  outp  outn  vcc  0                            buffer
 xloadp   outp     0        cap_cmim     w=4.4u  l=4.4u
 xloadn   outn     0        cap_cmim     w=4.4u  l=4.4u
-xwc1     c1       0        cparasitic   c=4f
-xwc2     c2       0        cparasitic   c=4f
+xwc1     c1       0        cparasitic   c=5f
+xwc2     c2       0        cparasitic   c=5f
 xwb1     b1       0        cparasitic   c=2f
 xwb2     b2       0        cparasitic   c=2f
+xwtail   tail     0        cparasitic   c=4f
 
 vprobe   dactail  tail     0
 iextra   tail     0        {i_extra}

@@ -304,3 +304,33 @@ deck's limit of 1 mV. The bands next to it moved by 0.62 and 0.45 mV, and no
 run of the first DAC had moved by more than 0.37 mV. The deck now runs to
 5.5 ns, where the swing of the same run moved by -0.76 mV and the start-up
 time was 1.45 ns. The cause of the slow movement was not traced.
+
+21 DAC current falling at the slow corners
+==========================================
+
+With the slow_hot and fast_cold corners added, the 5-bit DAC gave 2.83 mA
+at code 0 in band 7 at slow_hot and 3.54 mA at fast_cold, in a DC run of
+the DAC alone with its output held at vcc less one VBE of each corner
+(outside CI, deck not kept). The weak tank got 0.80 times the strong
+tank's current at the same code. The always-on switches of the output legs
+have their gates at vddl, which at 1.14 V and 105 C left them in saturation
+and the legs with 0.42 V of drain voltage, against 0.64 V across the
+reference diode, so the legs copied low. The reference legs and the PMOS
+mirror see drain voltages that follow vcc, and they add the rest. The
+reference diode now takes a replica of 28 unit switches in its drain, with
+its gate at vddl, which brought the ratio to 0.84. Reference devices of
+0.5 to 1 um moved it to 0.87 at most and slowed the gate line, so they were
+not kept.
+
+22 Range switch that did not conduct
+====================================
+
+The DAC's range leg was first switched by an NMOS pass device between the
+PMOS leg and the gate line, gated from vddl. The gate line sits at 0.55 to
+0.66 V, which left the pass device 0.5 V of gate drive, and at the slow
+corner the upper range's code 0 gave the lower range's current (DC run of
+the DAC alone, outside CI, deck not kept). The switch is now a PMOS on the
+leg's drain, which conducts with its gate at 0 V. Its gate is driven from
+an inverter on vcc, because a high level of vddl left 0.3 V of gate drive on
+the open switch, and the lower range's code 0 in band 7 at the fast corner
+gave 2.97 mA against 2.91 mA with the gate at vcc.

@@ -47,13 +47,17 @@ xbuf     b1  b2  outp  outn  vcc  gnd                          buffer
 * Estimated wire loads
 * ----------------------------------------------------------------------------
 * The drawn core's own wiring comes with its extracted netlist, so these
-* stand only for the runs to blocks that are not drawn. The pair, bank and
-* DAC abut, and the tail has no run of its own.
+* stand only for the runs between cells. The placement taken is the pair on
+* the tank's axis with the band bank above it, the bank's 5 um TopMetal1 c1
+* and c2 buses landing on the pair's collector bars over about 4 um, and the
+* DAC 10 um under the pair, its tail port on its right side 24 um off the
+* axis, so that the tail run is about 35 um of the 4 um Metal5 bus.
 
-xwc1     c1     gnd   cparasitic   c=4f  $ core to varactor, detector, coil port
-xwc2     c2     gnd   cparasitic   c=4f  $ core to varactor, detector, coil port
+xwc1     c1     gnd   cparasitic   c=5f  $ core to varactor, detector, coil port, bank bus
+xwc2     c2     gnd   cparasitic   c=5f  $ core to varactor, detector, coil port, bank bus
 xwb1     b1     gnd   cparasitic   c=2f  $ pair's base to coil tap and buffer
 xwb2     b2     gnd   cparasitic   c=2f  $ pair's base to coil tap and buffer
+xwtail   tail   gnd   cparasitic   c=4f  $ pair's tail bus to the DAC's port
 xwoutp   outp   gnd   cparasitic   c=6f  $ buffer to port
 xwoutn   outn   gnd   cparasitic   c=6f  $ buffer to port
 

@@ -15,6 +15,8 @@ SOURCES   = ["rtl/cal_fsm.sv", "rtl/lisvo_model.sv", "benches/logic_bench.sv"]
 CASES     = ROOT / "tests" / "cases" / "model"
 CORNERS   = ["tt", "slow", "fast"]
 FIGURES   = ["checks", "failures", "x_outputs"]
+BANDS     = 8
+CODES     = 64                           # tail codes that the FSM searches
 
 
 class BenchError(Exception):
@@ -34,10 +36,33 @@ def figures(text, source):
     return values
 
 
+def tail_codes(path):
+    """The number of tail codes in a parameter file, the same in every band."""
+    codes = {band: set() for band in range(BANDS)}
+    for line in Path(path).read_text(errors="replace").splitlines():
+        fields = line.split()
+        if fields[:1] != ["i_tail"]:
+            continue
+        if len(fields) != 5 or not all(field.isdigit() for field in fields[1:3]) \
+                or int(fields[1]) not in codes:
+            raise BenchError(f"{path}: unreadable tail current: {line}")
+        codes[int(fields[1])].add(int(fields[2]))
+    counts = {len(found) for found in codes.values()}
+    if len(counts) != 1 or any(found != set(range(len(found))) for found in codes.values()):
+        raise BenchError(f"{path}: the bands hold different or gapped tail codes")
+    return counts.pop()
+
+
 def run_corner(folder, corner):
     parameters = CASES / f"{corner}.txt"
     if not parameters.is_file():
         raise BenchError(f"no model parameters {parameters}")
+
+    # A set written for a DAC of another width would stop inside the model.
+    found = tail_codes(parameters)
+    if found != CODES:
+        raise BenchError(f"{parameters}: tail currents of {found} codes, the FSM searches "
+                         f"{CODES}; write the sets again with make model-cases")
     binary = folder / f"logic_{corner}.vvp"
     compiled = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(binary),
                                f"-Plogic_bench.PARAMETERS=\"{parameters}\""]

@@ -8,10 +8,20 @@ module logic_bench #(
     parameter PARAMETERS = "model_parameters.txt"
 );
 
+    // The FSM's outputs change at the clock edge itself, so done is held to
+    // 40 ns, the cal_time row, less 1.0 ns of output path. The kit's slow
+    // Liberty gives the longest output path, clock pin to DAC switch gate,
+    // as 0.83 ns.
+
     localparam real CLOCK_PERIOD = 4.0;
-    localparam real DONE_MAX     = 40.0;       // ns from en, the cal_time row
+    localparam real CAL_TIME_MAX = 40.0;       // ns from en, the cal_time row
+    localparam real OUTPUT_PATH  = 1.0;        // ns, clock pin to switch gate
+    localparam real DONE_MAX     = CAL_TIME_MAX - OUTPUT_PATH;
     localparam real AMBIGUITY    = 0.001;      // V either side of the trip
     localparam int  TIMEOUT      = 20;         // clocks from en to give up
+    localparam int  CODES        = 64;
+
+    localparam logic [5:0] START_CODE = 6'b111111;
 
     // ------------------------------------------------------------------------
     // Cases
@@ -29,7 +39,7 @@ module logic_bench #(
     logic       en;
     logic       power;
     logic [2:0] band;
-    logic [4:0] code;
+    logic [5:0] code;
     logic       done;
     logic       cmp;
     real        vtune;
@@ -103,13 +113,13 @@ module logic_bench #(
     // The model's steady amplitude at every code is tabled once for each band
     // and vtune, which the cases with other offsets and phases share.
 
-    real amplitudes [0:31];
+    real amplitudes [0:CODES-1];
     int  tabled_band = -1;
     real tabled_tune = -1.0;
 
     task automatic table_amplitudes(input int b, input real tune);
         if (b != tabled_band || tune != tabled_tune)
-            for (int c = 0; c < 32; c++)
+            for (int c = 0; c < CODES; c++)
                 amplitudes[c] = model.tank_amplitude(b, c, tune);
         tabled_band = b;
         tabled_tune = tune;
@@ -119,7 +129,7 @@ module logic_bench #(
     function automatic int right_code(input real offset);
         int result;
         result = 0;
-        for (int c = 0; c < 32; c++)
+        for (int c = 0; c < CODES; c++)
             if (amplitudes[c] <= model.a_trip + offset)
                 result = c;
         return result;
@@ -127,7 +137,7 @@ module logic_bench #(
 
     function automatic logic near_trip(input int c, input real offset);
         real distance;
-        if (c < 0 || c > 31)
+        if (c < 0 || c > CODES - 1)
             return 1'b0;
         distance = amplitudes[c] - (model.a_trip + offset);
         return distance < AMBIGUITY && distance > -AMBIGUITY;
@@ -148,7 +158,7 @@ module logic_bench #(
         #1;
         watching = 1'b1;
         check(!outputs_unknown(), "outputs known in reset");
-        check(code == 5'd16 && done == 1'b0, "reset gives code 16 and done low");
+        check(code == START_CODE && done == 1'b0, "reset gives code 63 and done low");
         repeat (2) @(negedge clk);
         rst_n = 1'b1;
     endtask
@@ -182,7 +192,8 @@ module logic_bench #(
         $sformat(what, "band %0d vtune %.2f offset %.1f mV phase %.2f ns",
                  b, tune, offset * 1000.0, phase);
         check(done === 1'b1, {"done rises, ", what});
-        check(done_time - en_time <= DONE_MAX, {"done within 40 ns of en, ", what});
+        check(done_time - en_time <= DONE_MAX,
+              {$sformatf("done within %.1f ns of en, ", DONE_MAX), what});
         check(accepted(code, expected, offset), {"final code, ", what});
         settled = code;
         if (!accepted(code, expected, offset) && failures <= 20)
@@ -195,12 +206,12 @@ module logic_bench #(
             check(done === 1'b1 && code == settled, {"result held, ", what});
         end
 
-        // en falls: back to the first code
+        // en falls: back to the start code
         en    = 1'b0;
         power = 1'b0;
         repeat (3) @(posedge clk);
         #0.5;
-        check(done === 1'b0 && code == 5'd16, {"idle after en falls, ", what});
+        check(done === 1'b0 && code == START_CODE, {"idle after en falls, ", what});
     endtask
 
     // ------------------------------------------------------------------------
@@ -239,7 +250,7 @@ module logic_bench #(
         #1.3;
         rst_n = 1'b0;
         #0.5;
-        check(!outputs_unknown() && code == 5'd16 && !done, "reset during a search");
+        check(!outputs_unknown() && code == START_CODE && !done, "reset during a search");
         en    = 1'b0;
         power = 1'b0;
         repeat (2) @(negedge clk);

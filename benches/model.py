@@ -29,6 +29,8 @@ TUNE_GRID     = [0.1 * n for n in range(2, 13)]            # V, 0.2 to 1.2
 GATE_GRID     = [0.05 * n for n in range(-9, 10)]          # V about vddl
 VBE_TAIL      = 0.9                      # V, tail node under vdd
 FIT_CODE      = 16
+CODE_BITS     = 6
+CODES         = 1 << CODE_BITS           # tail codes, 0 to 63
 
 # Transistor runs as (band, vtune, code). The fit takes the two ends of the
 # range, and the check takes points in between at other codes.
@@ -65,9 +67,9 @@ AC_DRIVE = ["vcc      vcc      0        {vdd}",
 CONTROL = [".control", "set num_threads=1", "option noinit"]
 
 # The drivers of the bank and the DAC from their band and code inputs
-DRIVERS = ["xdrv     band0  band1  band2  code0  code1  code2  code3  code4",
+DRIVERS = ["xdrv     band0  band1  band2  code0  code1  code2  code3  code4  code5",
            "+        gate0  gate1  gate2  bias0  bias1  bias2  bandg0  bandg1  bandg2",
-           "+        codeg0  codeg1  codeg2  codeg3  codeg4  vddl  0     core_drivers",
+           "+        codeg0  codeg1  codeg2  codeg3  codeg4  codeg5  vddl  0  core_drivers",
            ".csparam vddl_level = {vddl}"]
 
 
@@ -100,7 +102,7 @@ def bank_deck(header, netlist):
     lines = deck_head("bank", header, netlist)
     lines += AC_DRIVE + ["vddl     vddl     0        {vddl}"]
     lines += [f"v{name}{bit}   {name}{bit}    0        0"
-              for name, width in (("band", 3), ("code", 5)) for bit in range(width)]
+              for name, width in (("band", 3), ("code", CODE_BITS)) for bit in range(width)]
     lines += ["xbank    c1  c2  gate0  gate1  gate2  bias0  bias1  bias2  0  band_bank"]
     lines += DRIVERS + CONTROL
     for band in range(8):
@@ -138,15 +140,15 @@ def dac_deck(header, netlist):
               "iref     vcc      iref     100u",
               "rref     vcc      iref     200k",
               f"vtail    tail     0        {{vdd - {VBE_TAIL}}}"]
-    for name, width in (("band", 3), ("code", 5)):
+    for name, width in (("band", 3), ("code", CODE_BITS)):
         for bit in range(width):
             lines += [f"v{name}{bit}   {name}{bit}   0        0"]
     lines += ["xdac     tail  iref  nbias  codeg0  codeg1  codeg2  codeg3  codeg4",
               "+        bandg0  bandg1  bandg2  vcc  vddl  0      tail_dac"]
     lines += DRIVERS + CONTROL
     for band in range(8):
-        for code in range(32):
-            lines += input_lines("band", band, 3) + input_lines("code", code, 5)
+        for code in range(CODES):
+            lines += input_lines("band", band, 3) + input_lines("code", code, CODE_BITS)
             lines += ["op", "let current = -i(vtail)",
                       f"echo dac {band} {code} $&current >> {ROWS.format(deck='dac')}",
                       "destroy all"]
@@ -250,7 +252,7 @@ def block_parameters(rows_files, trip_log):
         parameters += [("k_gate", t, 0, 0, shares[(t, 0)][0])]
 
     # Tail DAC
-    keys = [(band, code) for band in range(8) for code in range(32)]
+    keys = [(band, code) for band in range(8) for code in range(CODES)]
     rows = expect(echoed(rows_files["dac"], "dac", 1), keys, "dac")
     for band, code in keys:
         current = rows[(band, code)][0]

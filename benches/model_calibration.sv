@@ -19,7 +19,7 @@ module model_calibration #(
     logic       rst_n;
     logic       en;
     logic [2:0] band;
-    logic [4:0] code;
+    logic [5:0] code;
     logic       done;
     logic       cmp;
     real        vtune;
@@ -75,7 +75,7 @@ module model_calibration #(
         $display("band  code_low  code_high  amp_min_v  amp_mean_v  amp_max_v  in_10pct  in_5pct  done_worst_ns");
         for (int b = 0; b < 8; b++) begin
             band           = b;
-            code_low       = 31;
+            code_low       = 63;
             code_high      = 0;
             within_10      = 0;
             within_5       = 0;

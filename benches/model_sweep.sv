@@ -8,7 +8,7 @@ module model_sweep;
 
     logic       enable;
     logic [2:0] band;
-    logic [4:0] code;
+    logic [5:0] code;
     real        vtune;
     real        frequency_ghz;
     real        amplitude_v;

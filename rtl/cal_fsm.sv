@@ -9,11 +9,19 @@ module cal_fsm (
     input  logic       rst_n,
     input  logic       en,
     input  logic       cmp,
-    output logic [4:0] code,
+    output logic [5:0] code,
     output logic       done
 );
 
-    localparam logic [4:0] FIRST_CODE = 5'b10000;
+    // ------------------------------------------------------------------------
+    // Codes
+    // ------------------------------------------------------------------------
+    // The core starts up at the top code, the strongest tail current, so that
+    // its small-signal loop gain is at least 2 in the weakest corner. The
+    // search then steps down to its first trial.
+
+    localparam logic [5:0] START_CODE = 6'b111111;
+    localparam logic [5:0] FIRST_CODE = 6'b100000;
 
     typedef enum logic [1:0] {
         IDLE   = 2'd0,
@@ -24,14 +32,14 @@ module cal_fsm (
     logic       en_meta;
     logic       en_sync;
     state_t     state;
-    logic [4:0] trial;
+    logic [5:0] trial;
 
     // ------------------------------------------------------------------------
     // Enable synchroniser
     // ------------------------------------------------------------------------
     // en arrives with no phase relation to clk. Two stages keep a metastable
     // sample out of the state register, and with the edge that leaves idle
-    // they give the detector at least 12 ns before the first decision.
+    // they put the first decision at least 12 ns after en.
     // Release of rst_n needs no synchroniser: while en_sync is low, no flop
     // but en_meta can change on the first edge after release.
 
@@ -57,22 +65,25 @@ module cal_fsm (
         if (!rst_n) begin
             state <= IDLE;
             trial <= FIRST_CODE;
-            code  <= FIRST_CODE;
+            code  <= START_CODE;
             done  <= 1'b0;
         end else if (!en_sync) begin
             state <= IDLE;
             trial <= FIRST_CODE;
-            code  <= FIRST_CODE;
+            code  <= START_CODE;
             done  <= 1'b0;
         end else begin
             case (state)
 
-                // settling clock at the first code
+                // The first trial replaces the start code here, one clock
+                // before the first decision. That clock lets the detector
+                // follow the step down, the largest of the search.
                 IDLE: begin
                     state <= SEARCH;
+                    code  <= FIRST_CODE;
                 end
 
-                // one decision a clock, bit 4 first
+                // one decision a clock, bit 5 first
                 SEARCH: begin
                     code  <= (cmp ? code & ~trial : code) | (trial >> 1);
                     trial <= trial >> 1;

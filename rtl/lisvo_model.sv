@@ -9,7 +9,7 @@ module lisvo_model #(
 ) (
     input  logic       enable,
     input  logic [2:0] band,
-    input  logic [4:0] code,
+    input  logic [5:0] code,
     input  real        vtune,
     input  real        trip_offset,
     output real        frequency_ghz,
@@ -27,6 +27,7 @@ module lisvo_model #(
     localparam real STARTUP_NS = 3.0;
     localparam real DECIDE_NS  = 2.0;
 
+    localparam int  CODES       = 1 << $bits(code);
     localparam int  FREQUENCIES = 5;
     localparam int  TUNE_POINTS = 11;
     localparam int  GATE_POINTS = 19;
@@ -51,7 +52,7 @@ module lisvo_model #(
     real c_var   [0:TUNE_POINTS-1][0:GATE_POINTS-1][0:FREQUENCIES-1];
     real g_var   [0:TUNE_POINTS-1][0:FREQUENCIES-1];
     real k_gate  [0:TUNE_POINTS-1];            // share of the swing on a gate
-    real i_tail  [0:7][0:31];                  // DAC, A
+    real i_tail  [0:7][0:CODES-1];             // DAC, A
     real eta;                                  // pair's current efficiency
     real g_rest;                               // pair, detector, buffer, S
     real c_rest;                               // pair, detector, buffer, wires, F
@@ -65,6 +66,19 @@ module lisvo_model #(
     // read, so that a short or garbled file stops the run.
 
     int read_count;
+    int tail_count;
+    int tail_codes;
+
+    // A file written for a DAC of another width stops the run here, because
+    // a tail code outside the table would otherwise be dropped in silence.
+    task automatic check_tail(input int i, input int j);
+        if (i < 0 || i > 7 || j < 0 || j >= CODES)
+            $fatal(1, "lisvo_model: %s gives i_tail at band %0d code %0d, outside 8 bands of %0d codes",
+                   PARAMETERS, i, j, CODES);
+        tail_count++;
+        if (j + 1 > tail_codes)
+            tail_codes = j + 1;
+    endtask
 
     task automatic store(input string name, input int i, input int j, input int k,
                          input real value);
@@ -78,7 +92,10 @@ module lisvo_model #(
         else if (name == "c_var")   c_var[i][j][k] = value;
         else if (name == "g_var")   g_var[i][k]    = value;
         else if (name == "k_gate")  k_gate[i]      = value;
-        else if (name == "i_tail")  i_tail[i][j]   = value;
+        else if (name == "i_tail") begin
+            check_tail(i, j);
+            i_tail[i][j] = value;
+        end
         else if (name == "eta")     eta            = value;
         else if (name == "g_rest")  g_rest         = value;
         else if (name == "c_rest")  c_rest         = value;
@@ -90,7 +107,7 @@ module lisvo_model #(
 
     localparam int EXPECTED = FREQUENCIES + TUNE_POINTS + GATE_POINTS
                               + FREQUENCIES * (2 + 16 + TUNE_POINTS * (GATE_POINTS + 1))
-                              + TUNE_POINTS + 256 + 5;
+                              + TUNE_POINTS + 8 * CODES + 5;
 
     initial begin
         int    file;
@@ -103,6 +120,8 @@ module lisvo_model #(
         string name;
 
         read_count = 0;
+        tail_count = 0;
+        tail_codes = 0;
         file = $fopen(PARAMETERS, "r");
         if (file == 0)
             $fatal(1, "lisvo_model: cannot open %s", PARAMETERS);
@@ -117,6 +136,9 @@ module lisvo_model #(
         end
         $fclose(file);
 
+        if (tail_count != 8 * CODES)
+            $fatal(1, "lisvo_model: %s holds %0d tail currents of %0d codes, 8 bands of %0d codes expected",
+                   PARAMETERS, tail_count, tail_codes, CODES);
         if (read_count != EXPECTED)
             $fatal(1, "lisvo_model: %0d entries in %s, %0d expected",
                    read_count, PARAMETERS, EXPECTED);
@@ -295,9 +317,9 @@ module lisvo_model #(
 
     // Answers are kept for each band and code until vtune moves, because a
     // search returns to the same codes many times.
-    real  kept_amplitude [0:7][0:31];
-    real  kept_frequency [0:7][0:31];
-    logic kept           [0:7][0:31];
+    real  kept_amplitude [0:7][0:CODES-1];
+    real  kept_frequency [0:7][0:CODES-1];
+    logic kept           [0:7][0:CODES-1];
     real  kept_vtune;
 
     always @(band or code or vtune or read_count) begin

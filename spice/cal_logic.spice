@@ -2,7 +2,7 @@
 * cal_logic.spice   calibration FSM behind kit logic cells
 * ----------------------------------------------------------------------------
 
-.subckt cal_logic clk rst_n en cmp code0 code1 code2 code3 code4 done vddl gnd
+.subckt cal_logic clk rst_n en cmp code0 code1 code2 code3 code4 code5 done vddl gnd
 
 * ----------------------------------------------------------------------------
 * Inputs
@@ -26,7 +26,7 @@ ain [clk_buf rst_n_buf en_buf cmp_buf] [clk_d rst_n_d en_d cmp_d] cal_logic_in
 * ----------------------------------------------------------------------------
 * FSM
 * ----------------------------------------------------------------------------
-* Icarus maps the module's ports in declaration order, code[4] first. The
+* Icarus maps the module's ports in declaration order, code[5] first. The
 * model keeps the one-line form in which the sign-off tool replaces $ROOT.
 * The delay stands for the clock-to-output time of a kit flip-flop, which
 * its Liberty gives as 0.29 to 0.37 ns. 350 ps is used because an output
@@ -34,15 +34,15 @@ ain [clk_buf rst_n_buf en_buf cmp_buf] [clk_d rst_n_d en_d cmp_d] cal_logic_in
 * and stopped the transient with a time step too small.
 
 afsm [clk_d rst_n_d en_d cmp_d]
-+ [code4_d code3_d code2_d code1_d code0_d done_d] cal_fsm_cosim
++ [code5_d code4_d code3_d code2_d code1_d code0_d done_d] cal_fsm_cosim
 .model cal_fsm_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/cal_fsm.vvp"] delay=350p
 
 * ----------------------------------------------------------------------------
 * Outputs
 * ----------------------------------------------------------------------------
 
-aout [code0_d code1_d code2_d code3_d code4_d done_d]
-+ [code0_a code1_a code2_a code3_a code4_a done_a] cal_logic_out
+aout [code0_d code1_d code2_d code3_d code4_d code5_d done_d]
++ [code0_a code1_a code2_a code3_a code4_a code5_a done_a] cal_logic_out
 .model cal_logic_out dac_bridge
 + out_low   = 0
 + out_high  = {vddl}
@@ -56,6 +56,7 @@ xout_code1  code1  code1_a  vddl gnd sg13g2_buf_4  $ switch gates and wire
 xout_code2  code2  code2_a  vddl gnd sg13g2_buf_4  $ switch gates and wire
 xout_code3  code3  code3_a  vddl gnd sg13g2_buf_4  $ switch gates and wire
 xout_code4  code4  code4_a  vddl gnd sg13g2_buf_4  $ switch gates and wire
+xout_code5  code5  code5_a  vddl gnd sg13g2_buf_8  $ 32-unit leg of 48 fF, 40 ps edge
 xout_done   done   done_a   vddl gnd sg13g2_buf_2  $ one port load
 
 .ends cal_logic

@@ -4,12 +4,14 @@
 
 import importlib.util
 import math
+import subprocess
 import sys
 from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT  = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "model"
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "tools"))
 
@@ -174,3 +176,77 @@ def test_logic_figures_missing_twice_or_empty_fail():
         logic.figures("checks = 0\nfailures = 0\nx_outputs = 0\n", "log")
     with pytest.raises(logic.BenchError):
         logic.figures("checks = 12\nfailures = some\nx_outputs = 0\n", "log")
+
+
+# ----------------------------------------------------------------------------
+# Six-bit tail code
+# ----------------------------------------------------------------------------
+
+def test_dac_deck_steps_every_code_of_six_bits():
+    deck = model.dac_deck("header.spice", "netlist.spice")
+    assert deck.count("echo dac ") == 8 * 64
+    assert "echo dac 7 63 " in deck
+    assert all(f"vcode{bit}" in deck for bit in range(6))
+    assert "codeg5" in deck
+
+
+def test_code_lines_set_six_bits():
+    lines = model.input_lines("code", 37, 6)
+    assert lines == [f"alter vcode{bit} = {'$&vddl_level' if (37 >> bit) & 1 else '0'}"
+                     for bit in range(6)]
+
+
+def tail_set(path, codes, gap=None):
+    """A parameter file from the typical set with the tail table of codes codes.
+
+    The table is synthetic, i_tail(band, 0) x (40 + code) / 46, so that the
+    tests follow whatever code count the stored set holds.
+    """
+    lines, base = [], {}
+    for line in (CASES / "tt.txt").read_text().splitlines():
+        fields = line.split()
+        if fields[:1] == ["i_tail"]:
+            if int(fields[2]) == 0:
+                base[int(fields[1])] = float(fields[4])
+            continue
+        lines.append(line)
+    lines += [f"i_tail {band} {code} 0 {base[band] * (40 + code) / 46:.9e}"
+              for band in range(8) for code in range(codes) if code != gap]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_logic_counts_tail_codes(tmp_path):
+    assert logic.tail_codes(tail_set(tmp_path / "six.txt", 64)) == 64
+    assert logic.tail_codes(tail_set(tmp_path / "five.txt", 32)) == 32
+
+
+def test_logic_rejects_gapped_tail_codes(tmp_path):
+    with pytest.raises(logic.BenchError):
+        logic.tail_codes(tail_set(tmp_path / "gap.txt", 64, gap=40))
+
+
+def model_run(folder, codes):
+    """The model at one point on a parameter set of codes tail codes."""
+    tail_set(folder / "model_parameters.txt", codes)
+    (folder / "model_points.txt").write_text("7 0.7000 63\n")
+    binary = folder / "model.vvp"
+    sources = [str(ROOT / source) for source in model.MODEL_SOURCES]
+    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(binary)] + sources,
+                              capture_output=True, text=True)
+    assert compiled.returncode == 0, compiled.stderr
+    return subprocess.run(["vvp", "-n", str(binary)], cwd=folder,
+                          capture_output=True, text=True)
+
+
+def test_model_reads_64_codes(tmp_path):
+    result = model_run(tmp_path, 64)
+    assert result.returncode == 0 and "FATAL" not in result.stdout, result.stdout
+    assert any(line.startswith("point 7 0.7000 63 ") for line in result.stdout.splitlines())
+
+
+@pytest.mark.parametrize("codes", [32, 128])
+def test_model_stops_on_another_code_count(tmp_path, codes):
+    result = model_run(tmp_path, codes)
+    assert "FATAL" in result.stdout + result.stderr
+    assert "64 codes" in result.stdout + result.stderr

@@ -26,7 +26,8 @@ cal_logic co-simulation at the typical corner, target code 13
 * ----------------------------------------------------------------------------
 * en rises 0.1 ns after a clock edge, the latest phase, so that done comes
 * as late as the sequence allows. Code 13 clears bit 5 at the first
-* decision, so that code5 leaves the start code's high level too.
+* decision, so that code5 leaves the start code's high level too, and bits
+* 2 and 3 leave it at the first trial.
 
 .param target   = 13
 .param period   = 4n
@@ -134,7 +135,7 @@ echo "cosim_t_done_ns = $&delay"
 
 * Every condition must hold, or the run fails. done is held to the FSM's
 * budget of 39 ns, 40 ns less the output path at the slow corner.
-let passed = (t_en gt 0) and (t_done gt 0) and (delay le 39) and (code eq expect) and (idle eq 63) and (trial eq 32) and settled
+let passed = (t_en gt 0) and (t_done gt 0) and (delay le 39) and (code eq expect) and (idle eq 44) and (trial eq 32) and settled
 if passed
     echo "cosim PASS"
     quit 0

@@ -28,17 +28,18 @@ F_SHARE       = 2                        # index of 60 GHz
 TUNE_GRID     = [0.1 * n for n in range(2, 13)]            # V, 0.2 to 1.2
 GATE_GRID     = [0.05 * n for n in range(-9, 10)]          # V about vddl
 VBE_TAIL      = 0.9                      # V, tail node under vdd
-FIT_CODE      = 16
+FIT_CODE      = 44                       # the FSM's first code, 101100
 CODE_BITS     = 6
 CODES         = 1 << CODE_BITS           # tail codes, 0 to 63
 
 # Transistor runs as (band, vtune, code). The fit takes the two ends of the
-# range, and the check takes points in between at other codes.
+# range, and the check takes points in between at other codes. The codes lie
+# in the upper range, where every band oscillates at every corner.
 FIT_POINTS    = [(0, 0.2, FIT_CODE), (7, 1.2, FIT_CODE)]
-CHECK_POINTS  = [(1, 0.95, 24), (3, 0.45, 8), (4, 0.7, 16), (6, 0.3, 20)]
+CHECK_POINTS  = [(1, 0.95, 56), (3, 0.45, 40), (4, 0.7, 48), (6, 0.3, 52)]
 
 CURVE_STEP    = 0.05                     # V, model's tuning curves
-CURVE_CODE    = 16                       # the bands bench's code
+CURVE_CODE    = 32                       # the bands bench's code, 100000
 MODEL_SOURCES = ["rtl/lisvo_model.sv", "benches/model_sweep.sv"]
 ROWS          = "{deck}_rows.txt"         # each block deck's echoed rows
 WORKERS       = 4                        # simulations at once, one thread each
@@ -69,7 +70,8 @@ CONTROL = [".control", "set num_threads=1", "option noinit"]
 # The drivers of the bank and the DAC from their band and code inputs
 DRIVERS = ["xdrv     band0  band1  band2  code0  code1  code2  code3  code4  code5",
            "+        gate0  gate1  gate2  bias0  bias1  bias2  bandg0  bandg1  bandg2",
-           "+        codeg0  codeg1  codeg2  codeg3  codeg4  codeg5  vddl  0  core_drivers",
+           "+        codeg0  codeg1  codeg2  codeg3  codeg4  codeg5  vcc  vddl  0",
+           "+                                                          core_drivers",
            ".csparam vddl_level = {vddl}"]
 
 
@@ -143,7 +145,7 @@ def dac_deck(header, netlist):
     for name, width in (("band", 3), ("code", CODE_BITS)):
         for bit in range(width):
             lines += [f"v{name}{bit}   {name}{bit}   0        0"]
-    lines += ["xdac     tail  iref  nbias  codeg0  codeg1  codeg2  codeg3  codeg4",
+    lines += ["xdac     tail  iref  nbias  codeg0  codeg1  codeg2  codeg3  codeg4  codeg5",
               "+        bandg0  bandg1  bandg2  vcc  vddl  0      tail_dac"]
     lines += DRIVERS + CONTROL
     for band in range(8):

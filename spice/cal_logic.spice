@@ -56,7 +56,7 @@ xout_code1  code1  code1_a  vddl gnd sg13g2_buf_4  $ switch gates and wire
 xout_code2  code2  code2_a  vddl gnd sg13g2_buf_4  $ switch gates and wire
 xout_code3  code3  code3_a  vddl gnd sg13g2_buf_4  $ switch gates and wire
 xout_code4  code4  code4_a  vddl gnd sg13g2_buf_4  $ switch gates and wire
-xout_code5  code5  code5_a  vddl gnd sg13g2_buf_8  $ 32-unit leg of 48 fF, 40 ps edge
+xout_code5  code5  code5_a  vddl gnd sg13g2_buf_4  $ switch gates and wire
 xout_done   done   done_a   vddl gnd sg13g2_buf_2  $ one port load
 
 .ends cal_logic

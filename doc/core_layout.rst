@@ -38,9 +38,11 @@ top row first. F is the fixed leg, 0 to 4 the code legs, R the reference
 diode and D a dummy. Every row reads the same from either end and the map
 reads the same upside down, so each leg's units are symmetric about both
 axes through the centre unit, which is leg 0's single unit. Each row holds
-at most four of the legs whose drains need a track, and R needs none, since
-its drains join the gate line. The script checks each leg's count and
-centroid whenever it runs.
+at most four of the legs whose drains need a track. R needs none. Its gates
+join the gate line, and its drains form the node dref, which a Metal3 line
+inside each row's own units carries to a Metal4 bus over the right column
+of dummies. The script checks each leg's count and centroid whenever it
+runs.
 
 ::
 
@@ -58,20 +60,41 @@ The series switches lie in a column right of the array, and the input
 reference, band legs, PMOS mirror and detector bias lie in two rows above
 it. The tail leaves on a 4 um Metal4 and Metal5 bus along the right side.
 
+The range leg xpout_r lies right of xpout in the PMOS row, on the same pmir
+gate bar and the same vcc rail. Its switch xsw_range lies beside it in
+the same n-well. A Metal2 band carries prange from the leg's drains to the
+switch's sources, and the switch's drains drop on Metal4 to the gate line's
+channel track. The replica switch xsw_r, which joins dref to the gate line,
+lies right of the band legs and under the channel. Its 28 fingers of 2.3 um,
+the output switches' size, form two rows of 14 that face each other across
+the dref rail, where the bus from the array lands. Their drains rise on
+Metal2 to the gate line's track.
+
+codeg5 has a Metal4 line beside those of the switch column, labelled at the
+cell's lower edge like codeg0 to codeg4, and it rises past the switches to
+xsw_range. The vddl line rises on in the same way to the gates of xsw_r.
+The new devices fill room that the reference rows left beside the switch
+column, so the cell keeps its width. The narrower base leg, now 2.2 um, lets
+the channel tracks move down by 0.5 um, and the cell measures 47.29 by
+53.37 um.
+
 2 Checks
 ========
 
 ``signoff run signoff/lisvo_core.toml`` runs the kit's KLayout DRC deck,
 LVS against each cell's schematic and a capacitance-only extraction, and
-simulates the extracted netlists in the core's own benches. The cells'
-figures from the CI run of commit 6bea7da are listed in the following table.
+simulates the extracted netlists in the core's own benches. The pair's and
+the bank's figures are from the CI run of commit 6bea7da. The tail DAC's are
+from ``signoff run signoff/lisvo_core.toml --only drc,lvs,pex`` on the
+layout with the range leg and the replica switch. The figures are listed in
+the following table.
 
 ==========  ==============  =========  ======  ========================  ==============
 Cell        Size (um)       Area       DRC     LVS                       Wiring
 ==========  ==============  =========  ======  ========================  ==============
 core_pair   23.60 x 7.68    181 um2    clean   2 devices, 6 ports        14.3 fF
 band_bank   16.96 x 35.44   601 um2    clean   17 devices, 9 ports       60.8 fF
-tail_dac    47.29 x 53.87   2548 um2   clean   27 devices, 14 ports      390.8 fF
+tail_dac    47.29 x 53.37   2524 um2   clean   30 devices, 15 ports      463.4 fF
 ==========  ==============  =========  ======  ========================  ==============
 
 Each collector of the pair carries 4.4 fF of wiring, 2.8 fF of it to

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# tail_dac.py   layout of the 5-bit tail current DAC
+# tail_dac.py   layout of the 6-bit tail current DAC
 # ----------------------------------------------------------------------------
 
 import math
@@ -18,7 +18,8 @@ LAYER = dict(kit.LAYER, NWell=(31, 0))
 # terminal on gnd. Every row reads the same from either end, and the map the
 # same upside down, so each leg's units are symmetric about both axes through
 # the centre unit, the single unit of leg 0. Each row holds four tracked legs
-# at most, and R has no track, because its drains join the gate line.
+# at most. R has no track: its drains join a dref line on Metal3 inside the
+# row's own units, which leaves the gap between rows to the tracked legs.
 
 ARRAY = [
     "DDDDDDDDDDDDDDDDD",
@@ -48,6 +49,8 @@ TRACK_PITCH  = 0.61
 STRIP_W      = 0.16
 STRIP_OFFSET = 0.07
 STRIP_VIA_W  = 0.21                 # strip widened where Via1 lands (V1.c 0.01)
+DREF_LINE    = (0.30, 1.20)         # dref line over a row's units, above its bottom
+DREF_BUS_W   = 0.60
 
 SWITCH_FINGER = 2.3
 SWITCH_L      = 0.13
@@ -67,9 +70,14 @@ SWITCHES = [            # bottom row first: leg, fingers, gate net
     ("1", 2, "codeg1"),
     ("0", 1, "codeg0"),
 ]
-GATE_LINES = ["vddl", "codeg4", "codeg3", "codeg2", "codeg1", "codeg0"]
+# Carry codeg5's line past the rows to xsw_range in the PMOS row, and vddl's
+# on to the replica switch xsw_r, because neither switch sits in this column.
+GATE_LINES = ["codeg5", "vddl", "codeg4", "codeg3", "codeg2", "codeg1", "codeg0"]
 BUS_WIDTH = {"F": 1.6, "4": 1.2, "3": 0.8, "2": 0.5, "1": 0.4, "0": 0.4}
 TAIL_WIDTH = 4.0
+
+REPLICA_FINGERS = 14                # xsw_r in two mirrored rows
+REPLICA_GAP     = 1.2               # dref rail between the rows
 
 # Channel tracks between the reference row and the PMOS row, bottom first
 REF_TRACKS = ["bandg0", "bandg1", "bandg2", "iref", "pnb", "nbias", "pmir", "gref"]
@@ -233,9 +241,11 @@ def draw_array(sheet, x0):
     rows, nets, bottoms = array_rows()
     x_end = x0 + (len(rows[0]) - 1) * UNIT_PITCH + UNIT_L + 0.68
     tracks = {leg: [] for leg in LEG_ORDER}
+    dref = []
 
     for index, (row, bottom) in enumerate(zip(rows, bottoms)):
         top = bottom + UNIT_W
+        dref_line = (bottom + DREF_LINE[0], bottom + DREF_LINE[1])
         track_of = {}
         for number, leg in enumerate(nets[index]):
             centre = top - 0.20 + number * TRACK_PITCH
@@ -255,14 +265,14 @@ def draw_array(sheet, x0):
                 continue
             sheet.rect("GatPoly", middle - GATE_PAD / 2, top + 0.18, middle + GATE_PAD / 2, top + 0.48)
             sheet.rect("Cont", middle - 0.08, top + 0.25, middle + 0.08, top + 0.41)
-            if mark == "R":
-                strip_extend(sheet, unit, 1, top + 0.30)
-                continue
             strip_vias(sheet, unit, 1, bottom + 0.15, top - 0.15)
-            riser(sheet, unit.strip(1), bottom + 0.15, top - 0.15, track_of[mark])
+            riser(sheet, unit.strip(1), bottom + 0.15, top - 0.15, dref_line if mark == "R" else track_of[mark])
             first.setdefault(mark, unit.strip(1) - 0.10)
         for leg, start in first.items():
-            tracks[leg].append(track_of[leg] + (start,))
+            if leg == "R":
+                dref.append(dref_line + (start,))
+            else:
+                tracks[leg].append(track_of[leg] + (start,))
 
         # Gate line of an active row, joined to the gref bus on the left
         if "R" in row:
@@ -272,7 +282,7 @@ def draw_array(sheet, x0):
         # gnd rail under the row's sources; the lowest one reaches the tap below
         rail_bottom = bottom - (1.00 if index == 0 else 0.90)
         sheet.rect("Metal1", x0 - 2.0, rail_bottom, x_end + 1.0, bottom - 0.20)
-    return x_end, bottoms[-1] + UNIT_W, tracks
+    return x_end, bottoms[-1] + UNIT_W, tracks, dref
 
 
 def draw_taps(sheet, x0, x_end, top_edge):
@@ -298,8 +308,9 @@ def draw_switches(sheet, x_bus, tracks, cell_bottom):
     for leg in LEG_ORDER:
         bus_x[leg] = (x, x + BUS_WIDTH[leg])
         x += BUS_WIDTH[leg] + 0.30
-    x_gate = x + 0.60
+    x_gate = x
     x_switch = x_gate + len(GATE_LINES) * 0.60 + 0.60
+    lines = {net: x_gate + number * 0.60 + 0.15 for number, net in enumerate(GATE_LINES)}
     x_tail = x_switch + max(0.30 + fingers * (SWITCH_L + 0.38) for _, fingers, _ in SWITCHES) + 1.0
     top = SWITCH_BASE + (len(SWITCHES) - 1) * SWITCH_PITCH + SWITCH_FINGER + 0.9
     spans = {leg: [(low, high) for low, high, _ in tracks[leg]] for leg in LEG_ORDER}
@@ -330,7 +341,7 @@ def draw_switches(sheet, x_bus, tracks, cell_bottom):
         sheet.cuts("Via3", x_tail, band[0], x_tail + TAIL_WIDTH, band[1], 0.05, 0.05)
 
         # Gate: Metal1 bar to a stack on the gate net's Metal4 line
-        x_line = x_gate + GATE_LINES.index(gate_net) * 0.60 + 0.15
+        x_line = lines[gate_net]
         bar = gate_bar(sheet, [switch], 1, reach=[x_line])
         sheet.cuts("Via1", x_line - 0.15, bar[0], x_line + 0.15, bar[1], 0.05, 0.0)
         middle = (bar[0] + bar[1]) / 2
@@ -339,12 +350,6 @@ def draw_switches(sheet, x_bus, tracks, cell_bottom):
         sheet.cuts("Via2", x_line - 0.15, bar[0], x_line + 0.15, bar[1], 0.05, 0.0)
         sheet.cuts("Via3", x_line - 0.15, bar[0], x_line + 0.15, bar[1], 0.05, 0.0)
         line_top[gate_net] = middle + 0.25
-
-    # Gate lines run down to the cell's lower edge
-    for number, gate_net in enumerate(GATE_LINES):
-        x_line = x_gate + number * 0.60 + 0.15
-        sheet.rect("Metal4", x_line - 0.15, cell_bottom, x_line + 0.15, line_top[gate_net])
-        sheet.label("Metal4", gate_net, x_line, cell_bottom + 0.3)
 
     # Leg buses, Metal2, joined to the array's Metal3 tracks
     for leg, (left, right) in bus_x.items():
@@ -355,20 +360,56 @@ def draw_switches(sheet, x_bus, tracks, cell_bottom):
     sheet.rect("Metal5", x_tail, cell_bottom, x_tail + TAIL_WIDTH, top)
     sheet.cuts("Via4", x_tail, cell_bottom, x_tail + TAIL_WIDTH, top, 0.05, 0.05)
     sheet.label("Metal5", "tail", x_tail + TAIL_WIDTH / 2, (cell_bottom + top) / 2)
-    return bus_x
+    return bus_x, lines, line_top
+
+
+def draw_gate_lines(sheet, lines, line_top, cell_bottom):
+    """Metal4 gate lines from their highest stack down to the cell's lower edge, labelled there."""
+    for gate_net in GATE_LINES:
+        x_line = lines[gate_net]
+        sheet.rect("Metal4", x_line - 0.15, cell_bottom, x_line + 0.15, line_top[gate_net])
+        sheet.label("Metal4", gate_net, x_line, cell_bottom + 0.3)
 
 
 # ----------------------------------------------------------------------------
-# Reference, band legs, mirror and detector bias
+# Reference, band legs, mirror, range leg and detector bias
 # ----------------------------------------------------------------------------
+# The NMOS row lies above the array and the PMOS row above the channel
+# tracks. The replica switch xsw_r lies right of the NMOS row, under the
+# channel, and the range leg xpout_r and its switch right of xpout.
 
-def draw_reference(sheet, x0, y_nmos, x_left, rail_end, gref_bus):
-    track_bottom = y_nmos + 3.50
+REF_NMOS = [                # name, w, l, fingers, as in the schematic
+    ("xnbias",    2.0,   0.5,   1),
+    ("xleg_nb",   1.0,   0.25,  1),
+    ("xnref",     1.0,   0.25,  1),
+    ("xleg_base", 2.2,   0.25,  1),
+    ("xleg_b0",   0.39,  0.25,  1),
+    ("xsw_b0",    2.0,   0.13,  1),
+    ("xleg_b1",   0.78,  0.25,  1),
+    ("xsw_b1",    2.0,   0.13,  1),
+    ("xleg_b2",   1.56,  0.25,  1),
+    ("xsw_b2",    4.0,   0.13,  2),
+]
+REF_PMOS = [                # name, w, l, fingers, gap to the next
+    ("xpnb_out",  4.0,   0.3,   1,   0.6),
+    ("xpnb",      4.0,   0.3,   1,   1.2),
+    ("xpmir",     16.0,  0.2,   4,   0.6),
+    ("xpout",     51.2,  0.2,   16,  0.6),
+    ("xpout_r",   41.6,  0.2,   13,  0.6),
+    ("xsw_range", 20.0,  0.13,  10,  0.0),
+]
+PMOS_START = -1.7           # from x0, NWell on the cell's left edge
+
+
+def draw_reference(sheet, x0, y_nmos, x_left, rail_end, gref_bus, dref_x, lines):
+    tallest = max(w / fingers for _, w, _, fingers in REF_NMOS)
+    track_bottom = y_nmos + tallest + 0.80      # above the tallest leg's gate bar
     track = {}
     for number, net in enumerate(REF_TRACKS):
         low = track_bottom + number * TRACK_PITCH
         track[net] = (low, low + (1.0 if net == "gref" else TRACK_W))
     reach = {net: [] for net in REF_TRACKS}
+    line_top = {}
 
     def up(x, y, net, width=0.20):
         riser(sheet, x, y, y, track[net], width)
@@ -377,15 +418,14 @@ def draw_reference(sheet, x0, y_nmos, x_left, rail_end, gref_bus):
     # NMOS row: sources on the gnd rail below, gates up
     x = x0 + 0.3
     placed = {}
-    for name, w, l in [("xnbias", 2.0, 0.5), ("xleg_nb", 1.0, 0.25), ("xnref", 1.0, 0.25),
-                       ("xleg_base", 2.68, 0.25), ("xleg_b0", 0.525, 0.25), ("xsw_b0", 2.0, 0.13),
-                       ("xleg_b1", 1.05, 0.25), ("xsw_b1", 2.0, 0.13), ("xleg_b2", 2.1, 0.25),
-                       ("xsw_b2", 4.0, 0.13)]:
-        fingers = 2 if name == "xsw_b2" else 1
+    for name, w, l, fingers in REF_NMOS:
         placed[name] = sheet.device("nmos", w, l, fingers, x, y_nmos)
         x = placed[name].right + 0.9
     sheet.rect("Metal1", x0 - 2.0, y_nmos - 0.80, max(x, rail_end), y_nmos - 0.20)
-    low_band = (y_nmos + 0.15, y_nmos + 0.535)
+
+    # Keep the low band under the top of the narrowest band leg (0.39 um), whose
+    # gate bar lies 0.2 um above it, so that the widened strips clear the bar.
+    low_band = (y_nmos + 0.05, y_nmos + 0.39)
     high_band = (y_nmos + 1.0, y_nmos + 1.85)
 
     for name in ("xnbias", "xleg_nb", "xnref", "xleg_base", "xleg_b0", "xleg_b1", "xleg_b2"):
@@ -407,7 +447,10 @@ def draw_reference(sheet, x0, y_nmos, x_left, rail_end, gref_bus):
             strip_vias(sheet, device, 1, device.bottom + 0.15, device.top - 0.15)
             up(device.strip(1), device.bottom + 0.15, "pmir")
         else:
+            # Widen the drain strip to 0.30 um over the band, because the strip
+            # of the 0.39 um leg would otherwise fall under Metal1's least area.
             strip_vias(sheet, device, 1, *low_band)
+            sheet.rect("Metal1", device.strip(1) - 0.15, low_band[0], device.strip(1) + 0.15, low_band[1])
 
     for bit in range(3):
         leg, switch = placed[f"xleg_b{bit}"], placed[f"xsw_b{bit}"]
@@ -421,18 +464,57 @@ def draw_reference(sheet, x0, y_nmos, x_left, rail_end, gref_bus):
         bar_via(sheet, switch.strip(0), bar)
         up(switch.strip(0), bar[0] - 0.05, f"bandg{bit}")
 
+    # Replica switch xsw_r: two rows mirrored about a dref rail, gates outward
+    pitch = SWITCH_L + 0.38
+    x_replica = dref_x - STRIP_OFFSET - STRIP_W / 2 - 2 * pitch       # dref stack on strip 2
+    size = (REPLICA_FINGERS * SWITCH_FINGER, SWITCH_L, REPLICA_FINGERS)
+    lower = sheet.device("nmos", *size, x_replica, y_nmos + 0.58)     # bar clear of the gnd rail
+    upper = sheet.device("nmos", *size, x_replica, lower.top + REPLICA_GAP)
+    rail = (lower.top + 0.20, upper.bottom - 0.20)
+    for index in range(0, REPLICA_FINGERS + 1, 2):
+        strip_extend(sheet, lower, index, rail[0] + 0.10)
+        strip_extend(sheet, upper, index, rail[1] - 0.10)
+    sheet.rect("Metal1", lower.strip(0) - 0.08, rail[0], lower.strip(REPLICA_FINGERS) + 0.08, rail[1])
+    for metal in ("Metal2", "Metal3"):
+        sheet.rect(metal, dref_x - 0.15, rail[0], dref_x + 0.15, rail[1])
+    for cut in ("Via1", "Via2", "Via3"):
+        sheet.cuts(cut, dref_x - 0.15, rail[0], dref_x + 0.15, rail[1], 0.05, 0.05)
+
+    # Replica drains: odd strips to Metal2 bands, risers through the rail to gref
+    for device in (lower, upper):
+        band = (device.bottom + 0.20, device.top - 0.20)
+        for index in range(1, REPLICA_FINGERS, 2):
+            strip_vias(sheet, device, index, *band)
+        sheet.rect("Metal2", device.strip(1) - 0.105, band[0], device.strip(REPLICA_FINGERS - 1) + 0.105, band[1])
+    for index in range(5, REPLICA_FINGERS, 2):                         # clear of the dref stack
+        up(lower.strip(index), lower.bottom + 0.20, "gref")
+
+    # Replica gates: bars joined on the right. Cross to vddl's line on Metal3,
+    # because codeg5's Metal4 line lies between.
+    x_join = lower.right + 0.43
+    bars = [gate_bar(sheet, [lower], -1, reach=[x_join]), gate_bar(sheet, [upper], 1, reach=[x_join])]
+    sheet.rect("Metal1", x_join - 0.13, bars[0][0], x_join + 0.13, bars[1][1])
+    middle = (rail[0] + rail[1]) / 2
+    for metal in ("Metal1", "Metal2"):
+        sheet.rect(metal, x_join - 0.25, middle - 0.25, x_join + 0.25, middle + 0.25)
+    sheet.rect("Metal3", x_join - 0.25, middle - 0.25, lines["vddl"] + 0.15, middle + 0.25)
+    for cut in ("Via1", "Via2"):
+        sheet.cuts(cut, x_join - 0.15, middle - 0.15, x_join + 0.15, middle + 0.15, 0.0, 0.0)
+    sheet.cuts("Via3", lines["vddl"] - 0.15, middle - 0.15, lines["vddl"] + 0.15, middle + 0.15, 0.0, 0.0)
+    line_top["vddl"] = middle + 0.25
+
     # PMOS row: gates down towards the channel, sources up to vcc
     y_pmos = track["gref"][1] + 0.85
-    x = x0 + 0.3
+    x = x0 + PMOS_START
     pmos = {}
-    for name, w, l, fingers, gap in [("xpnb_out", 4.0, 0.3, 1, 0.6), ("xpnb", 4.0, 0.3, 1, 1.2),
-                                     ("xpmir", 16.0, 0.2, 4, 0.6), ("xpout", 51.2, 0.2, 16, 0.0)]:
+    for name, w, l, fingers, gap in REF_PMOS:
         pmos[name] = sheet.device("pmos", w, l, fingers, x, y_pmos)
         x = pmos[name].right + gap
     vcc_rail = (y_pmos + 4.20, y_pmos + 5.00)
-    for device in pmos.values():
-        for index in range(0, device.ng + 1, 2):
-            strip_extend(sheet, device, index, vcc_rail[0] + 0.10)
+    for name, device in pmos.items():
+        if name != "xsw_range":
+            for index in range(0, device.ng + 1, 2):
+                strip_extend(sheet, device, index, vcc_rail[0] + 0.10)
 
     # Drain band stacked to a Metal4 riser down to a track
     def down(x, band, net, width=0.30):
@@ -444,14 +526,18 @@ def draw_reference(sheet, x0, y_nmos, x_left, rail_end, gref_bus):
         sheet.cuts("Via3", x - width / 2, track[net][0], x + width / 2, track[net][1], 0.05, 0.05)
         reach[net].append(x)
 
-    def gate_down(devices, x, net, drain=None):
-        bar = gate_bar(sheet, devices, -1, reach=[x] if drain is None else [x, drain])
+    def gate_stack(bar, x):
         middle = (bar[0] + bar[1]) / 2
         sheet.cuts("Via1", x - 0.15, bar[0], x + 0.15, bar[1], 0.05, 0.0)
         for metal in ("Metal2", "Metal3"):
             sheet.rect(metal, x - 0.25, middle - 0.25, x + 0.25, middle + 0.25)
         sheet.cuts("Via2", x - 0.15, bar[0], x + 0.15, bar[1], 0.05, 0.0)
         sheet.cuts("Via3", x - 0.15, bar[0], x + 0.15, bar[1], 0.05, 0.0)
+        return middle
+
+    def gate_down(devices, x, net, drain=None):
+        bar = gate_bar(sheet, devices, -1, reach=[x] if drain is None else [x, drain])
+        middle = gate_stack(bar, x)
         sheet.rect("Metal4", x - 0.15, track[net][0], x + 0.15, middle + 0.25)
         sheet.cuts("Via3", x - 0.15, track[net][0], x + 0.15, track[net][1], 0.05, 0.05)
         reach[net].append(x)
@@ -464,11 +550,11 @@ def draw_reference(sheet, x0, y_nmos, x_left, rail_end, gref_bus):
     strip_vias(sheet, out, 1, *band)
     down(out.strip(1), band, "nbias")
 
-    # Mirror, gates joined; xpmir is the diode
-    mirror, output = pmos["xpmir"], pmos["xpout"]
+    # Mirror, output and range leg, gates joined; xpmir is the diode
+    mirror, output, ranged = pmos["xpmir"], pmos["xpout"], pmos["xpout_r"]
     for index in range(1, mirror.ng + 1, 2):
         strip_extend(sheet, mirror, index, mirror.bottom - 0.30)
-    gate_down([mirror, output], mirror.strip(2), "pmir")
+    gate_down([mirror, output, ranged], mirror.strip(2), "pmir")
     band = (output.bottom + 0.30, output.top - 0.30)
     for index in range(1, output.ng + 1, 2):
         strip_vias(sheet, output, index, *band)
@@ -484,8 +570,30 @@ def draw_reference(sheet, x0, y_nmos, x_left, rail_end, gref_bus):
         sheet.cuts("Via3", centre - 0.20, track["gref"][0], centre + 0.20, track["gref"][1], 0.05, 0.05)
         reach["gref"].append(centre)
 
+    # prange: range leg drains on a Metal2 band, on over the switch's even strips
+    switch = pmos["xsw_range"]
+    band = (ranged.bottom + 0.30, ranged.top - 0.30)
+    source_band = (switch.bottom + 1.15, switch.bottom + 1.85)
+    drain_band = (switch.bottom + 0.15, switch.bottom + 0.85)
+    for index in range(1, ranged.ng + 1, 2):
+        strip_vias(sheet, ranged, index, *band)
+    sheet.rect("Metal2", ranged.strip(1) - 0.105, band[0], ranged.strip(ranged.ng) + 0.105, band[1])
+    for index in range(0, switch.ng + 1, 2):
+        strip_vias(sheet, switch, index, *source_band)
+    sheet.rect("Metal2", ranged.strip(ranged.ng), source_band[0], switch.strip(switch.ng) + 0.105, source_band[1])
+
+    # Range switch: odd strips down to the gref track, gate to codeg5's line
+    for index in range(1, switch.ng, 2):
+        strip_vias(sheet, switch, index, *drain_band)
+        down(switch.strip(index), drain_band, "gref")
+    x_stack = switch.right
+    bar = gate_bar(sheet, [switch], -1, reach=[x_stack])
+    middle = gate_stack(bar, x_stack)
+    sheet.rect("Metal4", x_stack - 0.25, middle - 0.25, lines["codeg5"] + 0.15, middle + 0.25)
+    line_top["codeg5"] = middle + 0.25
+
     # vcc rail over an ntap1 strip, all PMOS in one NWell
-    left, right = pmos["xpnb_out"].x, pmos["xpout"].right
+    left, right = pmos["xpnb_out"].x, switch.right
     sheet.rect("Metal1", left - 0.2, vcc_rail[0], right + 0.2, vcc_rail[1])
     sheet.rect("Metal2", left - 0.2, vcc_rail[0], right + 0.2, vcc_rail[1])
     sheet.cuts("Via1", left - 0.2, vcc_rail[0], right + 0.2, vcc_rail[1], 0.05, 0.05)
@@ -508,6 +616,7 @@ def draw_reference(sheet, x0, y_nmos, x_left, rail_end, gref_bus):
         sheet.rect("Metal3", start, low, max(xs) + 0.2, high)
         if net in PORT_TRACKS or net == "gref":
             sheet.label("Metal3", net, start + 0.3, (low + high) / 2)
+    return line_top, rail[1]
 
 
 # ----------------------------------------------------------------------------
@@ -519,9 +628,9 @@ def draw_tail_dac(layout):
     sheet = Sheet(top)
     x0 = 3.0
 
-    x_end, top_edge, tracks = draw_array(sheet, x0)
+    x_end, top_edge, tracks, dref = draw_array(sheet, x0)
     bottom, tap_top = draw_taps(sheet, x0, x_end, top_edge)
-    bus_x = draw_switches(sheet, x_end + 2.0, tracks, bottom)
+    bus_x, lines, line_top = draw_switches(sheet, x_end + 2.0, tracks, bottom)
 
     # Array tracks run right to their leg's bus
     for leg in LEG_ORDER:
@@ -530,11 +639,23 @@ def draw_tail_dac(layout):
             sheet.rect("Metal3", start, low, bus_right, high)
             sheet.cuts("Via2", left, low, bus_right, high, 0.05, 0.05)
 
+    # dref lines run right to a Metal4 bus over the right dummy column
+    dref_bus = (x_end - 0.58 - DREF_BUS_W / 2, x_end - 0.58 + DREF_BUS_W / 2)
+    for low, high, start in dref:
+        sheet.rect("Metal3", start, low, dref_bus[1], high)
+        sheet.cuts("Via3", dref_bus[0], low, dref_bus[1], high, 0.05, 0.05)
+
     # gref bus on the array's left, Metal2
     rows, _, bottoms = array_rows()
     gate_rows = [bottom + UNIT_W + 0.20 for row, bottom in zip(rows, bottoms) if "R" in row]
     gref_bus = (x0 - 1.20, x0 - 0.40, min(gate_rows))
-    draw_reference(sheet, x0, tap_top + 0.6, x0 - 2.5, x_end + 1.0, gref_bus)
+    reference_tops, dref_top = draw_reference(sheet, x0, tap_top + 0.6, x0 - 2.5, x_end + 1.0, gref_bus,
+                                              sum(dref_bus) / 2, lines)
+
+    # dref bus up to the replica switch's rail; gate lines up to their stacks
+    sheet.rect("Metal4", dref_bus[0], min(low for low, _, _ in dref), dref_bus[1], dref_top)
+    line_top.update(reference_tops)
+    draw_gate_lines(sheet, lines, line_top, bottom)
 
     # Origin at the lower left corner
     box = top.dbbox()

@@ -86,10 +86,10 @@ save v(xdut.c1)
 * ----------------------------------------------------------------------------
 * One band a run, from the rows' band.
 
-* Adjacent pairs at both ends and the middle of each range, and across the
-* step from the lower range's top to the upper range's code 0
+* Adjacent pairs at both ends and the middle of each range. Codes 31 and 32
+* are not neighbours in current, since the ranges overlap.
 compose codes values 0 1 15 16 30 31 32 33 47 48 62 63
-compose pairs values 0 2 4 5 6 8 10
+compose pairs values 0 2 4 6 8 10
 
 let amps       = vector(12) * 0
 let failed     = 0
@@ -151,7 +151,7 @@ end
 
 let step_max = 0
 let pair     = 0
-while pair < 7
+while pair < 6
 
 * Step per pair
   let first = pairs[pair]

@@ -72,9 +72,10 @@ end
 * ----------------------------------------------------------------------------
 * Nonlinearity in each range, and the step between the ranges
 * ----------------------------------------------------------------------------
-* Each range's LSB is its own end-point slope. The step from the lower
-* range's code 31 to the upper range's code 0 is given in the lower range's
-* LSB, and the search needs it above 0.
+* Each range's LSB is its own end-point slope. The overlap of the ranges is
+* the lower range's code 31 less the upper range's code 0, in the lower
+* range's LSB. The search needs it at 0 or above, or the currents between
+* the two codes cannot be reached.
 
 let lsb_low  = (currents[31] - currents[0]) / 31
 let lsb_high = (currents[63] - currents[32]) / 31
@@ -97,7 +98,7 @@ while code < 63
   end
   let code = code + 1
 end
-let range_step = (currents[32] - currents[31]) / lsb_low
+let overlap = (currents[31] - currents[32]) / lsb_low
 
 let i_code0  = currents[0] * 1000
 let i_code32 = currents[32] * 1000
@@ -109,7 +110,7 @@ echo "i_code32_ma = $&i_code32"
 echo "i_code63_ma = $&i_code63"
 echo "lsb_ua = $&lsb_ua"
 echo "range_ratio = $&ratio"
-echo "range_step_lsb = $&range_step"
+echo "range_overlap_lsb = $&overlap"
 echo "dnl_lsb = $&dnl_worst"
 .endc
 .end

@@ -21,7 +21,7 @@ module logic_bench #(
     localparam int  TIMEOUT      = 20;         // clocks from en to give up
     localparam int  CODES        = 64;
 
-    localparam logic [5:0] START_CODE = 6'b101100;
+    localparam logic [5:0] START_CODE = 6'b101000;
 
     // ------------------------------------------------------------------------
     // Cases
@@ -158,7 +158,7 @@ module logic_bench #(
         #1;
         watching = 1'b1;
         check(!outputs_unknown(), "outputs known in reset");
-        check(code == START_CODE && done == 1'b0, "reset gives code 44 and done low");
+        check(code == START_CODE && done == 1'b0, "reset gives code 40 and done low");
         repeat (2) @(negedge clk);
         rst_n = 1'b1;
     endtask

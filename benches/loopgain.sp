@@ -22,7 +22,7 @@ vthp     thp_s    0        {vdd - 0.1}
 rthp     thp_s    thp      1k
 
 * ----------------------------------------------------------------------------
-* Band and the first code, 101100
+* Band and the first code, 101000
 * ----------------------------------------------------------------------------
 
 vband0   band0    0        {vddl * (band_sel % 2)}
@@ -45,7 +45,7 @@ xbank    c1  c2  gate0  gate1  gate2  bias0  bias1  bias2  0    band_bank
 xvar     c1  c2  vtune  vddl  0                                varactor
 xdac     tail  iref  nbias  codeg0  codeg1  codeg2  codeg3  codeg4  codeg5
 +        bandg0  bandg1  bandg2  vcc  vddl  0                  tail_dac
-xdrv     band0  band1  band2  0  0  code_on  code_on  0  code_on
+xdrv     band0  band1  band2  0  0  0  code_on  0  code_on
 +        gate0  gate1  gate2  bias0  bias1  bias2  bandg0  bandg1  bandg2
 +        codeg0  codeg1  codeg2  codeg3  codeg4  codeg5  vcc  vddl  0
 +                                                              core_drivers

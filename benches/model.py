@@ -28,7 +28,7 @@ F_SHARE       = 2                        # index of 60 GHz
 TUNE_GRID     = [0.1 * n for n in range(2, 13)]            # V, 0.2 to 1.2
 GATE_GRID     = [0.05 * n for n in range(-9, 10)]          # V about vddl
 VBE_TAIL      = 0.9                      # V, tail node under vdd
-FIT_CODE      = 44                       # the FSM's first code, 101100
+FIT_CODE      = 40                       # the FSM's first code, 101000
 CODE_BITS     = 6
 CODES         = 1 << CODE_BITS           # tail codes, 0 to 63
 

@@ -5,7 +5,7 @@
 * ----------------------------------------------------------------------------
 * Settings
 * ----------------------------------------------------------------------------
-* The tail carries band 7's current at the first code, 101100, which the DAC
+* The tail carries band 7's current at the first code, 101000, which the DAC
 * gives at this corner, and each base sees k_f of the opposite collector's
 * swing, as the coils' taps give it.
 
@@ -35,7 +35,7 @@ iref     vcc      iref     100u
 vdac     dac_out  0        {vdd - 0.9}
 vband    band_on  0        {vddl}
 vcode    code_on  0        {vddl}
-xdac     dac_out  iref  nbias  0  0  code_on  code_on  0  0
+xdac     dac_out  iref  nbias  0  0  0  code_on  0  0
 +        band_on  band_on  band_on  vcc  vddl  0                 tail_dac
 
 * ----------------------------------------------------------------------------

@@ -20,7 +20,7 @@ import phase_noise as pn
 # ----------------------------------------------------------------------------
 
 TARGET_AMPLITUDE = 0.40          # V peak on c1
-FIRST_CODE       = 44            # the FSM's first code, 101100
+FIRST_CODE       = 40            # the FSM's first code, 101000
 TOP_CODE         = 63
 RANGE_STEP       = 1.7           # upper range's current over the lower's
 FIXED_UNITS      = 46
@@ -64,7 +64,11 @@ def environment():
     if missing:
         raise BenchError("not set: " + " ".join(missing)
                          + " (run through signoff, with a row at band)")
-    band = int(os.environ["SIGNOFF_BAND"])
+    # A band set from the command line arrives as 7.0
+    band = float(os.environ["SIGNOFF_BAND"])
+    if band != int(band) or not 0 <= band <= 7:
+        raise BenchError(f"band {os.environ['SIGNOFF_BAND']} is not one of 0 to 7")
+    band = int(band)
     if not 0 <= band <= 7:
         raise BenchError(f"band {band} is outside 0 to 7")
     return (Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"],

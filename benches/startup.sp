@@ -24,8 +24,8 @@ rthp     thp_s    thp      1k
 * ----------------------------------------------------------------------------
 * Band and logic inputs
 * ----------------------------------------------------------------------------
-* rst_n is held low, so the FSM drives its first code, 101100, the upper
-* range's code 12. The clock's
+* rst_n is held low, so the FSM drives its first code, 101000, the upper
+* range's code 8. The clock's
 * first edge comes during the ramp, because the co-simulated flip-flops take
 * their reset on a clock edge where a kit flip-flop takes it at once.
 

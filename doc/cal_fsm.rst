@@ -13,8 +13,8 @@ Calibration FSM
 on the comparator output ``cmp``, which is high while the tank amplitude is
 above the threshold. It runs from the 250 MHz bench clock and holds 17
 flip-flops. Reset (``rst_n`` low) is asynchronous and sets the code to the
-start code 101100 with ``done`` low, so every output is defined from reset on.
-The core starts up at this code, the upper range's code 12, which is the
+start code 101000 with ``done`` low, so every output is defined from reset on.
+The core starts up at this code, the upper range's code 8, which is the
 strongest tail current that keeps the pair's peak VCE under 1.5 V at the
 fast_cold corner (Tail range, section 1). The code stays there while ``en``
 is low.
@@ -47,7 +47,7 @@ clk      input     1     250 MHz clock, rising edge active
 rst_n    input     1     asynchronous reset, active low
 en       input     1     calibration enable, asynchronous to ``clk``
 cmp      input     1     high while the tank amplitude is above the threshold
-code     output    6     tail code, 101100 from reset and in idle
+code     output    6     tail code, 101000 from reset and in idle
 done     output    1     asserted with the final code, low in idle
 ======== ========= ===== =====================================================
 
@@ -61,8 +61,8 @@ follows a search that ends on code 13.
 ==== ======================================================= ================
 Edge Action                                                  Code after edge
 ==== ======================================================= ================
-E0   first synchroniser stage takes ``en``                   101100
-E1   second synchroniser stage asserts                       101100
+E0   first synchroniser stage takes ``en``                   101000
+E1   second synchroniser stage asserts                       101000
 E2   idle is left, the first trial replaces the start code   100000
 E3   decision on bit 5, cleared, bit 4 set as trial          010000
 E4   decision on bit 4, cleared, bit 3 set as trial          001000
@@ -75,7 +75,7 @@ E8   decision on bit 0, kept, ``done`` asserted              001101
 At each decision the trial bit is cleared if ``cmp`` is high and kept if it is
 low. When ``cmp`` is high for every code above N, the search ends on N. The
 code and ``done`` are then held until ``en`` falls. The third clock edge after
-``en`` falls returns the FSM to idle with the code at 101100 and ``done`` low,
+``en`` falls returns the FSM to idle with the code at 101000 and ``done`` low,
 and a later ``en`` starts a new search. ``en`` falling during a search aborts
 it in the same way.
 
@@ -134,7 +134,7 @@ RTL with the 1.0 ns output path            37.00 ns 40 ns 3.00 ns
 
 Each code step must settle through the DAC, the hold node and the comparator
 within one clock, less the 0.50 ns from the clock pin to the code pins. The
-largest step is the first trial's at E2, from the start code 101100 down to
+largest step is the first trial's at E2, from the start code 101000 down to
 100000, and the clock from E2 to E3 is given to it alone. Within the search the
 largest step is sixteen codes down after the first decision.
 
@@ -219,7 +219,7 @@ The co-simulation deck ``tests/cases/cosim/cal_logic_cosim.sp`` drives
 with a comparator that reads high above code 13 through a 0.4 ns amplitude
 lag. Code 13 clears bit 5 at the first decision, so ``code5`` leaves the
 start code's high level too. ``en`` rises 0.1 ns after a clock edge, the
-latest phase. The deck fails on a wrong code, an idle code other than 101100,
+latest phase. The deck fails on a wrong code, an idle code other than 101000,
 a first trial other than 100000 between E2 and E3, an output away from its
 rail, or ``done`` missing or later than 39 ns after ``en``. The first trial
 shows a swap of bits between the FSM and the pins, which the final code 13

@@ -18,7 +18,7 @@ is the one of the 5-bit DAC, and the range leg and its switch sit in the
 reference part of the cell.
 
 The FSM searches all six bits, bit 5 first, and starts the core at code
-101100, the upper range's code 12. That is the highest code that keeps the
+101000, the upper range's code 8. That is the highest code that keeps the
 peak VCE under 1.5 V at fast_cold in band 7, so that the weak corners start
 with as much loop gain as the strong corners allow.
 

@@ -16,11 +16,11 @@ module cal_fsm (
     // ------------------------------------------------------------------------
     // Codes
     // ------------------------------------------------------------------------
-    // The core starts up at the upper range's code 12, the strongest tail
+    // The core starts up at the upper range's code 8, the strongest tail
     // current that keeps the pair's peak VCE under 1.5 V at fast_cold. The
     // search then steps down to its first trial.
 
-    localparam logic [5:0] START_CODE = 6'b101100;
+    localparam logic [5:0] START_CODE = 6'b101000;
     localparam logic [5:0] FIRST_CODE = 6'b100000;
 
     typedef enum logic [1:0] {

@@ -33,7 +33,7 @@ xsw_b1     pmir    bandg1  lb1     gnd   sg13_lv_nmos  w=2u     l=0.13u  ng=1   
 xsw_b2     pmir    bandg2  lb2     gnd   sg13_lv_nmos  w=4u     l=0.13u  ng=2   $ 40 mV at 156 uA
 
 * ----------------------------------------------------------------------------
-* PMOS mirror, gain 3.2 or 5.8 by range
+* PMOS mirror, gain 3.2 or 5.6 by range
 * ----------------------------------------------------------------------------
 * l = 0.2 um keeps this gate near 150 fF, so that the mirror follows the
 * supply ramp within 0.2 ns. Its ratio error is inside the search's range.
@@ -42,13 +42,15 @@ xpmir      pmir    pmir    vcc     vcc   sg13_lv_pmos  w=16u    l=0.2u   ng=4   
 xpout      gref    pmir    vcc     vcc   sg13_lv_pmos  w=51.2u  l=0.2u   ng=16  $ 3.2 times pmir
 
 * Range leg
-* code5 adds 2.6 times pmir to the gate line, so that the upper range's code
-* 0 sits just above the lower range's code 31 at every corner. The switch is
-* a PMOS on the leg's drain, gated by codeg5 low. An NMOS pass device to the
-* gate line had too little gate drive at vddl and did not conduct at the slow
-* corner.
+* code5 adds 2.36 times pmir to the gate line, so that the upper range's code
+* 0 sits 0.8 to 1.8 LSB under the lower range's code 31 at every corner. The
+* search decides bit 5 at the upper range's code 0 and then stays in one
+* range, so the overlap leaves no current unreachable, where a gap would be a
+* step of its own. The switch is a PMOS on the leg's drain, on with codeg5
+* low. An NMOS pass device to the gate line had too little gate drive at vddl
+* and did not conduct at the slow corner.
 
-xpout_r    prange  pmir    vcc     vcc   sg13_lv_pmos  w=41.6u  l=0.2u   ng=13  $ 2.6 times pmir
+xpout_r    prange  pmir    vcc     vcc   sg13_lv_pmos  w=37.8u  l=0.2u   ng=12  $ 2.36 times pmir
 xsw_range  gref    codeg5  prange  vcc   sg13_lv_pmos  w=20u    l=0.13u  ng=10  $ on with codeg5 low
 
 * ----------------------------------------------------------------------------

@@ -29,7 +29,7 @@ module tb_cal_fsm;
     localparam int  RUN_CLOCKS         = 12;
     localparam int  CODES              = 64;
 
-    localparam logic [5:0] START_CODE  = 6'b101100;
+    localparam logic [5:0] START_CODE  = 6'b101000;
     localparam logic [5:0] FIRST_CODE  = 6'b100000;
 
     logic       clk;

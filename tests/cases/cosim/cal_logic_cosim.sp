@@ -135,7 +135,7 @@ echo "cosim_t_done_ns = $&delay"
 
 * Every condition must hold, or the run fails. done is held to the FSM's
 * budget of 39 ns, 40 ns less the output path at the slow corner.
-let passed = (t_en gt 0) and (t_done gt 0) and (delay le 39) and (code eq expect) and (idle eq 44) and (trial eq 32) and settled
+let passed = (t_en gt 0) and (t_done gt 0) and (delay le 39) and (code eq expect) and (idle eq 40) and (trial eq 32) and settled
 if passed
     echo "cosim PASS"
     quit 0

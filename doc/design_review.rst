@@ -19,7 +19,9 @@ reviewed in the same way with only the specification, the plan, the changed
 netlists and the run figures quoted in the rows (rows D1 to D5 and T1 to
 T4). The T rows were worked by hand and the larger tank was not kept. The
 table gives the failing case, its severity, the fix taken into the design
-and the test or run that covers it.
+and the test or run that covers it. The E rows were found by runs at the
+operating range's corners, slow_hot and fast_cold, and the F rows are the
+plan review's findings on the operating range, with what the runs showed.
 Rows of the project's own configuration are named as ``bench.figure``.
 
 .. list-table::
@@ -253,3 +255,83 @@ Rows of the project's own configuration are named as ``bench.figure``.
      - Not run on the extracted larger tank at the crossings, since the
        tank was not kept.
      - ``make -k -j5 crossings``, bands.
+   * - E1
+     - Found by runs at the operating range's corners. At slow_hot the 5-bit
+       search ran out of code in bands 0 and 7 (0.337 and 0.256 V at code
+       31), and at fast_cold it ended at code 0 in band 7 with 0.505 V.
+       Band 7 needs 2.96 to 6.61 mA over the five corners for the trip and
+       its 3-sigma offset, 2.23 to 1, against the DAC's 1.67.
+     - serious
+     - A range leg in the DAC's reference raises the unit by 1.65 on code
+       bit 5, so that 64 codes span 2.7 to 1 with the ranges overlapping by
+       0.7 to 1.7 LSB. The FSM searches six bits and starts from the upper
+       range's code 8 (Tail range, sections 1 and 2).
+     - The amplitude, code0 and code63 rows in bands 0, 3 and 7 at every
+       corner, and ``dac.range_overlap_lsb`` over 30 mismatch samples.
+   * - E2
+     - Found with E1. The middle bands were calibrated on transistors only
+       in bands 0 and 7, while the model's records ended band 3 at code 31
+       at the slow corner.
+     - moderate
+     - The ampstep bench runs band 3 as well, with its code-step, code0 and
+       code63 rows, and the model's records cover all eight bands at the
+       five corners.
+     - The band 3 rows of the ampstep bench, and ``make model-records``
+       (Real-number model document).
+   * - E3
+     - Found with E1. The model's amplitude follows the pair only where the
+       pair switches its tail fully, so its error reached 20.6 % at
+       slow_hot.
+     - moderate
+     - The model's amplitude takes the partly switched pair, and a row of
+       the project's own holds it to the transistors near the trip.
+     - The model_amplitude row at every corner.
+   * - E4
+     - Found with E1. The top band reached 62.55 GHz at slow_hot, and the
+       lowest band 58.02 GHz at the ss_bcs crossing.
+     - serious
+     - The tank's tuning span is widened (Design failures and their fixes,
+       and the open items).
+     - The band_high row at slow_hot, and the band_low_ss_bcs row of the
+       crossing configuration.
+   * - F1
+     - The strongest tank calibrated above the amplitude row, 0.505 V at
+       code 0 in band 7 at fast_cold.
+     - serious
+     - fast_cold is a locked corner, and the lower range's code 0 is placed
+       under the trip less its 3-sigma offset there.
+     - Every row at fast_cold, and the code0 rows there.
+   * - F2
+     - Band 7 at slow_hot was taken to saturate under the trip at any tail
+       current.
+     - serious
+     - Not so on the extracted core. The tail study found the pair's least
+       VCE at 0.389 V at the trip's current of 6.43 mA (Tail range, section
+       2), and calibration there ended at code 57 with 0.394 V.
+     - The vce_least_slow_hot row, the pair's least VCE after calibration at
+       slow_hot, at least 0.3 V.
+   * - F3
+     - The first code cannot start slow_hot with a loop gain of 2 while
+       fast_cold keeps its peak VCE under 1.5 V.
+     - serious
+     - The start code is the upper range's code 8, the highest that keeps
+       fast_cold's peak VCE under 1.5 V. A reference that rises with
+       temperature, or that gives the slow process more current than the
+       fast, is still needed for a loop gain of 2 at slow_hot.
+     - The first_code_gain rows in bands 0, 3 and 7 at every corner, the
+       startup row at slow_hot and the vce_peak row at fast_cold.
+   * - F4
+     - A temperature share normalised at 27 C would lift the fast corner's
+       code 0 above the amplitude row.
+     - serious
+     - No temperature share was built. The code0 row at fast and the top
+       code's row at slow_hot run at those corners.
+     - The code0 and code63 rows.
+   * - F5
+     - The range decision moves done one clock, to 36.4 ns, against the
+       FSM's own 36 ns checks.
+     - moderate
+     - The FSM's budget and its checks are 39 ns, the 40 ns of the
+       specification less 1.0 ns of output path at the slow Liberty corner
+       (Calibration FSM document).
+     - The FSM's Icarus bench, its co-simulation deck and the cal_time row.

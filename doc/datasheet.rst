@@ -12,12 +12,13 @@ LISVO 60 GHz self-calibrating LC VCO
 LISVO is a 60 GHz LC VCO hard macro for the LO path of a short-range
 transceiver on IHP SG13G2. It covers 57 to 63 GHz in eight bands with a
 varactor over each, and it sets its own tail current at start-up. A
-successive-approximation search on a 5-bit tail DAC, clocked at 250 MHz,
+successive-approximation search on a 6-bit tail DAC, clocked at 250 MHz,
 stops at the code that brings the tank to 0.40 V peak, so that the tank is
-neither current-limited at the slow corner nor pushed toward breakdown at
-the fast one. The DAC's reference is scaled by band[2:0] with the tank's
-loss, and its 32 codes span 0.74 to 1.24 times code 16's current, so that
-one code moves the amplitude by less than 12 mV.
+neither current-limited at the slow corners nor pushed toward breakdown at
+the fast ones. The DAC's reference is scaled by band[2:0] with the tank's
+loss. Each of its two ranges holds 32 codes of I_unit (46 + code), and the
+upper range's unit is 1.65 times the lower's, so that the 64 codes span 2.7
+to 1 while one code moves the current by at most 2.2 %.
 
 The core is an npn13G2 cross-coupled pair whose bases are fed from an
 inductive divider on the tank coils, at k_f = 0.28 of the collector swing.
@@ -51,10 +52,10 @@ are drawn and extracted.
           | tail_dac |<-- iref   +------------+
           +----------+           | comparator |
                ^                 +------------+
-               | code[4:0]             | cmp
+               | code[5:0]             | cmp
                |                 +------------+
                +-----------------|  cal_fsm   |<-- clk, rst_n, en
-                                 +------------+--> done, code[4:0]
+                                 +------------+--> done, code[5:0]
 
 3 Pins
 ======
@@ -75,9 +76,9 @@ band[2:0]   in         vddl CMOS                      band select, 0 is the high
 clk         in         vddl CMOS, 250 MHz             search clock
 rst_n       in         vddl CMOS                      asynchronous reset, low until both supplies
                                                       are in range
-en          in         vddl CMOS, asynchronous        starts the search, low returns to code 16
+en          in         vddl CMOS, asynchronous        starts the search, low returns to code 40
 done        out        vddl CMOS                      the search has ended
-code[4:0]   out        vddl CMOS                      tail code, 16 from reset and while en is low
+code[5:0]   out        vddl CMOS                      tail code, 40 from reset and while en is low
 outp, outn  out        RF, 300 mVpp differential      LO into 30 fF per side
                        or more
 ==========  =========  =============================  ==============================================
@@ -86,23 +87,24 @@ outp, outn  out        RF, 300 mVpp differential      LO into 30 fF per side
 ======================
 
 The macro is specified over the conditions in the following table, which are
-the corners of every bench.
+the corners of every bench. slow_hot is the weakest tank that the operating
+range allows and fast_cold the strongest.
 
-=====================  ==================  ==================  ==================
-Condition              Slow corner         Typical corner      Fast corner
-=====================  ==================  ==================  ==================
-MOS process            ss                  tt                  ff
-Passives and HBTs      worst case          typical             best case
-vcc                    1.43 V              1.50 V              1.57 V
-vddl                   1.14 V              1.20 V              1.26 V
-Temperature            -40 C               27 C                105 C
-=====================  ==================  ==================  ==================
+=====================  ========  ========  ========  ========  =========
+Condition              tt        slow      fast      slow_hot  fast_cold
+=====================  ========  ========  ========  ========  =========
+MOS process            tt        ss        ff        ss        ff
+Passives and HBTs      typical   worst     best      worst     best
+vcc                    1.50 V    1.43 V    1.57 V    1.43 V    1.57 V
+vddl                   1.20 V    1.14 V    1.26 V    1.14 V    1.26 V
+Temperature            27 C      -40 C     105 C     105 C     -40 C
+=====================  ========  ========  ========  ========  =========
 
 The clock is 250 MHz, the buffer's load 30 fF per side, and the coils are
-lumped models with Q = 12 at 60 GHz outside the drawn core. Six crossings of
-these ranges (slow and hot, fast at low supplies, slow MOS with fast
-passives, fast MOS with slow passives, and the supplies apart) are run
-outside CI and recorded in the Crossings document.
+lumped models with Q = 12 at 60 GHz outside the drawn core. Five crossings of
+these ranges (fast at low supplies, slow MOS with fast passives, fast MOS
+with slow passives, and the supplies apart) are run outside CI and recorded
+in the Crossings document.
 
 5 Characteristics
 =================
@@ -198,14 +200,18 @@ Patch                                       Slip                                
 6.1 Sequence
 ------------
 
-rst_n holds the code at 16, the first code of the search, and the core
-oscillates there from the supply ramp. A rising en passes two synchroniser
-stages, the FSM then waits one clock for the detector to settle at code 16,
-and five decisions follow, bit 4 first. At each decision the bit under test
-is cleared when cmp is high, so the search ends on the highest code whose
-amplitude lies at or under the comparator's trip. done rises with the final
-code, and both are held until en falls. The third clock after en falls
-returns the code to 16.
+rst_n holds the code at 40, the upper range's code 8, and the core starts
+there from the supply ramp. It is the strongest tail current that keeps the
+pair's peak VCE under 1.5 V at fast_cold. A rising en passes two
+synchroniser stages, and the edge that leaves idle applies the first trial,
+code 32, a clock before the first decision, so that the detector follows
+the step down. Six decisions follow, bit 5 first. At each decision the bit
+under test is cleared when cmp is high, so the search ends on the highest
+code whose amplitude lies at or under the comparator's trip. Bit 5 is
+decided at the upper range's code 0, and the search then stays in one
+range. The ranges overlap by 0.7 to 1.7 LSB, so no current between them is
+out of reach. done rises with the final code, and both are held until en
+falls. The third clock after en falls returns the code to 40.
 
 6.2 Timing
 ----------
@@ -221,7 +227,7 @@ Clock period                                   4 ns        4 ns
 en to the first decision                       12 ns       16 ns
 Code change to the comparator's answer                     1.32 ns
 en to done, on transistors                     32.11 ns    32.17 ns
-en falling to code 16                          8 ns        12 ns
+en falling to code 40                          8 ns        12 ns
 =============================================  ==========  ==========
 
 The calibration transient below is the cal bench at the typical corner in

@@ -58,16 +58,44 @@ option klu
 * Current per code
 * ----------------------------------------------------------------------------
 
-let currents = vector(64) * 0
-let code = 0
-while code < 64
+* The tail node is held, so each leg's current depends only on the gate
+* line, and a code's current is code 0's plus the steps of its bits. Each
+* range runs code 0, its five single bits and code 31, and the other codes
+* are built from the bits. The direct code 31 checks the sum.
+
+compose measured values 0 1 2 4 8 16 31 32 33 34 36 40 48 63
+let direct = vector(14) * 0
+let slot = 0
+while slot < 14
+  let code = measured[slot]
   alterparam code_sel = $&code
   reset
   op
-  let currents[code] = -i(vtail)
+  let direct[slot] = -i(vtail)
   destroy all
+  let slot = slot + 1
+end
+
+let currents = vector(64) * 0
+let code = 0
+while code < 64
+  let base = 7 * floor(code / 32)
+  let value = direct[base]
+  let rest = code % 32
+  let bit = 0
+  while bit < 5
+    if floor(rest / 2^bit) % 2 = 1
+      let value = value + direct[base + bit + 1] - direct[base]
+    end
+    let bit = bit + 1
+  end
+  let currents[code] = value
   let code = code + 1
 end
+
+let sum_error = max(abs(currents[31] - direct[6]), abs(currents[63] - direct[13]))
+let sum_error_ua = sum_error * 1e6
+echo "sum_error_ua = $&sum_error_ua"
 
 * ----------------------------------------------------------------------------
 * Nonlinearity in each range, and the step between the ranges

@@ -13,10 +13,13 @@ sg13_lv MOS varactor. The bases of the pair are fed from an inductive divider
 on the coils, so they see k_f = 0.5 L1 / (0.5 L1 + L2) = 0.28 of the collector
 swing and the tank can swing 2 / (1 + k_f) times further before the pair
 saturates (Low-Phase-Noise 54-GHz Transformer-Coupled Quadrature VCO and
-76-/90-GHz VCOs in 65-nm CMOS, Section III). A 5-bit binary current-mirror DAC
-feeds the tail. band[2:0] scales its reference with the tank's loss, and the
-32 codes span 0.74 to 1.24 times code 16's current. After power-up a successive-approximation FSM
-searches the code until a peak detector with a matched replica and an npn
+76-/90-GHz VCOs in 65-nm CMOS, Section III). A 6-bit current-mirror DAC
+feeds the tail. band[2:0] scales its reference with the tank's loss, each of
+its two ranges holds 32 codes of I_unit (46 + code), and code bit 5 raises
+the unit by 1.65, so that the 64 codes span 2.7 to 1 over the five corners'
+needs. After power-up a successive-approximation FSM searches the code,
+from a start code that keeps the pair's peak VCE under 1.5 V at the fast,
+cold corner, until a peak detector with a matched replica and an npn
 comparator report the target amplitude. An emitter-follower buffer on the
 base taps drives 30 fF per side.
 
@@ -28,7 +31,7 @@ base taps drives 30 fF per side.
       |         +------- buffer --------> outp, outn (30 fF each)
       +-- band_bank (band[2:0]) --+-- varactor (vtune) --+
       +-- peak_detector (thn, thp) --> comparator --> cmp --> cal_fsm (250 MHz)
-   core_pair: Q1 (c1, b1), Q2 (c2, b2), emitters --> tail_dac <-- code[4:0], band[2:0], iref
+   core_pair: Q1 (c1, b1), Q2 (c2, b2), emitters --> tail_dac <-- code[5:0], band[2:0], iref
 ```
 
 Each block is one hand-written SPICE subcircuit under `spice/`, with the
@@ -44,7 +47,7 @@ Verilog behind kit standard cells on vddl.
 | Coils | `spice/coils.spice` | L1 halves 17 pH, L2 = L3 = 43.7 pH, series loss for Q = 12 |
 | Band bank | `spice/band_bank.spice` | fixed MIM, 3 binary cap_cmim pairs with sg13_lv_nmos switches and rhigh bias, drawn |
 | Varactor | `spice/varactor.spice` | sg13_lv_nmos inversion-mode pair, AC-coupled, gates at vddl |
-| Tail DAC | `spice/tail_dac.spice` | band-scaled reference, 5-bit binary mirror in a common-centroid array, bias for the detector, drawn |
+| Tail DAC | `spice/tail_dac.spice` | band-scaled reference with a range leg, two ranges of a 5-bit binary mirror in a common-centroid array, bias for the detector, drawn |
 | Core drivers | `spice/core_drivers.spice` | kit logic cells that drive the bank's and the DAC's switches |
 | Peak detector | `spice/peak_detector.spice` | AC-coupled followers on c1, c2, replica of four units, one hold node |
 | Comparator | `spice/comparator.spice` | collector loads, npn gain stage, output on vddl |
@@ -73,7 +76,7 @@ The ports of `lisvo_top` are listed in the following table.
 | clk | in | vddl logic | 250 MHz clock |
 | rst_n | in | vddl logic | asynchronous reset, held low until vcc and vddl are in range |
 | en | in | vddl logic | start of calibration, with or after the release of rst_n, once vcc is in range |
-| done, code[4:0] | out | vddl logic | calibration complete, tail code readback |
+| done, code[5:0] | out | vddl logic | calibration complete, tail code readback, 40 from reset |
 | outp, outn | out | RF | LO into 30 fF per side |
 
 ## 3 Results

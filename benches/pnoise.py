@@ -22,7 +22,7 @@ import phase_noise as pn
 TARGET_AMPLITUDE = 0.40          # V peak on c1
 FIRST_CODE       = 40            # the FSM's first code, 101000
 TOP_CODE         = 63
-RANGE_STEP       = 1.7           # upper range's current over the lower's
+RANGE_STEP       = 1.64          # upper range's current over the lower's
 FIXED_UNITS      = 46
 SEARCH_RUNS      = 6
 TUNE_POINTS      = [0.2, 0.367, 0.533, 0.7, 0.867, 1.033, 1.2]

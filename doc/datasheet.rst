@@ -17,7 +17,7 @@ stops at the code that brings the tank to 0.40 V peak, so that the tank is
 neither current-limited at the slow corners nor pushed toward breakdown at
 the fast ones. The DAC's reference is scaled by band[2:0] with the tank's
 loss. Each of its two ranges holds 32 codes of I_unit (46 + code), and the
-upper range's unit is 1.65 times the lower's, so that the 64 codes span 2.7
+upper range's unit is about 1.64 times the lower's, so that the 64 codes span 2.7
 to 1 while one code moves the current by at most 2.2 %.
 
 The core is an npn13G2 cross-coupled pair whose bases are fed from an
@@ -209,7 +209,7 @@ the step down. Six decisions follow, bit 5 first. At each decision the bit
 under test is cleared when cmp is high, so the search ends on the highest
 code whose amplitude lies at or under the comparator's trip. Bit 5 is
 decided at the upper range's code 0, and the search then stays in one
-range. The ranges overlap by 0.7 to 1.7 LSB, so no current between them is
+range. The ranges overlap by 1.2 to 2.1 LSB, so no current between them is
 out of reach. done rises with the final code, and both are held until en
 falls. The third clock after en falls returns the code to 40.
 

@@ -262,9 +262,9 @@ Rows of the project's own configuration are named as ``bench.figure``.
        Band 7 needs 2.96 to 6.61 mA over the five corners for the trip and
        its 3-sigma offset, 2.23 to 1, against the DAC's 1.67.
      - serious
-     - A range leg in the DAC's reference raises the unit by 1.65 on code
-       bit 5, so that 64 codes span 2.7 to 1 with the ranges overlapping by
-       0.7 to 1.7 LSB. The FSM searches six bits and starts from the upper
+     - A range leg in the DAC's reference raises the unit by about 1.64 on
+       code bit 5, so that 64 codes span 2.7 to 1 with the ranges overlapping
+       by 1.2 to 2.1 LSB. The FSM searches six bits and starts from the upper
        range's code 8 (Tail range, sections 1 and 2).
      - The amplitude, code0 and code63 rows in bands 0, 3 and 7 at every
        corner, and ``dac.range_overlap_lsb`` over 30 mismatch samples.

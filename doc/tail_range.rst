@@ -10,10 +10,12 @@ Tail range
 ========
 
 The tail DAC gives I = I_unit (46 + code) in each of two ranges. Bit 5 of
-the code adds a PMOS leg of 2.6 times the reference to the DAC's gate line,
-which raises the unit by 1.7, so that the upper range's code 0 sits just
-above the lower range's code 31. The 64 codes span 2.9 to 1, and one code
-never moves the current by more than 2.2 %. The output array of 105 units
+the code adds a PMOS leg of 2.33 times the reference to the DAC's gate line,
+which raises the unit by 1.63 to 1.65 over the corners, so that the upper
+range's code 0 sits 1.2 to 2.1 LSB under the lower range's code 31. The
+search decides bit 5 at the upper range's code 0 and then stays in one
+range, so the overlap leaves no current out of reach. The 64 codes span 2.7
+to 1, and one code never moves the current by more than 2.2 %. The output array of 105 units
 is the one of the 5-bit DAC, and the range leg and its switch sit in the
 reference part of the cell.
 

@@ -395,7 +395,7 @@ REF_PMOS = [                # name, w, l, fingers, gap to the next
     ("xpnb",      4.0,   0.3,   1,   1.2),
     ("xpmir",     16.0,  0.2,   4,   0.6),
     ("xpout",     51.2,  0.2,   16,  0.6),
-    ("xpout_r",   37.8,  0.2,   12,  0.6),
+    ("xpout_r",   37.2,  0.2,   12,  0.6),
     ("xsw_range", 20.0,  0.13,  10,  0.0),
 ]
 PMOS_START = -1.7           # from x0, NWell on the cell's left edge

@@ -33,7 +33,7 @@ xsw_b1     pmir    bandg1  lb1     gnd   sg13_lv_nmos  w=2u     l=0.13u  ng=1   
 xsw_b2     pmir    bandg2  lb2     gnd   sg13_lv_nmos  w=4u     l=0.13u  ng=2   $ 40 mV at 156 uA
 
 * ----------------------------------------------------------------------------
-* PMOS mirror, gain 3.2 or 5.6 by range
+* PMOS mirror, gain 3.2 or 5.5 by range
 * ----------------------------------------------------------------------------
 * l = 0.2 um keeps this gate near 150 fF, so that the mirror follows the
 * supply ramp within 0.2 ns. Its ratio error is inside the search's range.
@@ -42,15 +42,15 @@ xpmir      pmir    pmir    vcc     vcc   sg13_lv_pmos  w=16u    l=0.2u   ng=4   
 xpout      gref    pmir    vcc     vcc   sg13_lv_pmos  w=51.2u  l=0.2u   ng=16  $ 3.2 times pmir
 
 * Range leg
-* code5 adds 2.36 times pmir to the gate line, so that the upper range's code
-* 0 sits 0.8 to 1.8 LSB under the lower range's code 31 at every corner. The
+* code5 adds 2.33 times pmir to the gate line, so that the upper range's code
+* 0 sits 1.2 to 2.2 LSB under the lower range's code 31 at every corner. The
 * search decides bit 5 at the upper range's code 0 and then stays in one
 * range, so the overlap leaves no current unreachable, where a gap would be a
 * step of its own. The switch is a PMOS on the leg's drain, on with codeg5
 * low. An NMOS pass device to the gate line had too little gate drive at vddl
 * and did not conduct at the slow corner.
 
-xpout_r    prange  pmir    vcc     vcc   sg13_lv_pmos  w=37.8u  l=0.2u   ng=12  $ 2.36 times pmir
+xpout_r    prange  pmir    vcc     vcc   sg13_lv_pmos  w=37.2u  l=0.2u   ng=12  $ 2.33 times pmir
 xsw_range  gref    codeg5  prange  vcc   sg13_lv_pmos  w=20u    l=0.13u  ng=10  $ on with codeg5 low
 
 * ----------------------------------------------------------------------------
@@ -71,7 +71,7 @@ xdref      dref    gref    gnd     gnd   sg13_lv_nmos  w=58.8u  l=0.4u   ng=28  
 * ----------------------------------------------------------------------------
 * The 46 fixed units keep one code at 2.2 % of the current or less, under
 * 12 mV of amplitude where the amplitude rises fastest with the current. The
-* two ranges together span 2.9 to 1.
+* two ranges together span 2.7 to 1.
 * A unit is w = 2.1 um at l = 0.4 um and carries a 28th of the gate line. At l = 0.28 um
 * the units' lower current left too little overdrive, and the worst DNL of 90
 * mismatch samples reached 0.50 LSB. The series switch is 2.3 um a unit, which

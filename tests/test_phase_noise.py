@@ -451,14 +451,15 @@ def test_timestep_too_small_fails():
 # ----------------------------------------------------------------------------
 # Code search of the phase-noise bench
 # ----------------------------------------------------------------------------
-# The DAC's codes run through two ranges, the upper 1.7 times the lower, so the
+# The DAC's codes run through two ranges, the upper about 1.64 times the lower, so the
 # bench's secant works on units of the lower range.
 
 def test_dac_units_rise_through_both_ranges():
     units = [bench.dac_units(code) for code in range(64)]
     assert all(later > earlier for earlier, later in zip(units, units[1:]))
     assert units[0] == 46 and units[31] == 77
-    assert units[32] == pytest.approx(1.7 * 46)
+    assert units[32] == pytest.approx(bench.RANGE_STEP * 46)
+    assert 1.5 < bench.RANGE_STEP < 77 / 46
 
 
 def test_code_for_units_inverts_dac_units():

@@ -16,8 +16,8 @@ saturates (Low-Phase-Noise 54-GHz Transformer-Coupled Quadrature VCO and
 76-/90-GHz VCOs in 65-nm CMOS, Section III). A 6-bit current-mirror DAC
 feeds the tail. band[2:0] scales its reference with the tank's loss, each of
 its two ranges holds 32 codes of I_unit (46 + code), and code bit 5 raises
-the unit by 1.65, so that the 64 codes span 2.7 to 1 over the five corners'
-needs. After power-up a successive-approximation FSM searches the code,
+the unit by about 1.64, so that the 64 codes span 2.7 to 1 over the five
+corners' needs. After power-up a successive-approximation FSM searches the code,
 from a start code that keeps the pair's peak VCE under 1.5 V at the fast,
 cold corner, until a peak detector with a matched replica and an npn
 comparator report the target amplitude. An emitter-follower buffer on the

@@ -302,8 +302,12 @@ def dac_units(code):
 
 
 def code_for_units(units):
-    """Nearest code to a tail current in lower-range units."""
-    if units < (FIXED_UNITS + 31 + RANGE_STEP * FIXED_UNITS) / 2:
+    """Nearest code to a tail current in lower-range units.
+
+    The ranges overlap, so a current up to the lower range's top takes a
+    lower-range code.
+    """
+    if units < FIXED_UNITS + 31.5:
         return min(max(round(units - FIXED_UNITS), 0), 31)
     return min(max(round(units / RANGE_STEP - FIXED_UNITS) + 32, 32), TOP_CODE)
 

@@ -454,15 +454,21 @@ def test_timestep_too_small_fails():
 # The DAC's codes run through two ranges, the upper about 1.64 times the lower, so the
 # bench's secant works on units of the lower range.
 
-def test_dac_units_rise_through_both_ranges():
+def test_dac_units_rise_in_each_range_and_overlap():
     units = [bench.dac_units(code) for code in range(64)]
-    assert all(later > earlier for earlier, later in zip(units, units[1:]))
+    for low, high in ((0, 31), (32, 63)):
+        assert all(later > earlier for earlier, later in zip(units[low:high], units[low + 1:high + 1]))
     assert units[0] == 46 and units[31] == 77
+    assert units[32] < units[31] < units[34]
     assert units[32] == pytest.approx(bench.RANGE_STEP * 46)
     assert 1.5 < bench.RANGE_STEP < 77 / 46
 
 
 def test_code_for_units_inverts_dac_units():
-    assert [bench.code_for_units(bench.dac_units(code)) for code in range(64)] == list(range(64))
+    assert [bench.code_for_units(bench.dac_units(code)) for code in range(32)] == list(range(32))
+    upper = [code for code in range(32, 64) if bench.dac_units(code) > 77.5]
+    assert len(upper) >= 30
+    assert [bench.code_for_units(bench.dac_units(code)) for code in upper] == upper
+    assert bench.code_for_units(bench.dac_units(32)) in (29, 30)
     assert bench.code_for_units(10) == 0
     assert bench.code_for_units(500) == 63

@@ -32,14 +32,19 @@ tail. The detector side has a 500 ohm rppd load, because it carries the whole
 tail in idle, when the followers are off and its bases sit at vcc. The tail
 was 350 uA with a 700 ohm load until the crossing of slow MOS with best-case
 passives and HBTs at -40 C showed a decision time of 2.15 ns (Crossings,
-section 3). The
-replica side has a PMOS diode load, whose current a PMOS copy sets against a
-fixed half of the tail on one node, decide. A 10 uA bleed keeps the diode
-conducting when its side is off, and the half-tail reference carries the same
-10 uA. Two sg13g2_inv_1 cells on vddl restore decide to a logic level. cmp is
-high when the tank amplitude is above the threshold. A PMOS diode clamps the
-followers' load near 0.7 V below vcc when a large swing sends the whole hold
-current into it.
+section 3). The replica side has a PMOS diode load, whose current a PMOS copy
+sets against a fixed half of the tail on one node, decide. A 10 uA bleed keeps
+the diode conducting when its side is off, and the half-tail reference carries
+the same 10 uA. The reference is 7.4 um wide against the tail's 14 um, 0.2 um
+more than half the tail and the bleed, because the copy's drain sits about
+0.35 V below its diode's and the copy carries a few percent more than side b
+(Design failures and their fixes, section 23). An sg13g2_inv_2 and an
+sg13g2_inv_1 on vddl restore decide to a logic level. A 10 kohm rhigh resistor
+from the inv_2's output back to decide holds decide near the inverter's
+threshold while the two currents are close, and carries no current at the
+trip. cmp is high when the tank amplitude is above the threshold. A PMOS diode
+clamps the followers' load near 0.7 V below vcc when a large swing sends the
+whole hold current into it.
 
 The coupling ratio is 0.89 for small signals but about 0.7 at the crest,
 where the conducting follower loads its base. The trip is therefore set by
@@ -224,9 +229,12 @@ coupling capacitor. The supply current of both cells is taken at 0.4 V.
 The supply current stayed under the 1.1 mA budget with that comparator. The
 tail that the comparator has now draws 0.35 mA more, which puts both cells
 near 1.4 mA, 0.3 mA over the budget, while the power row keeps its margin.
-The vddl current is leakage only. The conductance is mostly the followers' base resistance seen
-through the coupling capacitor, and it adds 6 to 8% to the band 0 tank's
-loss at 0.4 V.
+With that comparator the vddl current was leakage only. The feedback resistor
+now carries 0.07 to 0.16 mA from vddl while cmp is low and 0.08 to 0.19 mA
+from vcc while cmp is high, from DC sweeps of the comparator alone at the five
+corners and the ss_bcs crossing, outside the benches. The conductance is
+mostly the followers' base resistance seen through the coupling capacitor, and
+it adds 6 to 8% to the band 0 tank's loss at 0.4 V.
 
 5 Limits
 ========

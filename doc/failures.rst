@@ -334,3 +334,79 @@ leg's drain, which conducts with its gate at 0 V. Its gate is driven from
 an inverter on vcc, because a high level of vddl left 0.3 V of gate drive on
 the open switch, and the lower range's code 0 in band 7 at the fast corner
 gave 2.97 mA against 2.91 mA with the gate at vcc.
+
+23 Comparator late at fast_cold
+===============================
+
+With the slow_hot and fast_cold corners in the limits, ``signoff sim
+signoff/lisvo.toml detstep --corner fast_cold`` gave a decision time of
+2.28 ns against the detector_decision row's 2.0 ns. The same bench gave 0.74
+to 1.32 ns at the other four corners (``signoff sim signoff/lisvo.toml
+detstep -j 2 --corner tt,slow,fast,slow_hot``) and 1.81 ns at the ss_bcs
+crossing (``signoff sim signoff/lisvo_crossing_rows.toml detstep --corner
+ss_bcs``).
+
+The deck that this run wrote, run again with its inner nodes saved (folders
+not kept), showed the detector output passing the replica's 1.42 ns after the
+step and settling only 10.6 mV above it, against 34.6 mV at the typical
+corner. The offset bench without mismatch (``signoff sim signoff/lisvo.toml
+offset --corner tt,fast_cold --samples 0``) put the trip at 396.4 mV at
+fast_cold and 401.6 mV at tt, so the step's end at 0.394 V lay only 2.2 mV
+under the trip. The detstep deck with one model section, the temperature or
+the supplies at a time set back to typical answered in 1.01 ns with typical
+HBTs, 1.59 ns with typical resistors, 1.50 ns at 27 C, 2.07 ns with typical
+MOS and 2.23 ns with the typical supplies. The trip is thus lowest with
+best-case HBTs and resistors on a cold die. The large swing before the step
+also pulls the follower bases about 7 mV under thn. They come back through the
+10 kohm bias resistors with a time constant of about 0.6 ns, and the detector
+output follows them.
+
+The comparator then took a further 0.86 ns. A DC sweep of the comparator
+alone, with its inputs driven from sources, put its own trip 2.5 mV past
+balance at fast_cold, 1.9 mV at tt and 6.9 mV at the fast corner. The PMOS
+copy's drain sits about 0.35 V below its diode's, so at l = 0.2 um the copy
+carries a few percent more than side b. decide also started from 1.46 V and
+fell to the first inverter's threshold, about 0.6 V at vddl 1.26 V, on the
+small difference between the copy and the half-tail reference.
+
+The first inverter is now an sg13g2_inv_2 with a 10 kohm rhigh resistor from
+its output back to decide. decide then waits near the inverter's threshold
+while the two currents are close, and no current flows in the resistor at
+the trip. The half-tail reference went from 7.2 to 7.4 um, which cancels
+most of the copy's excess. The comparator alone now trips 0.3 mV before
+balance at tt, 0.8 mV past it at fast_cold and 4.6 mV past it at the fast
+corner. A PMOS pair of half the width cancelled the excess as well, but it
+raised the forward bias of side b's base-collector junction at the slow
+corner from 0.59 to 0.70 V, and a pair of 15 um stopped a fast_cold run of
+the comparator alone with a time step too small on xqb1.
+
+The bench now gives the figures in the following table, from ``signoff sim
+signoff/lisvo.toml detstep -j 2 --corner tt,slow,fast,slow_hot,fast_cold``
+and, for ss_bcs, ``signoff run signoff/lisvo_crossing_rows.toml -j 1``. The
+figures before the change are those of the runs above.
+
+=========  ===========  ===========  ===========  ===========  ============
+Corner     Decide (ns)  Before (ns)  Settle (ns)  Before (ns)  Headroom (V)
+=========  ===========  ===========  ===========  ===========  ============
+tt         0.76         0.94         0.83         1.21         0.609
+slow       0.68         0.74         0.95         1.00         0.464
+fast       0.90         1.32         0.74         0.36         0.772
+slow_hot   0.73         0.85         1.07         1.26         0.610
+fast_cold  1.80         2.28         0.39         0.38         0.620
+ss_bcs     1.63         1.81         0.35         0.35         0.481
+=========  ===========  ===========  ===========  ===========  ============
+
+The headroom moved by under 1 mV. The settling times moved because decide's
+fall pulls nbias, which the hold node's tail shares, down by 10 to 15 mV, and
+the hold node's last 2 mV follow nbias back. decide now falls sooner, which
+shortens the settling at tt, and faster, which lengthens it at the fast
+corner from 0.36 to 0.74 ns.
+
+The trip without mismatch moved from 401.6 to 402.4 mV at tt and from 396.4
+to 396.3 mV at fast_cold (the offset command above), and the offset row gave
+a sigma of 2.07 mV over 30 samples (``signoff sim signoff/lisvo.toml offset
+--corner tt -j 2``). ``signoff sim signoff/lisvo.toml cal --corner tt --at
+band=0,7`` still calibrated to code 10 in both bands with the same
+amplitudes, and the power in band 7 rose from 20.64 to 20.72 mW against the
+same command on the unchanged circuit, since the resistor carries current
+once the answer has settled.

@@ -49,19 +49,30 @@ xmt    tail  nbias  gnd  gnd  sg13_lv_nmos  w=14u  l=0.5u  ng=2  $ 700 uA for sp
 xra_load  vcc     load_a  gnd  rppd  w=1u  l=1.86u                 $ 500 ohm, 0.35 V at full tail
 xpb       load_b  load_b  vcc  vcc  sg13_lv_pmos  w=40u  l=0.2u  ng=8  $ low vsg load
 xpb2      decide  load_b  vcc  vcc  sg13_lv_pmos  w=40u  l=0.2u  ng=8  $ copy of side b
-xnhalf    decide  nbias   gnd  gnd  sg13_lv_nmos  w=7.2u l=0.5u  ng=1  $ half of the tail, and the bleed
+
+* Size the reference 0.2 um over half the tail and the bleed, because the
+* copy's drain sits about 0.35 V below its diode's and the copy carries a few
+* percent more than side b. At 7.2 um decide tripped 1.9 mV past balance at
+* tt and 6.9 mV at the fast corner, and answered late at fast_cold.
+xnhalf    decide  nbias   gnd  gnd  sg13_lv_nmos  w=7.4u l=0.5u  ng=1  $ half tail, bleed, copy excess
 
 * The bleed keeps 10 uA in side b's diode when its npn pair is off. Without it
 * load_b floated, and the transient stopped at FSM output events at the fast
-* corner. decide's reference carries the same 10 uA, so the trip is unchanged.
+* corner. decide's reference carries the same 10 uA.
 xbleed    load_b  nbias   gnd  gnd  sg13_lv_nmos  w=0.2u l=0.5u  ng=1  $ 10 uA
 
 * ----------------------------------------------------------------------------
 * Output stage on vddl
 * ----------------------------------------------------------------------------
+* Feed decide_n back to decide through 10 kohm, so that decide waits near the
+* first inverter's threshold and need not slew down from vcc when the
+* amplitude falls. No current flows in it at the trip, so the trip stays at
+* the current balance. Once the answer has settled it carries up to 0.2 mA,
+* which the inv_2 sinks or sources.
 
-xi1    decide_n  decide    vddl  gnd  sg13g2_inv_1  $ restores a vddl level
-xi2    cmp       decide_n  vddl  gnd  sg13g2_inv_1  $ drives the logic input
+xi1    decide_n  decide    vddl  gnd    sg13g2_inv_2               $ restores a vddl level
+xrf    decide    decide_n  gnd   rhigh  w=0.5u  l=3u               $ 10 kohm feedback
+xi2    cmp       decide_n  vddl  gnd    sg13g2_inv_1               $ drives the logic input
 
 * ----------------------------------------------------------------------------
 * Estimated wire loads

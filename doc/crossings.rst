@@ -273,3 +273,30 @@ their fixes, section 19), so it was not kept and the case stays open.
 At ff_wcs the code steps of section 4 miss the code-step rows. The first
 DAC gave 20.5 and 19.3 mV and the narrower one 13.1 and 17.3 mV, both at
 codes 0 to 1, and no third attempt has been made.
+
+6 The range DAC
+===============
+
+slow_hot is now a locked corner, and its rows are judged in every sign-off
+run (Tail range document). The DAC now has two ranges of 32 codes, the
+upper about 1.64 times the lower, and the search starts from the upper
+range's code 8. With it calibration ends inside the range at slow_hot and
+fast_cold, and the rows that still miss there stand in ``signoff/pending``.
+
+At ff_wcs the ampstep bench was run again on the extracted core of commit
+ab81bc2 (``signoff sim signoff/crossings/lisvo_crossings.toml ampstep
+--corner ff_wcs --at band=0,7``). The amplitude steps and the amplitudes at
+the ends of the range are listed in the following table.
+
+=========  ====  ===========  ============  =============
+Crossing   Band  Step (mV)    Code 0 (V)    Code 63 (V)
+=========  ====  ===========  ============  =============
+ff_wcs     0     10.5         0.060         0.513
+ff_wcs     7     12.4         0.024         0.500
+=========  ====  ===========  ============  =============
+
+This is the third attempt at the code step there. Band 7's largest step,
+12.4 mV, lies at the upper range's codes 0 to 1, where the tank swings
+0.30 V and the amplitude still rises steeply with the current. The step of
+one code is 2.2 % of the current at the bottom of either range, and a
+smaller one would shorten the range that slow_hot and fast_cold need.

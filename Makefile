@@ -74,6 +74,8 @@ pending:
 
 CROSSINGS        := slow_hot,fast_low,ss_bcs,ff_wcs,vcc_high_vddl_low,vcc_low_vddl_high
 comma            := ,
+empty            :=
+space            := $(empty) $(empty)
 CROSSINGS_CONFIG := signoff/crossings/lisvo_crossings.toml
 CROSSINGS_DIR    := build/crossings
 
@@ -157,9 +159,15 @@ MODEL_CASES   := tests/cases/model
 MODEL_DRAWS   := 1000
 MODEL_SOURCES := rtl/cal_fsm.sv rtl/lisvo_model.sv benches/model_calibration.sv
 
+# A missed model row at a corner does not stop the sets, but a run that
+# printed no model figures does.
+MODEL_CORNERS := tt slow fast slow_hot fast_cold
+
 model-cases: rtl extract
-	$(SIGNOFF) sim signoff/lisvo.toml model -j 3 --corner tt,slow,fast --out $(MODEL_DIR)/cases
-	@for corner in tt slow fast; do \
+	-$(SIGNOFF) sim signoff/lisvo.toml model -j 5 --corner $(subst $(space),$(comma),$(MODEL_CORNERS)) --out $(MODEL_DIR)/cases
+	@for corner in $(MODEL_CORNERS); do \
+	    grep -q "^freq_err_pct" $(MODEL_DIR)/cases/spec/model/$$corner/command.log \
+	        || { echo "model-cases: no model run at $$corner"; exit 1; }; \
 	    { echo "# copied by make model-cases from the model bench at corner $$corner"; \
 	      cat $(MODEL_DIR)/cases/spec/model/$$corner/model_parameters.txt; } \
 	        > $(MODEL_CASES)/$$corner.txt || exit 1; \

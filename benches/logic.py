@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 
 SOURCES   = ["rtl/cal_fsm.sv", "rtl/lisvo_model.sv", "benches/logic_bench.sv"]
 CASES     = ROOT / "tests" / "cases" / "model"
-CORNERS   = ["tt", "slow", "fast"]
+CORNERS   = ["tt", "slow", "fast", "slow_hot", "fast_cold"]
 FIGURES   = ["checks", "failures", "x_outputs"]
 BANDS     = 8
 CODES     = 64                           # tail codes that the FSM searches

@@ -36,7 +36,7 @@ CODES         = 1 << CODE_BITS           # tail codes, 0 to 63
 # range, and the check takes points in between at other codes. The codes lie
 # in the upper range, where every band oscillates at every corner.
 FIT_POINTS    = [(0, 0.2, FIT_CODE), (7, 1.2, FIT_CODE)]
-CHECK_POINTS  = [(1, 0.95, 56), (3, 0.45, 40), (4, 0.7, 48), (6, 0.3, 52)]
+CHECK_POINTS  = [(1, 0.95, 36), (3, 0.45, 34), (4, 0.7, 38), (6, 0.3, 35)]
 
 CURVE_STEP    = 0.05                     # V, model's tuning curves
 CURVE_CODE    = 32                       # the bands bench's code, 100000

@@ -87,13 +87,59 @@ probes in its collectors. The loop gain is the pair's negative conductance
 over the rest of the tank's conductance, where the whole admittance is
 real. Plan section 9 asks for at least 2 in every band at every corner.
 
-At the first code the fast_cold corner in band 7 sets the limit, with a
-peak VCE near 1.48 V, while slow_hot needs about 1.6 times that corner's
-current for a loop gain of 2. The DAC gives slow_hot 0.84 times
-fast_cold's current at the same code, so the two cannot both hold with a
-reference that does not rise with temperature.
+The start code is the upper range's code 8. At the upper range's code 12
+the cal bench gave a peak VCE of 1.52 V at fast_cold in band 7 (schematic
+run, ``signoff sim signoff/lisvo.toml cal --schematic --corner fast_cold
+--at band=7``), and at code 8 it gave 1.467 V on the extracted core. The
+loop gains at code 8 on the extracted core (``signoff sim
+signoff/lisvo.toml loopgain`` at each corner, commit 7084eda) are listed in
+the following table.
 
-4 Open items
+==========  ======  ======  ======
+Corner      Band 0  Band 3  Band 7
+==========  ======  ======  ======
+tt          2.30    2.08    1.95
+slow        2.34    1.94    1.72
+fast        2.31    2.18    2.11
+slow_hot    1.45    1.26    1.16
+fast_cold   3.46    3.24    3.08
+==========  ======  ======  ======
+
+At slow_hot the start-up row then holds in bands 0 and 1 (2.69 and
+2.96 ns) and misses in bands 2 to 7 (3.21 to 4.15 ns, and band 7 still
+settling at the end of the 5.5 ns run). fast_cold's peak VCE sets the start
+code, while slow_hot needs about 1.6 times fast_cold's current at the same
+code for a loop gain of 2, and the DAC gives slow_hot 0.82 times it. The two
+cannot both hold with a reference that does not rise with temperature.
+
+4 Calibration at the new corners
+================================
+
+With the range DAC the cal bench calibrates band 7 at slow_hot to code 57
+with 0.394 V, 351 mVpp at the buffer and a least VCE of 0.39 V, and at
+fast_cold to code 2 with 0.420 V and a peak VCE of 1.467 V (``signoff sim
+signoff/lisvo.toml cal --corner slow_hot,fast_cold --at band=7`` on the
+extracted core, commit 7084eda). The ampstep bench gives the ends of the
+range in bands 0, 3 and 7 listed in the following table, in V, each
+column a code in a band (``signoff sim signoff/lisvo.toml ampstep --at
+band=0,3,7`` at each corner on the extracted core, commit 7084eda).
+
+==========  ========  ========  ========  =========  =========  =========
+Corner      0 in b0   0 in b3   0 in b7   63 in b0   63 in b3   63 in b7
+==========  ========  ========  ========  =========  =========  =========
+tt          0.229     0.220     0.224     0.604      0.604      0.609
+slow        0.205     0.178     0.167     0.596      0.578      0.573
+fast        0.253     0.257     0.271     0.596      0.604      0.615
+slow_hot    0.020     0.004     0.002     0.470      0.445      0.421
+fast_cold   0.346     0.366     0.392     0.685      0.690      0.697
+==========  ========  ========  ========  =========  =========  =========
+
+The largest step of one code is 10.7 mV at tt, slow, fast and fast_cold.
+At slow_hot it is 12.8 mV in band 3 and 16.8 mV in band 7, at the upper
+range's codes 0 to 1, where the tank swings 0.13 to 0.19 V and the
+amplitude still rises steeply with the current.
+
+5 Open items
 ============
 
 The rows that the range does not meet yet stand in ``signoff/pending`` with

@@ -122,7 +122,9 @@ signoff/lisvo.toml cal --corner slow_hot,fast_cold --at band=7`` on the
 extracted core, commit 7084eda). The ampstep bench gives the ends of the
 range in bands 0, 3 and 7 listed in the following table, in V, each
 column a code in a band (``signoff sim signoff/lisvo.toml ampstep --at
-band=0,3,7`` at each corner on the extracted core, commit 7084eda).
+band=0,3,7`` on the extracted core, at slow_hot and fast_cold with commit
+7084eda, whose range leg was 1 % larger, and at the other corners with
+commit ab81bc2).
 
 ==========  ========  ========  ========  =========  =========  =========
 Corner      0 in b0   0 in b3   0 in b7   63 in b0   63 in b3   63 in b7

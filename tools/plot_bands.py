@@ -14,7 +14,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
 
-CORNERS = ["slow", "tt", "fast"]
+CORNERS = ["slow_hot", "slow", "tt", "fast", "fast_cold"]
 EDGE    = re.compile(r"^f_b(\d)_(low|high)_ghz = ([-0-9.eE+]+)\s*$")
 
 
@@ -47,13 +47,14 @@ def band_edges(log):
 
 def plot(runs, output, source):
     figure, axes = plt.subplots(figsize=(6.4, 3.6), dpi=100)
-    offsets = {"slow": -0.25, "tt": 0.0, "fast": 0.25}
-    colours = {"slow": "tab:blue", "tt": "tab:green", "fast": "tab:red"}
+    offsets = {"slow_hot": -0.32, "slow": -0.16, "tt": 0.0, "fast": 0.16, "fast_cold": 0.32}
+    colours = {"slow_hot": "tab:purple", "slow": "tab:blue", "tt": "tab:green",
+               "fast": "tab:red", "fast_cold": "tab:orange"}
 
     for corner, edges in runs.items():
         for band, (low, high) in enumerate(edges):
             axes.plot([low, high], [band + offsets[corner]] * 2, color=colours[corner],
-                      linewidth=4, solid_capstyle="butt", label=corner if band == 0 else None)
+                      linewidth=2.5, solid_capstyle="butt", label=corner if band == 0 else None)
 
     axes.axvspan(57.0, 63.0, color="0.9", zorder=0, label="57 to 63 GHz")
     axes.set_xlabel("frequency, GHz (vtune 0.2 to 1.2 V)")

@@ -410,3 +410,30 @@ band=0,7`` still calibrated to code 10 in both bands with the same
 amplitudes, and the power in band 7 rose from 20.64 to 20.72 mW against the
 same command on the unchanged circuit, since the resistor carries current
 once the answer has settled.
+
+24 Start code over the peak VCE limit
+=====================================
+
+The first start code of the six-bit search was the upper range's code 12,
+which gave band 7 at slow_hot a loop gain near 1.25. At fast_cold in band 7
+the cal bench then found a peak VCE of 1.52 V before the search left the
+start code, against the vce_peak row's 1.5 V (``signoff sim
+signoff/lisvo.toml cal --schematic --corner fast_cold --at band=7``, outside
+CI, folder not kept). The start code is now the upper range's code 8, which
+gave 1.467 V there on the extracted core. The loop gain at slow_hot fell to
+1.16 to 1.45, and the start-up row there stands in the list of open items.
+
+25 Gap between the DAC's ranges
+===============================
+
+The range leg was first 2.6 times the reference mirror, so that the upper
+range's code 0 sat above the lower range's code 31. The DAC bench on the
+extracted core put that step at 0.85 LSB at slow_hot and 2.1 LSB at the
+typical corner (``signoff sim signoff/lisvo_core.toml dac --samples 0``,
+outside CI), where 2.1 LSB of current moves the amplitude by about 15 mV,
+over the 12 mV that one code may move it. The search decides bit 5 at the
+upper range's code 0 and then stays in one range, so a gap is a step of its
+own while an overlap costs nothing but span. The leg is now 2.33 times the
+mirror, and the ranges overlap by 1.2 to 2.1 LSB over the corners and by
+0.44 LSB or more over 30 mismatch samples at the typical corner, which the
+dac_range_overlap row holds.

@@ -207,7 +207,11 @@ def log_failure(text):
     return failure.group(0).strip() if failure else None
 
 
-def simulate(folder, name, deck, outputs):
+KLU_LINE = "option klu"
+
+
+def run_deck(folder, name, deck):
+    """ngspice on one deck, and the reason it failed, or None."""
     path = folder / f"{name}.sp"
     path.write_text(deck)
     log = folder / f"{name}.log"
@@ -216,7 +220,24 @@ def simulate(folder, name, deck, outputs):
                                 stdout=file, stderr=subprocess.STDOUT)
     failure = log_failure(log.read_text(errors="replace"))
     if result.returncode != 0 or failure:
-        reason = failure or f"exit {result.returncode}"
+        return failure or f"exit {result.returncode}"
+    return None
+
+
+def simulate(folder, name, deck, outputs):
+    log = folder / f"{name}.log"
+    reason = run_deck(folder, name, deck)
+
+    # KLU failed the initial operating point of one short run at the fast
+    # corner, where the default solver converges, so a failed KLU deck runs
+    # once more without it, under a name of its own, and says so.
+    if reason and KLU_LINE in deck.splitlines():
+        retry = f"{name}_sparse"
+        print(f"note: {name} failed with KLU ({reason}); run again as {retry} with the default solver")
+        lines = [line for line in deck.splitlines() if line != KLU_LINE]
+        reason = run_deck(folder, retry, "\n".join(lines) + "\n")
+        log = folder / f"{retry}.log"
+    if reason:
         raise BenchError(f"simulation {name} failed ({reason}); see {log}")
     for output in outputs:
         if not (folder / output).is_file() or not (folder / output).stat().st_size:

@@ -13,8 +13,8 @@ Amplitude per tail code
 the settled single-ended tank amplitude, half the peak-to-peak of v(c1). It
 checks two things. One code must move the amplitude by at most 12 mV in every
 band at every corner (LISVO architecture, section 4). Code 0 must stay under
-0.40 V and code 31 over it in bands 0 and 7 at every corner, or calibration
-cannot reach the target.
+0.40 V and code 63, the upper range's code 31, over it in bands 0, 3 and 7
+at every corner, or calibration cannot reach the target.
 
 The band and code bits come from sources at 0 or vddl through 100 ohm. vtune
 is 0.7 V through 1 kohm, thn is vdd - 0.427 V and thp is vdd - 0.1 V, each
@@ -26,10 +26,13 @@ oscillation. Each point is a 1 ns transient with steps of at most 0.4 ps and
 trapezoidal integration. The amplitude is read from 0.6 to 1.0 ns, and the
 two halves of that window are compared to show the settling that is left.
 
-The codes simulated are 0, 1, 7, 8, 15, 16, 23, 24, 30 and 31, in one band a
-run, band 0 and band 7 taken from the rows. Steps are taken within each pair,
-so the carries into bits 3 and 4 are covered, but steps between codes that
-were not simulated are not.
+The codes simulated are 0, 1, 15, 16, 30, 31, 32, 33, 47, 48, 62 and 63, in
+one band a run, bands 0, 3 and 7 taken from the rows. Steps are taken within
+the pairs 0 and 1, 15 and 16, 30 and 31, 32 and 33, 47 and 48, and 62 and
+63, so the ends and the carry into bit 4 of each range are covered, but
+steps between codes that were not simulated are not. Codes 31 and 32 are not
+neighbours in current, because the upper range's code 0 lies under the lower
+range's code 31 (Tail range, section 1).
 
 2 Figures
 =========
@@ -44,50 +47,85 @@ amp_bB_cC_v          V    amplitude in band B at code C
 step_bB_cL_cH_mv     mV   amplitude at code H less amplitude at code L
 step_max_bB_mv       mV   largest step in band B, by magnitude
 amp_code0_bB_v       V    amplitude at code 0 in band B
-amp_code16_bB_v      V    amplitude at code 16 in band B
-amp_code31_bB_v      V    amplitude at code 31 in band B
+amp_code32_bB_v      V    amplitude at code 32, the first trial, in band B
+amp_code63_bB_v      V    amplitude at code 63 in band B
 settle_max_mv        mV   largest change of amplitude between window halves
 ==================== ==== ===================================================
 
 3 Measured figures
 ==================
 
-The figures below come from the sign-off run named in the README's results,
-on the extracted core, one run a corner and band. The DAC's codes span 0.74
-to 1.24 times code 16's current. The steps within each pair of codes are
-listed in the following table, in mV.
+The figures below come from the CI run named in the README's results, on
+the extracted core, one run a corner and band. The steps within each pair
+of codes are listed in the following tables, in mV, one table a band.
 
-========= ======== ======== ======== ======== ======== ========
-Codes     tt, b0   tt, b7   slow, b0 slow, b7 fast, b0 fast, b7
-========= ======== ======== ======== ======== ======== ========
-0 to 1    8.9      9.9      7.2      7.6      10.1     11.4
-7 to 8    8.2      9.4      6.9      7.1      8.9      8.1
-15 to 16  7.7      8.1      6.7      6.9      6.1      5.1
-23 to 24  6.2      5.4      6.4      6.7      4.2      3.7
-30 to 31  4.5      3.9      6.2      6.5      3.0      2.9
-========= ======== ======== ======== ======== ======== ========
+Band 0:
 
-The amplitudes at the ends of the search and at its first code are listed
+========= ======== ======== ======== ======== =========
+Codes     tt       slow     fast     slow_hot fast_cold
+========= ======== ======== ======== ======== =========
+0 to 1    8.4      6.7      9.8      3.9      9.0
+15 to 16  7.1      6.1      7.9      9.2      8.2
+30 to 31  6.3      5.7      4.6      6.3      4.4
+32 to 33  10.1     9.4      8.0      10.4     7.7
+47 to 48  3.8      6.9      3.5      7.4      2.8
+62 to 63  2.4      3.3      2.4      4.0      2.0
+========= ======== ======== ======== ======== =========
+
+Band 3:
+
+========= ======== ======== ======== ======== =========
+Codes     tt       slow     fast     slow_hot fast_cold
+========= ======== ======== ======== ======== =========
+0 to 1    8.8      7.0      10.4     0.9      9.7
+15 to 16  7.6      6.1      8.2      7.2      8.1
+30 to 31  6.4      5.8      4.1      7.9      3.8
+32 to 33  10.5     9.5      7.3      12.9     6.6
+47 to 48  4.8      7.2      3.5      8.5      3.0
+62 to 63  2.5      2.8      2.0      4.5      1.7
+========= ======== ======== ======== ======== =========
+
+Band 7:
+
+========= ======== ======== ======== ======== =========
+Codes     tt       slow     fast     slow_hot fast_cold
+========= ======== ======== ======== ======== =========
+0 to 1    9.0      7.3      10.7     0.4      10.3
+15 to 16  8.0      6.2      8.0      4.0      6.9
+30 to 31  6.1      5.8      4.4      10.1     3.3
+32 to 33  10.0     9.6      6.8      17.0     5.5
+47 to 48  4.5      7.6      3.4      9.1      2.8
+62 to 63  2.2      3.3      2.1      4.8      1.7
+========= ======== ======== ======== ======== =========
+
+The amplitudes at the ends of the search and at its first trial are listed
 in the following table, in V.
 
-========= ======== ======== ======== ======== ======== ========
-Code      tt, b0   tt, b7   slow, b0 slow, b7 fast, b0 fast, b7
-========= ======== ======== ======== ======== ======== ========
-0         0.299    0.308    0.251    0.220    0.331    0.374
-16        0.430    0.456    0.363    0.334    0.467    0.502
-31        0.523    0.540    0.459    0.434    0.532    0.560
-========= ======== ======== ======== ======== ======== ========
+========= ======== ======== ======== ======== =========
+Code      tt       slow     fast     slow_hot fast_cold
+========= ======== ======== ======== ======== =========
+0, b0     0.229    0.205    0.253    0.020    0.346
+32, b0    0.438    0.389    0.469    0.245    0.567
+63, b0    0.604    0.596    0.596    0.468    0.684
+0, b3     0.220    0.178    0.257    0.004    0.366
+32, b3    0.446    0.366    0.484    0.185    0.585
+63, b3    0.604    0.578    0.604    0.443    0.689
+0, b7     0.224    0.167    0.271    0.002    0.392
+32, b7    0.460    0.354    0.500    0.128    0.604
+63, b7    0.609    0.573    0.615    0.419    0.697
+========= ======== ======== ======== ======== =========
 
 4 Reading
 =========
 
-One code moves the amplitude by at most 11.4 mV, at codes 0 to 1 in band 7
-at the fast corner, where the amplitude rises fastest with the tail current.
-The first DAC spanned 0.6 to 1.4 times code 16's current and moved the
-amplitude by up to 21.0 mV a code (Design failures and their fixes, section
-17). The ends of the search bracket the target at every corner. The closest
-end is band 7's code 0 at the fast corner, 0.374 V, which lies 14 mV under the
-comparator's trip less its 3-sigma offset.
+One code moves the amplitude by at most 10.7 mV at the typical, slow, fast
+and fast_cold corners. At slow_hot it moves it by 12.9 mV in band 3 and
+17.0 mV in band 7 at the upper range's codes 32 to 33, where the tank swings
+only 0.13 to 0.19 V and the amplitude rises steeply with the current, far
+under the trip. Those two rows stand in the list of open items. The ends of
+the search bracket the target at every corner. The closest ends are band
+7's code 0 at fast_cold, 0.392 V, 8 mV under the trip, and band 7's code 63
+at slow_hot, 0.419 V, 19 mV over it.
 
 5 Time step
 ===========

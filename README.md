@@ -81,93 +81,57 @@ The ports of `lisvo_top` are listed in the following table.
 
 ## 3 Results
 
-Every figure below was made by the CI run of commit 6bea7da on a clean
+Every figure below was made by the CI run of commit 481abe5 on a clean
 clone (`bash .ci/run` with an empty HOME), which ran `signoff run` on each
-configuration of `signoff/` at the typical (tt, 1.50 V, 27 C), slow (ss,
-1.43 V, -40 C, worst-case passives and HBTs) and fast (ff, 1.57 V, 105 C,
-best-case passives and HBTs) corners. The drawn core (pair, band bank, tail
-DAC) is simulated from its extracted layout in every bench that holds it,
-and the other blocks from their schematics with estimated wire loads. A
-figure of a bench that holds the core is marked as from the extracted
-layout. The detector and comparator are not part of the drawn core, so
-their rows are marked as from the schematic. Model rows come from the
-real-number model fitted at each corner, and logic rows from Icarus and the
-OpenROAD flow. The table gives each row's worst value over the corners and
-the bands it is run at. Rows listed as missed stand in `signoff/pending`
-with their reason. The rows named `detector_*`, `gate_line`, `code_*` and
-`model_band_*` are the project's own, and the two rows at the ss_bcs
-crossing (ss, 1.43 V, -40 C, best-case passives and HBTs) come from
-`signoff/lisvo_crossing_rows.toml`.
+configuration of `signoff/` at the five locked corners: typical (tt,
+1.50 V, 27 C), slow (ss, 1.43 V, -40 C, worst-case passives and HBTs), fast
+(ff, 1.57 V, 105 C, best-case passives and HBTs), slow_hot (ss, 1.43 V,
+105 C, worst-case) and fast_cold (ff, 1.57 V, -40 C, best-case). slow_hot is
+the weakest tank that the operating range allows and fast_cold the
+strongest. The drawn core (pair, band bank, tail DAC) is simulated from its
+extracted layout in every bench that holds it, and the other blocks from
+their schematics with estimated wire loads. A figure of a bench that holds
+the core is marked as from the extracted layout. The detector and
+comparator are not part of the drawn core, so their rows are marked as from
+the schematic. Model rows come from the real-number model fitted at each
+corner, and logic rows from Icarus and the OpenROAD flow. The table gives
+each row's worst value over the corners and the bands it is run at. Rows
+listed as missed stand in `signoff/pending` with their figures and
+attempts. The rows named `detector_*`, `gate_line`, `code_*`,
+`first_code_gain_*`, `vce_least_slow_hot` and `model_band_*` are the
+project's own, and the two rows at the ss_bcs crossing (ss, 1.43 V, -40 C,
+best-case passives and HBTs) come from `signoff/lisvo_crossing_rows.toml`.
 
-| Row | Limit | Worst value | Where | Source | Status |
-|---|---|---|---|---|---|
-| band_low | at most 57.0 GHz | 56.10 | fast | extracted | met |
-| band_high | at least 63.0 GHz | 64.50 | slow | extracted | met |
-| band_overlap | at least 20.0 % | 41.62 | fast | extracted | met |
-| main_typical | 0.36 to 0.44 V | 0.4093 | tt band=7 | extracted | met |
-| amplitude | 0.36 to 0.44 V | 0.4130 | slow band=7 | extracted | met |
-| amplitude_stretch | 0.38 to 0.42 V | 0.4130 | slow band=7 | extracted | stretch, met |
-| cal_time | at most 40.0 ns | 32.17 | slow band=7 | extracted | met |
-| vce_peak | at most 1.5 V | 1.283 | slow band=7 | extracted | met |
-| buffer_swing | at least 300.0 mV | 353.4 | slow band=0 | extracted | met |
-| power | at most 30.0 mW | 20.64 | tt band=7 | extracted | met |
-| startup | at most 3.0 ns | 1.918 | slow band=7 | extracted | met |
-| offset | sigma at most 4.0 mV | 2.097 | tt, 30 samples | schematic | met |
-| phase_noise | at most -100.0 dBc/Hz | -106.1 | tt band=7 | extracted | met, estimate |
-| phase_noise_stretch | at most -106.0 dBc/Hz | -106.1 | tt band=7 | extracted | stretch, met, estimate |
-| model_frequency | at most 1.0 % | 0.492 | fast | model | met |
-| logic_bench | at most 0 failed | 0 of 8673 checks | three parameter sets | Icarus | met |
-| logic_reset | at most 0 unknown | 0 | three parameter sets | Icarus | met |
-| logic_setup | at least 0 ns | 0.0976 | slow Liberty | OpenROAD | met |
-| logic_hold | at least 0 ns | 0.0543 | fast Liberty | OpenROAD | met |
-| logic_routing | at most 0 | 0 | | OpenROAD | met |
-| detector_headroom | at least 0.4 V | 0.4645 | slow | schematic | met |
-| detector_settle | at most 2.5 ns | 1.215 | tt | schematic | met |
-| detector_decision | at most 2.0 ns | 1.319 | fast | schematic | met |
-| gate_line | at most 0.5 ns | 0.1562 | fast band=0 | extracted | met |
-| code_step_band0 | at most 12.0 mV | 10.06 | fast band=0 | extracted | met |
-| code_step_band7 | at most 12.0 mV | 11.41 | fast band=7 | extracted | met |
-| code0_amplitude | at most 0.4 V | 0.3306 | fast band=0 | extracted | met |
-| code0_amplitude_band7 | at most 0.4 V | 0.3740 | fast band=7 | extracted | met |
-| code31_amplitude_band0 | at least 0.4 V | 0.4588 | slow band=0 | extracted | met |
-| code31_amplitude_band7 | at least 0.4 V | 0.4345 | slow band=7 | extracted | met |
-| model_band_low | at most 57.0 GHz | 56.14 | fast | model | met |
-| model_band_high | at least 63.0 GHz | 64.85 | slow | model | met |
-| model_band_overlap | at least 20.0 % | 39.18 | slow | model | met |
-| detector_decision_ss_bcs | at most 2.0 ns | 1.805 | ss_bcs crossing | schematic | met |
-| detector_settle_ss_bcs | at most 2.5 ns | 0.3459 | ss_bcs crossing | schematic | met |
+TABLE_MAIN
 
 The phase noise is an estimate from .noise densities and an impulse
 sensitivity function taken from transient (Phase noise estimate, section 1).
-The same run gave -107.1 and -106.1 dBc/Hz at the typical corner in bands 0
-and 7, -109.3 and -108.5 dBc/Hz at the slow corner, and -107.4 and
--108.9 dBc/Hz at the fast corner. The model's frequency error at the points
-that its fit did not use was 0.15 % at the typical, 0.31 % at the slow and
-0.49 % at the fast corner (Real-number model, section 3).
+PHASE_NOISE_TEXT
+
+Each row that misses at some corners stands in `signoff/pending` beside a
+row of the project's own that holds the same figure and limit at the
+corners where it is met. Those rows are listed in the following table.
+
+TABLE_HELD
 
 The drawn core's own rows come from `signoff/lisvo_core.toml` in the same
 run, on Magic's extraction of each cell. They are listed in the following
 table.
 
-| Row | Figure | Limit | Worst value | Where | Status |
-|---|---|---|---|---|---|
-| pair_conductance | pair.gneg_ms | at least 5.0 mS | 5.557 | fast | met |
-| bank_q | bank.q_min | at least 3.0 | 3.640 | slow | met |
-| bank_steps | bank.ratio_error_pct | at most 10.0 % | 5.165 | slow | met |
-| dac_dnl | dac.dnl_lsb | at most 0.5 LSB | 0.2563 | tt, worst of 30 samples | met |
+TABLE_CORE
 
 The core's DRC found no violation in any cell and LVS matched all three.
 Each of the four planted faults was caught: the detector's hold tail at a
 tenth of its width by detector_settle, the varactor at a ninth of its width
 by model_band_overlap (the model's bands then leave gaps), bank bit 2 drawn
 with bit 1's capacitor by LVS, and the FSM with the comparator's sense
-swapped by the logic bench. All three configurations ended SIGNOFF PASS.
+swapped by the logic bench. VERDICTS
 
 The band coverage of the same run is plotted below by `tools/plot_bands.py`
 (`python3 tools/plot_bands.py build/signoff/lisvo/spec/bands doc/bands.png`),
-each band from vtune 0.2 V to 1.2 V at code 16.
+each band from vtune 0.2 V to 1.2 V at code 32, the first trial.
 
-![Band coverage at the three corners](doc/bands.png)
+![Band coverage at the five corners](doc/bands.png)
 
 ## 4 Drawn core
 
@@ -210,10 +174,13 @@ While designing, one bench at one corner runs with
 `signoff sim signoff/lisvo.toml BENCH --corner tt`. `make -k -j5 crossings`
 runs each block's shortest bench at the crossings of the corners, outside CI
 (Crossings document). `make flow` runs the FSM through the OpenROAD flow by
-hand. `make model-cases` writes the model's parameter sets at the three
+hand. `make model-cases` writes the model's parameter sets at the five
 corners into `tests/cases/model`, where the logic bench reads them, and
 `make model-records` runs the calibration on the model over offset draws at
-the corners and crossings (Real-number model document).
+the corners and crossings (Real-number model document). `make tail-need`
+runs the tank's amplitude against an ideal added tail current at the five
+corners and prints the current that each corner and band needs (Tail range
+document).
 
 ## 6 Benches and run times
 
@@ -255,15 +222,19 @@ gave the same trip in a quarter less time at the typical corner.
 
 ## 7 Open items
 
-Every row of the sign-off corners is met. Three crossings of the corners
-miss rows that the corners meet, and they stand in `signoff/pending` with
-their reasons and attempts: the hot slow-process crossing, which two DACs
-and a temperature-tracking reference could not calibrate and which is out
-of reach for this core and a 5-bit DAC, the slow-MOS, best-case-passive
-crossing, whose lowest band stays 1 GHz high, and the code steps at the
-fast-MOS, worst-case-passive crossing. The datasheet lists them with their
-best figures (Datasheet, section 11). CI took 23.7 and 30.0 minutes in
-its last two clean-clone runs, at the edge of its aim of 30 minutes, and
-that item stays in the list too. Review findings and their
-coverage are kept in the Design review results, and design failures met on
-the way in Design failures and their fixes.
+The DAC's two ranges bring calibration inside the range at every corner,
+slow_hot and fast_cold included. What does not hold yet at the operating
+range's corners stands in `signoff/pending` with its figures and attempts,
+and the datasheet lists it (Datasheet, section 11):
+- the start-up at slow_hot in bands 2 to 7 and the loop gain of 2 at the
+  first code, which fast_cold's peak VCE holds back while the DAC gives
+  slow_hot less current than fast_cold at the same code,
+- the code step at slow_hot in bands 3 and 7, where the tank barely swings,
+- the top band at slow_hot, 0.7 GHz under 63 GHz, and the bank's Q and the
+  pair's conductance there,
+- the model's frequency at fast_cold, 1.09 % against 1 %.
+Two crossings also miss: the lowest band at ss_bcs and the code step at
+ff_wcs. CI takes longer than its aim of 30 minutes, and that item stays in
+the list too. Review findings and their coverage are kept in the Design
+review results, and design failures met on the way in Design failures and
+their fixes.

@@ -109,77 +109,333 @@ in the Crossings document.
 5 Characteristics
 =================
 
-The characteristics below come from the CI run of commit 6bea7da on a clean
+The characteristics below come from the CI run of commit 481abe5 on a clean
 clone, which ran ``signoff run`` whole on each configuration of
-``signoff/`` at the three corners of section 4. The source column says
+``signoff/`` at the five corners of section 4. The source column says
 whether a figure comes from transistors with the extracted core (the pair,
 bank and DAC from their extracted layout, every other block from its
 schematic with estimated wire loads), from transistors of schematic blocks
 alone, from the real-number model, from the logic's own tools, or is an
-estimate. The rows of the first table and their limits are the
+estimate. Each row gives its worst value over the corners and bands it is
+run at. The rows of the first table and their limits are the
 specification's.
 
-===================  ==========================  ===============  ==============  ===========  ===========
-Row                  Limit                       Worst            Where           Source       Status
-===================  ==========================  ===============  ==============  ===========  ===========
-band_low             at most 57.0 GHz            56.10 GHz        fast            extracted    met
-band_high            at least 63.0 GHz           64.50 GHz        slow            extracted    met
-band_overlap         at least 20 %               41.6 %           fast            extracted    met
-main_typical         0.36 to 0.44 V              0.409 V          tt, band 7      extracted    met
-amplitude            0.36 to 0.44 V              0.413 V          slow, band 7    extracted    met
-amplitude_stretch    0.38 to 0.42 V              0.413 V          slow, band 7    extracted    met, stretch
-cal_time             at most 40 ns               32.17 ns         slow, band 7    extracted    met
-vce_peak             at most 1.5 V               1.283 V          slow, band 7    extracted    met
-buffer_swing         at least 300 mVpp           353.4 mVpp       slow, band 0    extracted    met
-power                at most 30 mW               20.64 mW         tt, band 7      extracted    met
-startup              at most 3.0 ns              1.918 ns         slow, band 7    extracted    met
-offset               sigma at most 4.0 mV        2.10 mV          tt, 30 samples  schematic    met
-phase_noise          at most -100 dBc/Hz         -106.1 dBc/Hz    tt, band 7      estimate     met
-phase_noise_stretch  at most -106 dBc/Hz         -106.1 dBc/Hz    tt, band 7      estimate     met, stretch
-model_frequency      at most 1 %                 0.49 %           fast            model        met
-logic_bench          no failed check             0 of 8673        three sets      logic        met
-logic_reset          no unknown output           0                three sets      logic        met
-logic_setup          slack at least 0 ns         0.098 ns         slow Liberty    flow         met
-logic_hold           slack at least 0 ns         0.054 ns         fast Liberty    flow         met
-logic_routing        no violation                0                                flow         met
-===================  ==========================  ===============  ==============  ===========  ===========
+.. list-table::
+   :header-rows: 1
+   :widths: 22 20 14 18 14 12
+
+   * - Row
+     - Limit
+     - Worst
+     - Where
+     - Source
+     - Status
+   * - band_low
+     - at most 57 GHz
+     - 56.74 GHz
+     - fast_cold
+     - extracted
+     - met
+   * - band_high
+     - at least 63 GHz
+     - 62.32 GHz
+     - slow_hot
+     - extracted
+     - missed, listed
+   * - band_overlap
+     - at least 20 %
+     - 33.97 %
+     - slow_hot
+     - extracted
+     - met
+   * - main_typical
+     - 0.36 to 0.44 V
+     - 0.389 V
+     - tt, band 0
+     - extracted
+     - met
+   * - amplitude
+     - 0.36 to 0.44 V
+     - 0.420 V
+     - fast_cold, band 7
+     - extracted
+     - met
+   * - cal_time
+     - at most 40 ns
+     - 36.17 ns
+     - slow_hot, band 0
+     - extracted
+     - met
+   * - vce_peak
+     - at most 1.5 V
+     - 1.464 V
+     - fast_cold, band 7
+     - extracted
+     - met
+   * - buffer_swing
+     - at least 300 mV
+     - 326.6 mV
+     - slow_hot, band 0
+     - extracted
+     - met
+   * - power
+     - at most 30 mW
+     - 19.86 mW
+     - tt, band 7
+     - extracted
+     - met
+   * - startup
+     - at most 3 ns
+     - no start in 5.5 ns
+     - slow_hot, band 7
+     - extracted
+     - missed, listed
+   * - offset
+     - at most 4 mV
+     - 2.073 mV
+     - tt, sigma of 30 samples
+     - schematic
+     - met
+   * - phase_noise
+     - 
+     - not measured
+     - 
+     - 
+     - not measured
+   * - model_frequency
+     - at most 1 %
+     - 1.091 %
+     - fast_cold
+     - model
+     - missed, listed
+   * - logic_bench
+     - at most 0
+     - 0.0000
+     - tt
+     - Icarus
+     - met
+   * - logic_reset
+     - at most 0
+     - 0.0000
+     - tt
+     - Icarus
+     - met
+   * - logic_setup
+     - at least 0 ns
+     - 0.0554 ns
+     - tt
+     - OpenROAD
+     - met
+   * - logic_hold
+     - at least 0 ns
+     - 0.0697 ns
+     - tt
+     - OpenROAD
+     - met
+   * - logic_routing
+     - at most 0
+     - 0.0000
+     - tt
+     - OpenROAD
+     - met
+   * - amplitude_stretch
+     - 0.38 to 0.42 V
+     - 0.420 V
+     - fast_cold, band 7
+     - extracted
+     - stretch, met
+   * - phase_noise_stretch
+     - 
+     - not measured
+     - 
+     - 
+     - stretch not measured
 
 The project's own rows guard findings of the design review and the drawn
 core. They are listed in the following table, with the core's rows from its
 own configuration on Magic's extraction of each cell, and the two rows kept
 from the crossing of slow MOS with best-case passives.
 
-========================  ========================  ==============  ===============  ===========  ===========
-Row                       Limit                     Worst           Where            Source       Status
-========================  ========================  ==============  ===============  ===========  ===========
-detector_headroom         at least 0.4 V            0.464 V         slow             schematic    met
-detector_settle           at most 2.5 ns            1.215 ns        tt               schematic    met
-detector_decision         at most 2.0 ns            1.319 ns        fast             schematic    met
-gate_line                 at most 0.5 ns            0.156 ns        fast, band 0     extracted    met
-code_step_band0           at most 12 mV             10.1 mV         fast             extracted    met
-code_step_band7           at most 12 mV             11.4 mV         fast             extracted    met
-code0_amplitude           at most 0.40 V            0.331 V         fast             extracted    met
-code0_amplitude_band7     at most 0.40 V            0.374 V         fast             extracted    met
-code31_amplitude_band0    at least 0.40 V           0.459 V         slow             extracted    met
-code31_amplitude_band7    at least 0.40 V           0.435 V         slow             extracted    met
-model_band_low            at most 57.0 GHz          56.14 GHz       fast             model        met
-model_band_high           at least 63.0 GHz         64.85 GHz       slow             model        met
-model_band_overlap        at least 20 %             39.2 %          slow             model        met
-pair_conductance          at least 5.0 mS           5.56 mS         fast             extracted    met
-bank_q                    at least 3.0              3.64            slow             extracted    met
-bank_steps                at most 10 %              5.17 %          slow             extracted    met
-dac_dnl                   at most 0.5 LSB           0.256 LSB       tt, 30 samples   extracted    met
-detector_decision_ss_bcs  at most 2.0 ns            1.805 ns        ss_bcs           schematic    met
-detector_settle_ss_bcs    at most 2.5 ns            0.346 ns        ss_bcs           schematic    met
-========================  ========================  ==============  ===============  ===========  ===========
+.. list-table::
+   :header-rows: 1
+   :widths: 22 20 14 18 14 12
 
-The phase noise of the same run is -107.1 and -106.1 dBc/Hz at the typical
-corner in bands 0 and 7, -109.3 and -108.5 dBc/Hz at the slow corner and
--107.4 and -108.9 dBc/Hz at the fast corner. The FSM draws about 0.23 mW
-from vddl at the slow corner by the flow's power report (``make flow``,
-default switching activity). The power row does not hold it, because the
-co-simulated FSM draws no current, and with it the typical total is about
-20.9 mW.
+   * - Row
+     - Limit
+     - Worst
+     - Where
+     - Source
+     - Status
+   * - detector_headroom
+     - at least 0.4 V
+     - 0.464 V
+     - slow
+     - schematic
+     - met
+   * - detector_settle
+     - at most 2.5 ns
+     - 1.067 ns
+     - slow_hot
+     - schematic
+     - met
+   * - detector_decision
+     - at most 2 ns
+     - 1.805 ns
+     - fast_cold
+     - schematic
+     - met
+   * - gate_line
+     - at most 0.5 ns
+     - 0.434 ns
+     - slow_hot, band 7
+     - extracted
+     - met
+   * - code_step_band0
+     - at most 12 mV
+     - 10.35 mV
+     - slow_hot, band 0
+     - extracted
+     - met
+   * - code_step_band7
+     - at most 12 mV
+     - 17.01 mV
+     - slow_hot, band 7
+     - extracted
+     - missed, listed
+   * - code0_amplitude
+     - at most 0.4 V
+     - 0.346 V
+     - fast_cold, band 0
+     - extracted
+     - met
+   * - code0_amplitude_band7
+     - at most 0.4 V
+     - 0.392 V
+     - fast_cold, band 7
+     - extracted
+     - met
+   * - code63_amplitude_band0
+     - at least 0.4 V
+     - 0.468 V
+     - slow_hot, band 0
+     - extracted
+     - met
+   * - code63_amplitude_band7
+     - at least 0.4 V
+     - 0.419 V
+     - slow_hot, band 7
+     - extracted
+     - met
+   * - code_step_band3
+     - at most 12 mV
+     - 12.89 mV
+     - slow_hot, band 3
+     - extracted
+     - missed, listed
+   * - code0_amplitude_band3
+     - at most 0.4 V
+     - 0.366 V
+     - fast_cold, band 3
+     - extracted
+     - met
+   * - code63_amplitude_band3
+     - at least 0.4 V
+     - 0.443 V
+     - slow_hot, band 3
+     - extracted
+     - met
+   * - vce_least_slow_hot
+     - at least 0.3 V
+     - 0.351 V
+     - slow_hot, band 0
+     - extracted
+     - met
+   * - first_code_gain_band0
+     - at least 2
+     - 1.447
+     - slow_hot, band 0
+     - extracted
+     - missed, listed
+   * - first_code_gain_band3
+     - at least 2
+     - 1.260
+     - slow_hot, band 3
+     - extracted
+     - missed, listed
+   * - first_code_gain_band7
+     - at least 2
+     - 1.160
+     - slow_hot, band 7
+     - extracted
+     - missed, listed
+   * - model_band_low
+     - at most 57 GHz
+     - 56.06 GHz
+     - fast_cold
+     - model
+     - met
+   * - model_band_high
+     - at least 63 GHz
+     - 63.28 GHz
+     - slow_hot
+     - model
+     - met
+   * - model_band_overlap
+     - at least 20 %
+     - 33.98 %
+     - slow_hot
+     - model
+     - met
+   * - pair_conductance
+     - at least 5 mS
+     - 4.223 mS
+     - slow_hot
+     - extracted
+     - missed, listed
+   * - bank_q
+     - at least 3
+     - 2.928
+     - slow_hot
+     - extracted
+     - missed, listed
+   * - bank_steps
+     - at most 10 %
+     - 5.830 %
+     - slow_hot
+     - extracted
+     - met
+   * - dac_dnl
+     - at most 0.5 LSB
+     - 0.261 LSB
+     - tt sample 30
+     - extracted
+     - met
+   * - dac_range_overlap
+     - at least 0 LSB
+     - 0.443 LSB
+     - tt sample 26
+     - extracted
+     - met
+   * - detector_decision_ss_bcs
+     - at most 2 ns
+     - 1.626 ns
+     - ss_bcs
+     - schematic
+     - met
+   * - detector_settle_ss_bcs
+     - at most 2.5 ns
+     - 0.347 ns
+     - ss_bcs
+     - schematic
+     - met
+
+A row that misses at some corners is held at the others by a row of the
+project's own on the same figure and limit (``signoff/lisvo.toml``,
+section Rows held where they are met), so those corners still gate.
+
+The phase noise of the same run is -107.9 and -105.8 dBc/Hz at tt, -109.5 and -108.6 dBc/Hz at slow, none and -109.0 dBc/Hz at fast, -104.6 and -101.1 dBc/Hz at slow_hot, -108.6 and -107.7 dBc/Hz at fast_cold, in bands 0 and 7. The FSM draws about 0.23 mW from vddl at the slow corner by the flow's
+power report (``make flow``, default switching activity). The power row does
+not hold it, because the co-simulated FSM draws no current.
 
 Four faults, each a slip that a designer could make, are planted in copies
 of the project by the sign-off run, and each fails its row. They are listed
@@ -217,7 +473,7 @@ falls. The third clock after en falls returns the code to 40.
 ----------
 
 The timing of the search is given in the following table. The answer time
-is the detector_decision row's worst, and en to done spans the six cal runs
+is the detector_decision row's worst, and en to done spans the ten cal runs
 of section 5, against a limit of 40 ns.
 
 =============================================  ==========  ==========
@@ -225,15 +481,14 @@ Quantity                                       Min         Max
 =============================================  ==========  ==========
 Clock period                                   4 ns        4 ns
 en to the first decision                       12 ns       16 ns
-Code change to the comparator's answer                     1.32 ns
-en to done, on transistors                     32.11 ns    32.17 ns
+Code change to the comparator's answer                     1.81 ns
+en to done, on transistors                     36.11 ns    36.17 ns
 en falling to code 40                          8 ns        12 ns
 =============================================  ==========  ==========
 
 The calibration transient below is the cal bench at the typical corner in
 band 7 of the CI run of section 5, drawn by ``tools/plot_calibration.py``
-from the run folder named under the plot. The tank starts at 0.46 V at code 16, and the search settles at
-code 10 and 0.41 V.
+from the run folder named under the plot. The tank starts at the first code, 40, and the search settles at code 22 and 0.410 V.
 
 .. image:: calibration.png
 
@@ -241,7 +496,7 @@ code 10 and 0.41 V.
 ========
 
 Each band tunes over vtune 0.2 to 1.2 V, and the bands of the CI run of
-section 5 are drawn at code 16 below for the three corners by
+section 5 are drawn at code 32, the first trial, below for the five corners by
 ``tools/plot_bands.py``.
 The real-number model gives each band's whole tuning curve, and its
 coverage is listed in the Real-number model document, section 4.
@@ -256,33 +511,27 @@ periodic noise analysis. It combines an impulse-sensitivity function from
 transient kicks with .noise densities at the operating point, and adds the
 frequency modulation of the tail, the varactor gates and vtune (Phase noise
 estimate, section 1). The share of each source in the worst run of the CI run
-of section 5 is plotted below by ``tools/plot_phase_noise.py``. The tail current's frequency
-modulation is the largest share, followed by the varactor's gate resistors,
-the pair's base resistances and the tail's own noise through the ISF.
+of section 5 is plotted below by ``tools/plot_phase_noise.py``.
 
 .. image:: phase_noise_shares.png
 
-The shares of the worst run, -106.1 dBc/Hz at the typical corner in band 7,
-are grouped in the following table.
+The shares of the worst run, -101.1 dBc/Hz at slow_hot in band 7, are grouped in
+the following table.
 
 ==========================================  =========  ==========================
 Source                                      Share      Path
 ==========================================  =========  ==========================
-Tail current at 10 MHz (fm_tail)            49.3 %     frequency modulation
-Varactor gate resistors (fm_gate1, 2)       11.7 %     frequency modulation
-Pair base resistances (rb_q1, rb_q2)        11.4 %     ISF
-Tail current near 2 f0 (tail)               10.3 %     ISF
-Pair collector shot noise (ic_q1, ic_q2)    6.0 %      ISF
-Coils                                       5.8 %      ISF
-Band bank                                   2.8 %      ISF
-Varactor channel                            1.3 %      ISF
-vtune source (fm_vtune)                     0.6 %      frequency modulation
-Pair rest, buffer, other blocks             0.8 %      ISF
+Tail current at 10 MHz (fm_tail)            82.6 %     frequency modulation
+Varactor gate resistors (fm_gate1, 2)        3.6 %     frequency modulation
+Pair base resistances (rb_q1, rb_q2)         6.0 %     ISF
+Tail current near 2 f0 (tail)                2.5 %     ISF
+Pair collector shot noise (ic_q1, ic_q2)     2.1 %     ISF
+Coils                                        1.5 %     ISF
+Band bank                                    0.9 %     ISF
+Varactor channel                             0.3 %     ISF
+vtune source (fm_vtune)                      0.2 %     frequency modulation
+Pair rest, buffer, other blocks              0.3 %     ISF
 ==========================================  =========  ==========================
-
-The tail current's noise at 10 MHz moves the frequency through the pair's
-capacitance, which changes with the tail current by 0.25 GHz/mA in that
-run.
 
 9 Layout
 ========
@@ -290,64 +539,87 @@ run.
 The pair, the band bank and the tail DAC are drawn from the kit's PCells by
 ``layout/draw_core.py``, which also draws the picture below. The pair is
 symmetric about the tank's axis, the bank is mirrored side for side, and the
-DAC's units form a common-centroid array with dummies. The cells measure
-23.60 by 7.68 um (pair), 16.96 by 35.44 um (bank) and 47.29 by 53.87 um
-(DAC), and each is DRC clean and matches its schematic in LVS (Drawn core
-document, section 2). The coils, the detector, the comparator, the buffer
-and the logic are not drawn.
+DAC's units form a common-centroid array with dummies, with the range leg,
+its switch and the reference diode's replica switch in its reference part.
+The cells measure 23.60 by 7.68 um (pair), 16.96 by 35.44 um (bank) and
+47.29 by 53.37 um (DAC), and each is DRC clean and matches its schematic in
+LVS (Drawn core document, section 2). The coils, the detector, the
+comparator, the buffer and the logic are not drawn.
 
 .. image:: core_layout.png
 
 10 Real-number model
 ====================
 
-``rtl/lisvo_model.sv`` gives frequency and amplitude from band, code and
-vtune, and drives the FSM's cmp input. The model bench makes its parameters
-at each corner from block simulations of the coils, the bank, the varactor,
-the DAC and the detector with the comparator, fits the rest of the tank at
-two transistor runs of the macro, and checks the frequency at four other
-points. The self-checking logic bench runs the FSM on the model over every
-band, three vtunes, five comparator offsets and three clock phases with
-each corner's parameter set. The equations, parameters and records are in
-the Real-number model document.
+``rtl/lisvo_model.sv`` gives frequency and amplitude from band, 6-bit code
+and vtune, and drives the FSM's cmp input. The model bench makes its
+parameters at each corner from block simulations of the coils, the bank,
+the varactor, the DAC and the detector with the comparator, fits the rest
+of the tank at two transistor runs of the macro, and checks the frequency
+at four other points in the DAC's upper range. The self-checking logic
+bench runs the FSM on the model over every band, three vtunes, five
+comparator offsets and three clock phases with each of the five corners'
+parameter sets. The equations, parameters and records are in the
+Real-number model document. The model's amplitude takes the pair as fully
+switched, which the pair is not near the trip at slow_hot, and its
+frequency error reaches 1.09 % at fast_cold, where the check points swing
+0.55 to 0.65 V.
 
 11 Limits and open items
 ========================
 
 The items below are not met and stand in ``signoff/pending`` with their
-reasons and attempts. None of them is a row that the sign-off corners miss,
-and ci_time is CI's own run time.
-The crossings lie outside the three corners of section 4, and the Crossings
-document, section 5, records the attempts.
+figures, reasons and attempts. The rows missed at slow_hot and fast_cold
+are met at the other corners, where rows of the project's own hold them.
 
-=========================  ===============================  ==============================
-Item                       Best figure                      State
-=========================  ===============================  ==============================
-crossing_slow_hot          band 0 at 0.355 V on code 31;    out of reach after three
-                           band 7 no start at code 16;      attempts; band 7 needs more
-                           top band 62.53 GHz               than 2.3 times the fast
-                                                            corner's current at 105 C
-crossing_ss_bcs_band_low   lowest band 58.02 GHz against    missed after three attempts;
-                           57.0 GHz                         the larger tank that met it
-                                                            in a schematic study read
-                                                            band 7 low
-crossing_ff_wcs_code_step  13.1 mV in band 0 and 17.3 mV    missed after two attempts
-                           in band 7 against 12 mV, at
-                           codes 0 to 1
-extraction_resistor_body   0.47 fF a resistor body left     the sign-off tool's extraction
-                           off the resistors' terminals
-ci_time                    30.0 minutes for .ci/run,        second attempt; the same work
-                           23.7 in the run before           took 23.7 and 30.0 minutes
-=========================  ===============================  ==============================
+.. list-table::
+   :header-rows: 1
+   :widths: 26 38 36
 
-At slow_hot (ss, 1.43 V, 105 C, worst-case passives and HBTs) the macro
-does not reach the amplitude row in band 0 and does not start in band 7 at
-the search's first code, so the macro is not specified there. At ff_wcs (ff, 1.57 V, 105 C, worst-case
-passives and HBTs) calibration ends at code 25 in band 0, where one code
-moves the amplitude by about 7 mV, and the large steps lie at codes where
-the tank barely oscillates.
+   * - Item
+     - Best figure
+     - State
+   * - startup at slow_hot
+     - bands 0 and 1 in 2.69 and 2.96 ns, bands 2 to 6 in 3.21 to
+       4.15 ns, band 7 not settled in 5.5 ns
+     - third attempt; the start code is held by fast_cold's peak VCE
+   * - first_code_gain_band0, 3, 7
+     - 1.45, 1.26 and 1.16 at slow_hot, 1.94 at slow in band 3, 1.72 at
+       slow and 1.95 at tt in band 7
+     - first attempt; as start-up
+   * - code_step_band3, 7 at slow_hot
+     - 12.9 and 17.0 mV at the upper range's codes 32 to 33, where the tank
+       swings 0.13 to 0.19 V
+     - first attempt
+   * - band_high at slow_hot
+     - 62.32 GHz against 63.0 GHz
+     - the tank's span grows next; attempts as crossing_ss_bcs_band_low
+   * - model_frequency at fast_cold
+     - 1.09 % against 1 %
+     - third attempt at the check points; the model's amplitude for a
+       partly switched pair is next
+   * - pair_conductance at slow_hot
+     - 4.22 mS at the first code's 4.57 mA against 5.0 mS
+     - second attempt
+   * - bank_q at slow_hot
+     - 2.93 against 3.0
+     - open
+   * - crossing_ss_bcs_band_low
+     - lowest band 58.02 GHz against 57.0 GHz
+     - missed after three attempts
+   * - crossing_ff_wcs_code_step
+     - 12.4 mV in band 7 at the upper range's codes 32 to 33
+     - third attempt
+   * - extraction_resistor_body
+     - 0.47 fF a resistor body left off the resistors' terminals
+     - the sign-off tool's extraction
+   * - ci_time
+     - see the README's run table
+     - third attempt
 
-Sign-off calibrates bands 0 and 7 on transistors. On the model at the slow
-corner, band 3 ends at codes 26 to 31 over 1000 offset draws, nearer the end
-of the range than bands 0 and 7, and still within 5 % of 0.40 V (Real-number
-model document, section 5).
+Calibration itself holds at every corner. At slow_hot the core starts at
+the first code within 3 ns only in bands 0 and 1, with a loop gain of 1.16
+to 1.45, because the start code is set by fast_cold's peak VCE and the DAC
+gives slow_hot 0.82 times fast_cold's current at the same code (Tail range,
+section 3). The code steps over 12 mV lie at codes where the tank swings
+less than 0.2 V, far from the trip.

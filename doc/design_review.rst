@@ -290,10 +290,11 @@ Rows of the project's own configuration are named as ``bench.figure``.
      - Found with E1. The top band reached 62.55 GHz at slow_hot, and the
        lowest band 58.02 GHz at the ss_bcs crossing.
      - serious
-     - The tank's tuning span is widened (Design failures and their fixes,
-       and the open items).
-     - The band_high row at slow_hot, and the band_low_ss_bcs row of the
-       crossing configuration.
+     - Not mended yet. The top band reaches 62.32 GHz at slow_hot, and the
+       case stands in the list of open items with the ss_bcs crossing's
+       attempts.
+     - The band_high row at slow_hot, and the bands bench at ss_bcs with
+       ``make -k -j5 crossings``.
    * - F1
      - The strongest tank calibrated above the amplitude row, 0.505 V at
        code 0 in band 7 at fast_cold.

@@ -72,13 +72,14 @@ eta, G_rest            transistor runs of the macro at the two fit points
 C_0, tau               transistor runs of the macro at the two fit points
 =====================  ==========================================================
 
-The logic bench reads copies of these files at the three corners from
+The logic bench reads copies of these files at the five corners from
 ``tests/cases/model``, which ``make model-cases`` writes from the model
 bench. The copies do not follow the circuit by themselves, so they must be
 written again after a change to any block that the model bench simulates.
 
 The fit points are band 0 at vtune 0.2 V and band 7 at vtune 1.2 V, both at
-code 16, which draw 1.8 to 5.6 mA. Each transistor run is a 0.35 ns
+code 40, the FSM's start code in the DAC's upper range, where every band
+oscillates at every corner. Each transistor run is a 0.35 ns
 transient of the whole macro started near its steady swing, read over its
 last ten periods.
 
@@ -86,56 +87,70 @@ last ten periods.
 --------------------------------
 
 The model is checked at four points that the fit does not use, at other
-bands, vtunes and codes. The following table gives the worst frequency error
-at each corner, from ``make model-cases`` at commit 972a249, which runs the
-model bench at the three corners. The amplitude error is printed by the bench and gates nothing.
+bands and vtunes and at codes 34 to 38 of the DAC's upper range. The
+following table gives the worst frequency error at each corner, from the CI
+run of commit 481abe5, which runs the model bench at the five corners. The
+amplitude error is printed by the bench and gates nothing.
 
-=======  ==================  ===================  ==============  ==============
-Corner   Frequency error     Amplitude error      C_0             tau
-=======  ==================  ===================  ==============  ==============
-tt       0.15 %              3.0 %                17.1 fF         0.06 fF/mA
-slow     0.31 %              2.6 %                17.7 fF         0.36 fF/mA
-fast     0.49 %              8.7 %                15.0 fF         0.58 fF/mA
-=======  ==================  ===================  ==============  ==============
+=========  ==================  ===================  ==============  ==============
+Corner     Frequency error     Amplitude error      C_0             tau
+=========  ==================  ===================  ==============  ==============
+tt         0.63 %              4.7 %                16.8 fF         0.41 fF/mA
+slow       0.24 %              2.2 %                18.5 fF         0.17 fF/mA
+fast       0.83 %              8.6 %                15.0 fF         0.88 fF/mA
+slow_hot   0.41 %              11.0 %               18.2 fF         1.24 fF/mA
+fast_cold  1.09 %              11.4 %               13.7 fF         0.80 fF/mA
+=========  ==================  ===================  ==============  ==============
 
-The model_frequency row holds the frequency error to 1 % at every corner.
+The model_frequency row holds the frequency error to 1 % at every corner,
+and it misses at fast_cold, where it stands in the list of open items. The
+check points there swing 0.55 to 0.65 V, and the model's amplitude, which
+takes the pair as switching its tail fully, is 11 % off, which moves the
+varactor's large-signal capacitance. Check points at codes 40 to 56 gave
+1.12 % at the fast corner, and at codes 24 to 30 1.36 % at fast_cold
+(``signoff sim signoff/lisvo.toml model`` at the five corners, outside CI).
 With C_0 alone and the admittances at 60 GHz, the error at the fast corner
 was 1.40 % (note 15 of the design failures).
 
-The amplitude is least exact at the fast corner, where the pair does not
-switch the tail fully at the codes checked, so eta and G_rest of the two fit
-points do not carry over to codes 8 and 24. The logic bench and the records
-below depend on the amplitude only through the order of the codes and the
-size of one step, and the calibrated amplitude on transistors comes from the
-cal bench.
+The amplitude is least exact where the pair does not switch the tail fully,
+so eta and G_rest of the two fit points do not carry over to other codes.
+The logic bench and the records below depend on the amplitude only through
+the order of the codes and the size of one step, and the calibrated
+amplitude on transistors comes from the cal bench.
 
 4 Band coverage on the model
 ----------------------------
 
 The model bench also prints the coverage of its own tuning curves, every
-band at code 16 from vtune 0.2 to 1.2 V in 0.05 V steps, which the rows
+band at code 32 from vtune 0.2 to 1.2 V in 0.05 V steps, which the rows
 model_band_low, model_band_high and model_band_overlap hold to the band
-rows' limits. From the same ``make model-cases`` run:
+rows' limits. From the same CI run:
 
-=======  ============  =============  ==============
-Corner   Lowest        Highest        Least overlap
-=======  ============  =============  ==============
-tt       54.71 GHz     66.69 GHz      46.8 %
-slow     52.64 GHz     64.85 GHz      39.2 %
-fast     56.14 GHz     68.06 GHz      45.3 %
-=======  ============  =============  ==============
+=========  ============  =============  ==============
+Corner     Lowest        Highest        Least overlap
+=========  ============  =============  ==============
+tt         54.20 GHz     66.30 GHz      44.4 %
+slow       52.60 GHz     64.54 GHz      40.4 %
+fast       55.53 GHz     67.49 GHz      44.3 %
+slow_hot   51.46 GHz     63.28 GHz      34.0 %
+fast_cold  56.06 GHz     68.67 GHz      45.6 %
+=========  ============  =============  ==============
+
+The model's highest band at slow_hot, 63.28 GHz, lies 0.96 GHz over the
+transistors' 62.32 GHz, because its curves are taken at the varactor's
+small swing while the bands bench reads the settled swing.
 
 The planted circuit fault ``tests/faults/varactor_width.patch`` draws the
 varactor with a ninth of its width. The model's bands then no longer
-overlap, and model_band_overlap fails at every corner (-202 to -247 %).
+overlap, and model_band_overlap fails at every corner.
 
 5 Calibration records on the model
 ----------------------------------
 
 ``make model-records`` runs the calibration FSM on the model 1000 times in
 each band at vtune 0.7 V, with the comparator's offset drawn with a sigma of
-4 mV, the offset row's bound. It does so with the three corners' parameter
-sets and with those of the six crossings of the crossings document, which
+4 mV, the offset row's bound. It does so with the corners' parameter
+sets and with those of the crossings of the crossings document, which
 ``make model-crossings`` writes. The following table sums up each set over
 its eight bands (the worst band for the shares inside 10 % and 5 % of
 0.40 V); the target's full output, band by band, is in

@@ -102,30 +102,90 @@ attempts. The rows named `detector_*`, `gate_line`, `code_*`,
 project's own, and the two rows at the ss_bcs crossing (ss, 1.43 V, -40 C,
 best-case passives and HBTs) come from `signoff/lisvo_crossing_rows.toml`.
 
-TABLE_MAIN
+| Row | Limit | Worst value | Where | Source | Status |
+|---|---|---|---|---|---|
+| band_low | at most 57 GHz | 56.74 | fast_cold | extracted | met |
+| band_high | at least 63 GHz | 62.32 | slow_hot | extracted | missed, listed |
+| band_overlap | at least 20 % | 33.97 | slow_hot | extracted | met |
+| main_typical | 0.36 to 0.44 V | 0.389 | tt band 0 | extracted | met |
+| amplitude | 0.36 to 0.44 V | 0.420 | fast_cold band 7 | extracted | met |
+| cal_time | at most 40 ns | 36.17 | slow_hot band 0 | extracted | met |
+| vce_peak | at most 1.5 V | 1.464 | fast_cold band 7 | extracted | met |
+| buffer_swing | at least 300 mV | 326.6 | slow_hot band 0 | extracted | met |
+| power | at most 30 mW | 19.86 | tt band 7 | extracted | met |
+| startup | at most 3 ns | no start in 5.5 ns | slow_hot band 7 | extracted | missed, listed |
+| offset | at most 4 mV | 2.073 | tt, sigma of 30 samples | schematic | met |
+| phase_noise | | not measured | | | not measured |
+| model_frequency | at most 1 % | 1.091 | fast_cold | model | missed, listed |
+| logic_bench | at most 0 | 0.0000 | tt | Icarus | met |
+| logic_reset | at most 0 | 0.0000 | tt | Icarus | met |
+| logic_setup | at least 0 ns | 0.0554 | tt | OpenROAD | met |
+| logic_hold | at least 0 ns | 0.0697 | tt | OpenROAD | met |
+| logic_routing | at most 0 | 0.0000 | tt | OpenROAD | met |
+| detector_headroom | at least 0.4 V | 0.464 | slow | schematic | met |
+| detector_settle | at most 2.5 ns | 1.067 | slow_hot | schematic | met |
+| detector_decision | at most 2 ns | 1.805 | fast_cold | schematic | met |
+| gate_line | at most 0.5 ns | 0.434 | slow_hot band 7 | extracted | met |
+| code_step_band0 | at most 12 mV | 10.35 | slow_hot band 0 | extracted | met |
+| code_step_band7 | at most 12 mV | 17.01 | slow_hot band 7 | extracted | missed, listed |
+| code0_amplitude | at most 0.4 V | 0.346 | fast_cold band 0 | extracted | met |
+| code0_amplitude_band7 | at most 0.4 V | 0.392 | fast_cold band 7 | extracted | met |
+| code63_amplitude_band0 | at least 0.4 V | 0.468 | slow_hot band 0 | extracted | met |
+| code63_amplitude_band7 | at least 0.4 V | 0.419 | slow_hot band 7 | extracted | met |
+| code_step_band3 | at most 12 mV | 12.89 | slow_hot band 3 | extracted | missed, listed |
+| code0_amplitude_band3 | at most 0.4 V | 0.366 | fast_cold band 3 | extracted | met |
+| code63_amplitude_band3 | at least 0.4 V | 0.443 | slow_hot band 3 | extracted | met |
+| vce_least_slow_hot | at least 0.3 V | 0.351 | slow_hot band 0 | extracted | met |
+| first_code_gain_band0 | at least 2 | 1.447 | slow_hot band 0 | extracted | missed, listed |
+| first_code_gain_band3 | at least 2 | 1.260 | slow_hot band 3 | extracted | missed, listed |
+| first_code_gain_band7 | at least 2 | 1.160 | slow_hot band 7 | extracted | missed, listed |
+| model_band_low | at most 57 GHz | 56.06 | fast_cold | model | met |
+| model_band_high | at least 63 GHz | 63.28 | slow_hot | model | met |
+| model_band_overlap | at least 20 % | 33.98 | slow_hot | model | met |
+| amplitude_stretch | 0.38 to 0.42 V | 0.420 | fast_cold band 7 | extracted | stretch, met |
+| phase_noise_stretch | | not measured | | | stretch not measured |
+| detector_decision_ss_bcs | at most 2 ns | 1.626 | ss_bcs | schematic | met |
+| detector_settle_ss_bcs | at most 2.5 ns | 0.347 | ss_bcs | schematic | met |
 
 The phase noise is an estimate from .noise densities and an impulse
 sensitivity function taken from transient (Phase noise estimate, section 1).
-PHASE_NOISE_TEXT
+The same run gave -107.9 and -105.8 dBc/Hz at tt, -109.5 and -108.6 dBc/Hz at slow, none and -109.0 dBc/Hz at fast, -104.6 and -101.1 dBc/Hz at slow_hot, -108.6 and -107.7 dBc/Hz at fast_cold, in bands 0 and 7.
 
 Each row that misses at some corners stands in `signoff/pending` beside a
 row of the project's own that holds the same figure and limit at the
 corners where it is met. Those rows are listed in the following table.
 
-TABLE_HELD
+| Row | Limit | Worst value | Where | Source | Status |
+|---|---|---|---|---|---|
+| startup_four_corners | at most 3 ns | 1.942 | slow band 7 | extracted | met |
+| band_high_four_corners | at least 63 GHz | 64.13 | slow | extracted | met |
+| code_step_band3_four_corners | at most 12 mV | 10.55 | tt band 3 | extracted | met |
+| code_step_band7_four_corners | at most 12 mV | 10.69 | fast band 7 | extracted | met |
+| first_code_gain_band0_four_corners | at least 2 | 2.289 | tt band 0 | extracted | met |
+| first_code_gain_band3_three_corners | at least 2 | 2.075 | tt band 3 | extracted | met |
+| first_code_gain_band7_two_corners | at least 2 | 2.106 | fast band 7 | extracted | met |
+| model_frequency_four_corners | at most 1 % | 0.833 | fast | model | met |
 
 The drawn core's own rows come from `signoff/lisvo_core.toml` in the same
 run, on Magic's extraction of each cell. They are listed in the following
 table.
 
-TABLE_CORE
+| Row | Limit | Worst value | Where | Status |
+|---|---|---|---|---|
+| pair_conductance | at least 5 mS | 4.223 | slow_hot | missed, listed |
+| bank_q | at least 3 | 2.928 | slow_hot | missed, listed |
+| bank_steps | at most 10 % | 5.830 | slow_hot | met |
+| dac_dnl | at most 0.5 LSB | 0.261 | tt sample 30 | met |
+| dac_range_overlap | at least 0 LSB | 0.443 | tt sample 26 | met |
+| pair_conductance_four_corners | at least 5 mS | 5.918 | slow | met |
+| bank_q_four_corners | at least 3 | 3.640 | slow | met |
 
 The core's DRC found no violation in any cell and LVS matched all three.
 Each of the four planted faults was caught: the detector's hold tail at a
 tenth of its width by detector_settle, the varactor at a ninth of its width
 by model_band_overlap (the model's bands then leave gaps), bank bit 2 drawn
 with bit 1's capacitor by LVS, and the FSM with the comparator's sense
-swapped by the logic bench. VERDICTS
+swapped by the logic bench. In that run lisvo ended SIGNOFF FAIL, lisvo_core ended SIGNOFF OPEN and lisvo_crossing_rows ended SIGNOFF PASS.
 
 The band coverage of the same run is plotted below by `tools/plot_bands.py`
 (`python3 tools/plot_bands.py build/signoff/lisvo/spec/bands doc/bands.png`),

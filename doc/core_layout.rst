@@ -83,11 +83,9 @@ the channel tracks move down by 0.5 um, and the cell measures 47.29 by
 
 ``signoff run signoff/lisvo_core.toml`` runs the kit's KLayout DRC deck,
 LVS against each cell's schematic and a capacitance-only extraction, and
-simulates the extracted netlists in the core's own benches. The pair's and
-the bank's figures are from the CI run of commit 6bea7da. The tail DAC's are
-from ``signoff run signoff/lisvo_core.toml --only drc,lvs,pex`` on the
-layout with the range leg and the replica switch. The figures are listed in
-the following table.
+simulates the extracted netlists in the core's own benches. The figures
+are from the CI run of commit 481abe5 and are listed in the following
+table.
 
 ==========  ==============  =========  ======  ========================  ==============
 Cell        Size (um)       Area       DRC     LVS                       Wiring
@@ -108,22 +106,27 @@ bank were reduced from 22 to 15 fF a side to make room for this wiring.
 ============
 
 Each cell has a row of its own in the core's configuration, judged on the
-extracted netlist at the three corners. The pair's bench drives c1 and c2
-differentially at 60 GHz with each base at k_f of the opposite collector and
-4.41 mA in the tail (band 7 at code 16). The bank's bench switches each bit
-on alone against all bits off at 60 GHz. The DAC's bench holds the tail one
-VBE under vcc in band 7 and steps through the 32 codes, once for each of 30
-mismatch samples at the typical corner. The rows and their worst figures
-in the same run are listed in the following table.
+extracted netlist at the five corners. The pair's bench drives c1 and c2
+differentially at 60 GHz with each base at k_f of the opposite collector,
+and its tail carries the current that a DAC of its own gives at band 7's
+first code, 101000, at that corner. The bank's bench switches each bit on
+alone against all bits off at 60 GHz. The DAC's bench holds the tail one
+VBE under vcc in band 7, runs code 0, each single bit and code 31 in each
+range, builds every code's current from its bits' steps, and does so for
+each of 30 mismatch samples at the typical corner. The rows and their worst
+figures in the same run are listed in the following table. The pair's and
+the bank's rows miss at slow_hot and stand in the list of open items, with
+rows of the project's own that hold them at the other corners.
 
-================  ==============================  ===========  ==========  ========
-Row               Figure                          Limit        Worst       Where
-================  ==============================  ===========  ==========  ========
-pair_conductance  negative conductance            5.0 mS min   5.56 mS     fast
-bank_q            least Q of a bit's step         3.0 min      3.64        slow
-bank_steps        departure from binary steps     10 % max     5.17 %      slow
-dac_dnl           worst DNL over 30 samples       0.5 LSB max  0.256 LSB   tt
-================  ==============================  ===========  ==========  ========
+=================  ==============================  ===========  ==========  ============
+Row                Figure                          Limit        Worst       Where
+=================  ==============================  ===========  ==========  ============
+pair_conductance   negative conductance            5.0 mS min   4.22 mS     slow_hot
+bank_q             least Q of a bit's step         3.0 min      2.93        slow_hot
+bank_steps         departure from binary steps     10 % max     5.83 %      slow_hot
+dac_dnl            worst DNL over 30 samples       0.5 LSB max  0.261 LSB   tt
+dac_range_overlap  least overlap of the ranges     0 LSB min    0.443 LSB   tt
+=================  ==============================  ===========  ==========  ============
 
 The DAC's units were first 1.5 um by 0.2 um, which gave a worst DNL of
 0.533 LSB over the same 30 samples, and then 2.1 um by 0.28 um. When the

@@ -197,11 +197,11 @@ specification's.
      - schematic
      - met
    * - phase_noise
-     - 
-     - not measured
-     - 
-     - 
-     - not measured
+     - at most -100 dBc/Hz
+     - -101.1 dBc/Hz
+     - slow_hot, band 7
+     - extracted, estimate
+     - met
    * - model_frequency
      - at most 1 %
      - 1.091 %
@@ -245,11 +245,11 @@ specification's.
      - extracted
      - stretch, met
    * - phase_noise_stretch
-     - 
-     - not measured
-     - 
-     - 
-     - stretch not measured
+     - at most -106 dBc/Hz
+     - -101.1 dBc/Hz
+     - slow_hot, band 7
+     - extracted, estimate
+     - stretch, missed
 
 The project's own rows guard findings of the design review and the drawn
 core. They are listed in the following table, with the core's rows from its
@@ -433,7 +433,7 @@ A row that misses at some corners is held at the others by a row of the
 project's own on the same figure and limit (``signoff/lisvo.toml``,
 section Rows held where they are met), so those corners still gate.
 
-The phase noise of the same run is -107.9 and -105.8 dBc/Hz at tt, -109.5 and -108.6 dBc/Hz at slow, none and -109.0 dBc/Hz at fast, -104.6 and -101.1 dBc/Hz at slow_hot, -108.6 and -107.7 dBc/Hz at fast_cold, in bands 0 and 7. The FSM draws about 0.23 mW from vddl at the slow corner by the flow's
+The phase noise of the same run is -107.9 and -105.8 dBc/Hz at tt, -109.5 and -108.6 dBc/Hz at slow, -107.5 and -109.0 dBc/Hz at fast, -104.6 and -101.1 dBc/Hz at slow_hot, -108.6 and -107.7 dBc/Hz at fast_cold, in bands 0 and 7. The FSM draws about 0.23 mW from vddl at the slow corner by the flow's
 power report (``make flow``, default switching activity). The power row does
 not hold it, because the co-simulated FSM draws no current.
 
@@ -580,12 +580,12 @@ are met at the other corners, where rows of the project's own hold them.
      - Best figure
      - State
    * - startup at slow_hot
-     - bands 0 and 1 in 2.69 and 2.96 ns, bands 2 to 6 in 3.21 to
-       4.15 ns, band 7 not settled in 5.5 ns
+     - bands 0 and 1 in 2.69 and 2.96 ns, bands 2 to 6 in 3.23 to
+       4.20 ns, band 7 not settled in 5.5 ns
      - third attempt; the start code is held by fast_cold's peak VCE
    * - first_code_gain_band0, 3, 7
-     - 1.45, 1.26 and 1.16 at slow_hot, 1.94 at slow in band 3, 1.72 at
-       slow and 1.95 at tt in band 7
+     - 1.45, 1.26 and 1.16 at slow_hot, 1.94 at slow in band 3, 1.71 at
+       slow and 1.94 at tt in band 7
      - first attempt; as start-up
    * - code_step_band3, 7 at slow_hot
      - 12.9 and 17.0 mV at the upper range's codes 32 to 33, where the tank

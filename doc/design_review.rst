@@ -308,7 +308,8 @@ Rows of the project's own configuration are named as ``bench.figure``.
      - serious
      - Not so on the extracted core. The tail study found the pair's least
        VCE at 0.389 V at the trip's current of 6.43 mA (Tail range, section
-       2), and calibration there ended at code 57 with 0.394 V.
+       2), and calibration there ended at code 58 with 0.398 V in the CI
+       run of commit 481abe5.
      - The vce_least_slow_hot row, the pair's least VCE after calibration at
        slow_hot, at least 0.3 V.
    * - F3

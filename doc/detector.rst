@@ -157,15 +157,13 @@ diode-connected sg13_lv_nmos (w = 2 um, l = 0.5 um) carrying 100 uA.
 4 Figures
 =========
 
-All figures are from the schematic, made by the sign-off run named in the
-README's results. With mismatch, the offset bench gives a sigma of 2.10 mV
-over 30 samples at the typical corner, against the specification's 4 mV. The
-samples range from 396.5 to 406.0 mV about a mean of 401.4 mV. The trip at
-the slow and fast corners without mismatch was not run again after the
-comparator's tail was raised.
+All figures are from the schematic, made by the CI run named in the README's
+results. With mismatch, the offset bench gives a sigma of 2.07 mV over 30
+samples at the typical corner, against the specification's 4 mV. The trip
+at the other corners without mismatch was not run in CI.
 
-The step response is listed in the following table. The step ends 6 mV
-under the sinusoidal trip.
+The step response at the five corners is listed in the following table. The
+step ends about 6 mV under the sinusoidal trip.
 
 .. list-table::
    :header-rows: 1
@@ -178,19 +176,29 @@ under the sinusoidal trip.
      - decide_ns
    * - tt
      - 0.592 to 0.392
-     - 1.21
+     - 0.83
      - 0.609
-     - 0.94
+     - 0.76
    * - slow
      - 0.589 to 0.391
-     - 1.00
+     - 0.95
      - 0.464
-     - 0.74
+     - 0.68
    * - fast
      - 0.594 to 0.394
-     - 0.36
+     - 0.74
      - 0.772
-     - 1.32
+     - 0.90
+   * - slow_hot
+     - 0.585 to 0.391
+     - 1.07
+     - 0.610
+     - 0.73
+   * - fast_cold
+     - 0.597 to 0.394
+     - 0.39
+     - 0.620
+     - 1.80
 
 The decision time at 5 mV of overdrive was measured only with the first
 comparator (0.58 to 0.81 ns) and was not run again.

@@ -420,7 +420,7 @@ the cal bench then found a peak VCE of 1.52 V before the search left the
 start code, against the vce_peak row's 1.5 V (``signoff sim
 signoff/lisvo.toml cal --schematic --corner fast_cold --at band=7``, outside
 CI, folder not kept). The start code is now the upper range's code 8, which
-gave 1.467 V there on the extracted core. The loop gain at slow_hot fell to
+gave 1.464 V there in the CI run of commit 481abe5. The loop gain at slow_hot fell to
 1.16 to 1.45, and the start-up row there stands in the list of open items.
 
 25 Gap between the DAC's ranges

@@ -90,24 +90,23 @@ real. Plan section 9 asks for at least 2 in every band at every corner.
 The start code is the upper range's code 8. At the upper range's code 12
 the cal bench gave a peak VCE of 1.52 V at fast_cold in band 7 (schematic
 run, ``signoff sim signoff/lisvo.toml cal --schematic --corner fast_cold
---at band=7``), and at code 8 it gave 1.467 V on the extracted core. The
-loop gains at code 8 on the extracted core (``signoff sim
-signoff/lisvo.toml loopgain`` at each corner, commit 7084eda) are listed in
-the following table.
+--at band=7``), and at code 8 it gave 1.464 V in the CI run of commit 481abe5. The
+loop gains at code 8 on the extracted core, from the CI run of commit
+481abe5, are listed in the following table.
 
 ==========  ======  ======  ======
 Corner      Band 0  Band 3  Band 7
 ==========  ======  ======  ======
-tt          2.30    2.08    1.95
-slow        2.34    1.94    1.72
-fast        2.31    2.18    2.11
+tt          2.29    2.07    1.94
+slow        2.33    1.94    1.71
+fast        2.30    2.18    2.11
 slow_hot    1.45    1.26    1.16
-fast_cold   3.46    3.24    3.08
+fast_cold   3.45    3.23    3.07
 ==========  ======  ======  ======
 
-At slow_hot the start-up row then holds in bands 0 and 1 (2.69 and
-2.96 ns) and misses in bands 2 to 7 (3.21 to 4.15 ns, and band 7 still
-settling at the end of the 5.5 ns run). fast_cold's peak VCE sets the start
+In the same run the start-up row holds at slow_hot in bands 0 and 1 (2.69
+and 2.96 ns) and misses in bands 2 to 7 (3.23 to 4.20 ns, and band 7's
+swing still moved by 1.2 mV over the last 0.5 ns of the 5.5 ns run). fast_cold's peak VCE sets the start
 code, while slow_hot needs about 1.6 times fast_cold's current at the same
 code for a loop gain of 2, and the DAC gives slow_hot 0.82 times it. The two
 cannot both hold with a reference that does not rise with temperature.
@@ -115,11 +114,11 @@ cannot both hold with a reference that does not rise with temperature.
 4 Calibration at the new corners
 ================================
 
-With the range DAC the cal bench calibrates band 7 at slow_hot to code 57
-with 0.394 V, 351 mVpp at the buffer and a least VCE of 0.39 V, and at
-fast_cold to code 2 with 0.420 V and a peak VCE of 1.467 V (``signoff sim
-signoff/lisvo.toml cal --corner slow_hot,fast_cold --at band=7`` on the
-extracted core, commit 7084eda). The ampstep bench gives the ends of the
+With the range DAC the cal bench calibrates band 7 at slow_hot to code 58
+with 0.398 V, 354 mVpp at the buffer and a least VCE of 0.39 V, and at
+fast_cold to code 2 with 0.420 V and a peak VCE of 1.464 V, in the CI run
+of commit 481abe5. Band 0 ends at code 47 with 0.387 V at slow_hot and at
+code 4 with 0.393 V at fast_cold. The ampstep bench gives the ends of the
 range in bands 0, 3 and 7 listed in the following table, in V, each
 column a code in a band (``signoff sim signoff/lisvo.toml ampstep --at
 band=0,3,7`` on the extracted core, at slow_hot and fast_cold with commit

@@ -115,7 +115,7 @@ best-case passives and HBTs) come from `signoff/lisvo_crossing_rows.toml`.
 | power | at most 30 mW | 19.86 | tt band 7 | extracted | met |
 | startup | at most 3 ns | no start in 5.5 ns | slow_hot band 7 | extracted | missed, listed |
 | offset | at most 4 mV | 2.073 | tt, sigma of 30 samples | schematic | met |
-| phase_noise | | not measured | | | not measured |
+| phase_noise | at most -100 dBc/Hz | -101.1 | slow_hot band 7 | extracted, estimate | met |
 | model_frequency | at most 1 % | 1.091 | fast_cold | model | missed, listed |
 | logic_bench | at most 0 | 0.0000 | tt | Icarus | met |
 | logic_reset | at most 0 | 0.0000 | tt | Icarus | met |
@@ -143,13 +143,13 @@ best-case passives and HBTs) come from `signoff/lisvo_crossing_rows.toml`.
 | model_band_high | at least 63 GHz | 63.28 | slow_hot | model | met |
 | model_band_overlap | at least 20 % | 33.98 | slow_hot | model | met |
 | amplitude_stretch | 0.38 to 0.42 V | 0.420 | fast_cold band 7 | extracted | stretch, met |
-| phase_noise_stretch | | not measured | | | stretch not measured |
+| phase_noise_stretch | at most -106 dBc/Hz | -101.1 | slow_hot band 7 | extracted, estimate | stretch, missed |
 | detector_decision_ss_bcs | at most 2 ns | 1.626 | ss_bcs | schematic | met |
 | detector_settle_ss_bcs | at most 2.5 ns | 0.347 | ss_bcs | schematic | met |
 
 The phase noise is an estimate from .noise densities and an impulse
 sensitivity function taken from transient (Phase noise estimate, section 1).
-The same run gave -107.9 and -105.8 dBc/Hz at tt, -109.5 and -108.6 dBc/Hz at slow, none and -109.0 dBc/Hz at fast, -104.6 and -101.1 dBc/Hz at slow_hot, -108.6 and -107.7 dBc/Hz at fast_cold, in bands 0 and 7.
+The same run gave -107.9 and -105.8 dBc/Hz at tt, -109.5 and -108.6 dBc/Hz at slow, -107.5 and -109.0 dBc/Hz at fast, -104.6 and -101.1 dBc/Hz at slow_hot, -108.6 and -107.7 dBc/Hz at fast_cold, in bands 0 and 7.
 
 Each row that misses at some corners stands in `signoff/pending` beside a
 row of the project's own that holds the same figure and limit at the
@@ -185,7 +185,7 @@ Each of the four planted faults was caught: the detector's hold tail at a
 tenth of its width by detector_settle, the varactor at a ninth of its width
 by model_band_overlap (the model's bands then leave gaps), bank bit 2 drawn
 with bit 1's capacitor by LVS, and the FSM with the comparator's sense
-swapped by the logic bench. In that run lisvo ended SIGNOFF FAIL, lisvo_core ended SIGNOFF OPEN and lisvo_crossing_rows ended SIGNOFF PASS.
+swapped by the logic bench. In that run lisvo ended SIGNOFF OPEN, lisvo_core ended SIGNOFF OPEN and lisvo_crossing_rows ended SIGNOFF PASS.
 
 The band coverage of the same run is plotted below by `tools/plot_bands.py`
 (`python3 tools/plot_bands.py build/signoff/lisvo/spec/bands doc/bands.png`),
@@ -250,35 +250,32 @@ on 8 cores and the other configurations on one core each beside them.
 
 | Configuration | Bench | Kind | Runs | Minutes per run, mean | Minutes per run, longest |
 |---|---|---|---|---|---|
-| lisvo | cal | deck, whole macro with the FSM, about 37 ns | 6 | 11.7 | 12.6 |
-| lisvo | startup | deck, supply ramp at the first code, 5.5 ns | 24 | 1.57 | 1.85 |
-| lisvo | pnoise | command, search, kicks, .noise, sensitivities | 6 | 5.4 | 5.8 |
-| lisvo | bands | deck, 8 bands at vtune 0.2 and 1.2 V | 3 | 6.0 | 6.5 |
-| lisvo | ampstep | deck, amplitude at 10 codes of one band | 6 | 2.6 | 2.7 |
-| lisvo | offset | deck, detector and comparator, mismatch | 30 | 0.81 | 0.89 |
-| lisvo | model | command, block simulations four at a time, fit, model, check | 3 | 1.2 | 1.3 |
-| lisvo | flow | command, OpenROAD flow and OpenSTA at two corners | 1 | 2.1 | 2.1 |
-| lisvo | logic | command, FSM on the model, three parameter sets | 1 | 1.4 | 1.4 |
-| lisvo | detstep | deck, 0.2 V down-step of the amplitude | 3 | 0.42 | 0.44 |
-| lisvo_core | dac | deck, 32 codes, mismatch | 30 | 1.16 | 1.73 |
-| lisvo_core | pair | deck, AC at 60 GHz | 3 | 0.40 | 0.51 |
-| lisvo_core | bank | deck, AC at 60 GHz, 4 states | 3 | 0.13 | 0.33 |
-| lisvo_crossing_rows | detstep | deck, as above, at ss_bcs | 1 | 0.71 | 0.71 |
+| lisvo | cal | deck, whole macro with the FSM, 41 ns | 10 | 8.82 | 11.73 |
+| lisvo | startup | deck, supply ramp at the first code, 5.5 ns | 40 | 1.24 | 2.22 |
+| lisvo | pnoise | command, search, kicks, .noise, sensitivities | 10 | 3.34 | 4.11 |
+| lisvo | ampstep | deck, amplitude at 12 codes of one band | 15 | 2.43 | 3.28 |
+| lisvo | bands | deck, 8 bands at vtune 0.2 and 1.2 V | 5 | 5.61 | 7.02 |
+| lisvo | offset | deck, detector and comparator, mismatch | 30 | 0.42 | 0.52 |
+| lisvo | model | command, block simulations four at a time, fit, model, check | 5 | 0.90 | 1.17 |
+| lisvo | flow | command, OpenROAD flow and OpenSTA at two corners | 1 | 1.49 | 1.49 |
+| lisvo | logic | command, FSM on the model, five parameter sets | 1 | 2.12 | 2.12 |
+| lisvo | loopgain | deck, admittances at the first code | 15 | 0.02 | 0.03 |
+| lisvo | detstep | deck, 0.2 V down-step of the amplitude | 5 | 0.24 | 0.28 |
+| lisvo_core | bank | deck, AC at 60 GHz, 4 states | 5 | 0.05 | 0.11 |
+| lisvo_core | dac | deck, 14 operating points, mismatch | 30 | 0.59 | 1.86 |
+| lisvo_core | pair | deck, AC at 60 GHz, DAC's first-code tail | 5 | 0.36 | 0.77 |
+| lisvo_crossing_rows | detstep | deck, 0.2 V down-step of the amplitude | 1 | 0.52 | 0.52 |
 
-The whole `.ci/run` took 30.0 minutes on 8 cores in that run. The macro's
-benches took 27.4 minutes and its three planted faults 1.9 minutes after
-them. The clean-clone CI run of commit f30c7cd, with the same benches
-except a startup deck of 4.5 ns, took 23.7 minutes, its macro's benches
-20.9 minutes. Every bench took longer in the later run on the same work,
-cal 16 % and offset 80 % longer a run, so most of the difference came from
-the machine's speed and not from the longer startup deck, which adds about
-6 core-minutes. The model bench runs
-its block simulations and transistor runs four at a time, which took the
-faults' model reruns from 3.9 to under 2 minutes, and the cal and startup
-decks solve with KLU, keep the transient's truncation tolerance at its
-default while the FSM is co-simulated, save only their measured vectors and
-step at 0.5 ps. The offset deck has solved with KLU since that run, which
-gave the same trip in a quarter less time at the typical corner.
+The whole `.ci/run` took 35.6 minutes on 8 cores in that run, the macro's
+benches 33.6 minutes and its three planted faults 2 minutes after them.
+Two helper simulations shared the machine during that run. The two new
+corners add two thirds to the macro's runs, and the cal bench now runs
+41 ns for the sixth decision. The DAC bench builds each code's current from
+its bits' steps, 14 operating points a sample in place of 64, which keeps
+the core's 30 mismatch samples beside the macro's runs on one core. A cal
+step of 0.75 ps in place of 0.5 ps took 5.8 against 6.7 minutes at the
+typical corner in band 7 with the same code and 0.8 mV more amplitude, and
+was not taken. CI's time stays in the list of open items.
 
 ## 7 Open items
 

@@ -186,7 +186,7 @@ specification's.
      - met
    * - startup
      - at most 3 ns
-     - no start in 5.5 ns
+     - none, swing still moving at 5.5 ns
      - slow_hot, band 7
      - extracted
      - missed, listed
@@ -210,13 +210,13 @@ specification's.
      - missed, listed
    * - logic_bench
      - at most 0
-     - 0.0000
+     - 0
      - tt
      - Icarus
      - met
    * - logic_reset
      - at most 0
-     - 0.0000
+     - 0
      - tt
      - Icarus
      - met
@@ -234,7 +234,7 @@ specification's.
      - met
    * - logic_routing
      - at most 0
-     - 0.0000
+     - 0
      - tt
      - OpenROAD
      - met

@@ -113,15 +113,15 @@ best-case passives and HBTs) come from `signoff/lisvo_crossing_rows.toml`.
 | vce_peak | at most 1.5 V | 1.464 | fast_cold band 7 | extracted | met |
 | buffer_swing | at least 300 mV | 326.6 | slow_hot band 0 | extracted | met |
 | power | at most 30 mW | 19.86 | tt band 7 | extracted | met |
-| startup | at most 3 ns | no start in 5.5 ns | slow_hot band 7 | extracted | missed, listed |
+| startup | at most 3 ns | none, swing still moving at 5.5 ns | slow_hot band 7 | extracted | missed, listed |
 | offset | at most 4 mV | 2.073 | tt, sigma of 30 samples | schematic | met |
 | phase_noise | at most -100 dBc/Hz | -101.1 | slow_hot band 7 | extracted, estimate | met |
 | model_frequency | at most 1 % | 1.091 | fast_cold | model | missed, listed |
-| logic_bench | at most 0 | 0.0000 | tt | Icarus | met |
-| logic_reset | at most 0 | 0.0000 | tt | Icarus | met |
+| logic_bench | at most 0 | 0 | tt | Icarus | met |
+| logic_reset | at most 0 | 0 | tt | Icarus | met |
 | logic_setup | at least 0 ns | 0.0554 | tt | OpenROAD | met |
 | logic_hold | at least 0 ns | 0.0697 | tt | OpenROAD | met |
-| logic_routing | at most 0 | 0.0000 | tt | OpenROAD | met |
+| logic_routing | at most 0 | 0 | tt | OpenROAD | met |
 | detector_headroom | at least 0.4 V | 0.464 | slow | schematic | met |
 | detector_settle | at most 2.5 ns | 1.067 | slow_hot | schematic | met |
 | detector_decision | at most 2 ns | 1.805 | fast_cold | schematic | met |

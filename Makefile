@@ -17,7 +17,7 @@ COSIM_DIR := build/cosim
 FLOW_DIR  := build/flow
 
 .PHONY: setup main test test-python signoff pending rtl layout extract crossings test-rtl test-cosim synth-check flow
-.PHONY: model-cases model-crossings model-records tail-need
+.PHONY: model-cases model-crossings model-records tail-need band-codes band-codes-check
 
 # ----------------------------------------------------------------------------
 # Set-up, main job and tests
@@ -30,7 +30,7 @@ setup:
 main: setup rtl extract
 	$(SIGNOFF) sim signoff/lisvo.toml cal --corner tt
 
-test: setup rtl extract test-python test-rtl test-cosim pending signoff
+test: setup rtl extract test-python test-rtl test-cosim pending signoff band-codes-check
 
 test-python:
 	$(PYTHON) -m pytest -q tests
@@ -61,6 +61,24 @@ signoff: rtl extract
 pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
+
+# ----------------------------------------------------------------------------
+# Calibrated codes of the bands bench
+# ----------------------------------------------------------------------------
+# The bands bench holds each band at the code that the search ends on.
+# band-codes runs the cal bench at the five corners in bands 0 and 7 and
+# writes benches/band_codes.inc, with the FSM on the model for bands 1 to 6.
+# band-codes-check fails when the sign-off run's cal bench ended on other
+# codes than the table holds.
+
+BAND_CODES_DIR := build/band_codes
+
+band-codes: rtl extract
+	-$(SIGNOFF) sim signoff/lisvo.toml cal -j 5 --corner tt,slow,fast,slow_hot,fast_cold --at band=0,7 --out $(BAND_CODES_DIR)
+	$(PYTHON) tools/band_codes.py $(BAND_CODES_DIR)/spec/cal
+
+band-codes-check:
+	$(PYTHON) tools/band_codes.py --check build/signoff/lisvo/spec/cal
 
 # ----------------------------------------------------------------------------
 # Crossings, outside CI

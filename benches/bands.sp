@@ -1,5 +1,5 @@
 * ----------------------------------------------------------------------------
-* bands.sp   band edges at vtune 0.2 and 1.2 V, first trial code
+* bands.sp   band edges at vtune 0.2 and 1.2 V, calibrated codes
 * ----------------------------------------------------------------------------
 
 .include ../spice/lisvo_analog.spice
@@ -31,13 +31,21 @@ vband2   band2_s  0        {vddl * (floor(band_sel / 4) % 2)}
 rband0   band0_s  band0    100
 rband1   band1_s  band1    100
 rband2   band2_s  band2    100
-vcode5   code5_s  0        {vddl}
+vcode0   code0_s  0        {vddl * (code_sel % 2)}
+vcode1   code1_s  0        {vddl * (floor(code_sel / 2) % 2)}
+vcode2   code2_s  0        {vddl * (floor(code_sel / 4) % 2)}
+vcode3   code3_s  0        {vddl * (floor(code_sel / 8) % 2)}
+vcode4   code4_s  0        {vddl * (floor(code_sel / 16) % 2)}
+vcode5   code5_s  0        {vddl * (floor(code_sel / 32) % 2)}
+rcode0   code0_s  code0    100
+rcode1   code1_s  code1    100
+rcode2   code2_s  code2    100
+rcode3   code3_s  code3    100
+rcode4   code4_s  code4    100
 rcode5   code5_s  code5    100
-rcode0   code0    0        10k
-rcode1   code1    0        10k
-rcode2   code2    0        10k
-rcode3   code3    0        10k
-rcode4   code4    0        10k
+
+* Capacitor corner, read by the control section to find the corner's codes
+vcapkey  capkey   0        {cap_cpara}
 
 * ----------------------------------------------------------------------------
 * Macro and load
@@ -52,6 +60,7 @@ xcmpwire cmp_b    0        cparasitic   c=2f
 
 .param band_sel = 0
 .param tune_sel = 0.2
+.param code_sel = 32
 
 * Start near steady amplitude
 * The imbalance is set on the varactor gates, which couple to the tank through
@@ -63,39 +72,98 @@ xcmpwire cmp_b    0        cparasitic   c=2f
 set num_threads=1
 option noinit
 
-* Trapezoidal integration at reltol 1e-3 gave the settled amplitude within
-* 0.2 % of gear at 1e-4 in 0.6 of the time. Gear damps the tank numerically.
-option method=trap reltol=1e-3
+* ----------------------------------------------------------------------------
+* Calibrated codes
+* ----------------------------------------------------------------------------
+* Each band is held at the code that the search ends on at this corner. The
+* tank's frequency rises as its swing falls, through the pair's and the
+* varactor's large-signal capacitance, and the first trial, code 32, which
+* the macro holds for one clock only, swings 0.6 V at fast_cold and does not
+* sustain oscillation at slow_hot.
 
-* KLU and the measured vectors only, for run time
-option klu
-save v(xdut.c1) v(xdut.c2)
+.include band_codes.inc
+
+* Corner, by supply, temperature and capacitor corner
+let supply  = @vcc[dc]
+let cap     = @vcapkey[dc]
+let celsius = $temp
+let row     = -1
+let entry   = 0
+while entry < band_code_corners
+  if abs(band_code_vdd[entry] - supply) < 0.005
+    if abs(band_code_temp[entry] - celsius) < 0.5
+      if abs(band_code_cap[entry] - cap) < 0.005
+        let row = entry
+      end
+    end
+  end
+  let entry = entry + 1
+end
+
+* ----------------------------------------------------------------------------
+* Band edges
+* ----------------------------------------------------------------------------
+* Twenty periods are counted from the first crossing after 1.1 ns. The swing
+* from 0.8 to 1.1 ns and during the count must agree within 2 mV, which holds
+* the count within 7 MHz of a settled tank (3.5 MHz a mV in band 7). The
+* weakest tank takes about 0.8 ns to grow from the seed to its swing.
 
 let lows   = vector(8) * 0
 let highs  = vector(8) * 0
 let failed = 0
-let band   = 0
-while band < 8
-  alterparam band_sel = $&band
+if row < 0
+  echo "bands: no calibrated codes for $&supply V, $&celsius C, cap_cpara $&cap"
+  let failed = 1
+end
 
-* Crossings are counted from about 0.6 ns, after the tail mirrors settle,
-* over twenty periods.
+let band = 0
+while band < 8
+  if row < 0
+    break
+  end
+  let code = band_code_table[8 * row + band]
+  alterparam band_sel = $&band
+  alterparam code_sel = $&code
+  set index = $&band
+  echo "code_b{$index} = $&code"
+
   let tune = 0.2
   while tune < 1.3
     alterparam tune_sel = $&tune
     reset
-    tran 0.4p 1.2n 0 0.4p
+
+* reset loads the header's options again, gear at reltol 1e-4 without KLU,
+* so the deck's own are set after it. Gear's numerical dispersion read
+* band 7 at fast_cold 0.42 GHz low at a 0.4 ps step. Trapezoidal
+* integration at 0.2 ps reads it 0.03 GHz under a run at 0.05 ps.
+    option method=trap reltol=1e-3
+    option klu
+    tran 0.2p 1.55n 0 0.2p
+
     let t_first = -1
     let t_last  = -1
-    meas tran t_first when v(xdut.c1)=v(xdut.c2) rise=40
-    meas tran t_last  when v(xdut.c1)=v(xdut.c2) rise=60
-    let freq = -1
+    meas tran t_first when v(xdut.c1)=v(xdut.c2) rise=1  td=1.1n
+    meas tran t_last  when v(xdut.c1)=v(xdut.c2) rise=21 td=1.1n
+    let freq  = -1
+    let swing = -1
+    let drift = 1
     if t_first > 0
       if t_last > t_first
         let freq = 20 / (t_last - t_first) / 1e9
+        meas tran before_top    max v(xdut.c1) from=0.8n to=1.1n
+        meas tran before_bottom min v(xdut.c1) from=0.8n to=1.1n
+        meas tran during_top    max v(xdut.c1) from=1.1n to=$&t_last
+        meas tran during_bottom min v(xdut.c1) from=1.1n to=$&t_last
+        let swing = (during_top - during_bottom) / 2
+        let drift = swing - (before_top - before_bottom) / 2
       end
     end
+    if abs(drift) > 2e-3
+      let freq = -1
+    end
     set measured = "$&freq"
+    set settled  = "$&swing"
+    set moved    = "$&drift"
 
 * Results are kept in the constants plot, which outlives each transient.
     destroy all
@@ -104,39 +172,38 @@ while band < 8
     end
     if tune < 0.5
       let lows[band] = $measured
+      set edge = low
     else
       let highs[band] = $measured
+      set edge = high
     end
+    echo "amp_b{$index}_{$edge}_v = $settled"
+    echo "drift_b{$index}_{$edge}_v = $moved"
+    echo "f_b{$index}_{$edge}_ghz = $measured"
     let tune = tune + 1
   end
-
-  set index = $&band
-  let edge = lows[band]
-  echo "f_b{$index}_low_ghz = $&edge"
-  let edge = highs[band]
-  echo "f_b{$index}_high_ghz = $&edge"
   let band = band + 1
 end
 
 * Overlap of adjacent bands
-let overlap_min = 1000
-let band = 0
-while band < 7
-  let top    = min(highs[band], highs[band + 1])
-  let bottom = max(lows[band], lows[band + 1])
-  let width  = min(highs[band] - lows[band], highs[band + 1] - lows[band + 1])
-  let share  = 100 * (top - bottom) / width
-  if share < overlap_min
-    let overlap_min = share
-  end
-  let band = band + 1
-end
-
 if failed > 0
   echo "f_low_ghz = -1"
   echo "f_high_ghz = -1"
   echo "overlap_min_pct = -1"
 else
+  let overlap_min = 1000
+  let band = 0
+  while band < 7
+    let top    = min(highs[band], highs[band + 1])
+    let bottom = max(lows[band], lows[band + 1])
+    let width  = min(highs[band] - lows[band], highs[band + 1] - lows[band + 1])
+    let share  = 100 * (top - bottom) / width
+    if share < overlap_min
+      let overlap_min = share
+    end
+    let band = band + 1
+  end
+
   let f_low  = min(vecmin(lows), vecmin(highs))
   let f_high = max(vecmax(lows), vecmax(highs))
   echo "f_low_ghz = $&f_low"

@@ -7,11 +7,11 @@
 module model_calibration #(
     parameter PARAMETERS = "model_parameters.txt",
     parameter DRAWS      = 200,
-    parameter SEED       = 1
+    parameter SEED       = 1,
+    parameter real SIGMA = 0.004                // V, the offset row's bound
 );
 
     localparam real CLOCK_PERIOD = 4.0;
-    localparam real SIGMA        = 0.004;      // V, the offset row's bound
     localparam real TARGET       = 0.40;
     localparam real VTUNE        = 0.7;
 

@@ -290,11 +290,17 @@ Rows of the project's own configuration are named as ``bench.figure``.
      - Found with E1. The top band reached 62.55 GHz at slow_hot, and the
        lowest band 58.02 GHz at the ss_bcs crossing.
      - serious
-     - Not mended yet. The top band reaches 62.32 GHz at slow_hot, and the
-       case stands in the list of open items with the ss_bcs crossing's
-       attempts.
-     - The band_high row at slow_hot, and the bands bench at ss_bcs with
-       ``make -k -j5 crossings``.
+     - At the calibrated codes, with the bench's integration mended, the
+       top band reaches 63.11 GHz at slow_hot. The ss_bcs case stands in
+       the list of open items with its attempts.
+     - The band_high row at slow_hot.
+   * - E5
+     - At the code that the search ends on, band 7 at fast_cold reaches only
+       57.70 GHz.
+     - moderate
+     - Three tanks tried, none kept (Design failures and their fixes,
+       section 26).
+     - band_low at the calibrated codes, and band-codes-check.
    * - F1
      - The strongest tank calibrated above the amplitude row, 0.505 V at
        code 0 in band 7 at fast_cold.

@@ -437,3 +437,60 @@ own while an overlap costs nothing but span. The leg is now 2.33 times the
 mirror, and the ranges overlap by 1.2 to 2.1 LSB over the corners and by
 0.44 LSB or more over 30 mismatch samples at the typical corner, which the
 dac_range_overlap row holds.
+
+26 Lowest band over 57 GHz at the calibrated code
+=================================================
+
+The bands bench first held code 32, the first trial, which the macro holds
+for one clock only. At fast_cold code 32 swings the tank 0.60 V, while the
+search ends on code 2 in band 7 with 0.40 V. The tank's frequency rises as
+its swing falls, mostly through the pair's diffusion capacitance, which
+falls with the tail current, so band 7 at code 2 sits about 0.6 GHz above
+code 32. The bench now holds each band at the code that the search ends
+on, from a table that ``tools/band_codes.py`` writes from the cal bench in
+bands 0 and 7 and from the FSM on the model in bands 1 to 6.
+
+The same work found the bench's integration wrong. Each ``reset`` loads the
+header's options again, gear at reltol 1e-4 without KLU, so the deck's
+trapezoidal option applied to none of its runs. Gear's numerical dispersion
+at the 0.4 ps step read band 7 at fast_cold 0.42 GHz low, 57.31 against
+57.73 GHz in a run at a 0.05 ps step. The bench now sets its options after
+each ``reset`` and steps at 0.2 ps, which reads 0.03 GHz low. Run with the
+right integration, code 32 does not sustain oscillation at slow_hot, so the
+first-trial bench had counted a decaying tank there. The band edges are now
+counted from 1.1 ns, with the swing settled to 2 mV. The ampstep and
+tailneed decks reset in the same way and were not changed, and the model and
+phase-noise benches run their short transients with gear at 0.25 ps.
+
+``signoff sim signoff/lisvo.toml bands`` at the five corners then gave the
+lowest band at 57.70 GHz at fast_cold against the band_low row's 57.0 GHz,
+and the top band at 63.11 GHz at slow_hot, where the first-trial bench had
+read 62.32 GHz. Three tanks were tried outside CI. Each was drawn and
+extracted, and run with the bands bench at slow_hot and fast_cold at the
+codes of the unchanged tank and with the model bench at fast_cold. The
+following table gives the results.
+
+=======  ===========================================  =========  =========  ========  =========
+Attempt  Tank                                         Lowest     Highest    Least     Model
+                                                      band       band       overlap   error
+=======  ===========================================  =========  =========  ========  =========
+none     the tank as drawn                            57.70 GHz  63.11 GHz  29.6 %    1.09 %
+1        bits 1.15 times larger, switches 1.2 times   56.39 GHz  62.71 GHz  19.0 %    not run
+         wider with gates at vcc, 10.9 fF fixed
+2        varactor and coupling capacitors 1.44 times  56.57 GHz  63.28 GHz  52.8 %    1.24 %
+         larger, 11.4 fF fixed
+3        bits 1.12 times larger with gates at vcc,    56.64 GHz  63.47 GHz  17.7 %    1.12 %
+         12.4 fF fixed
+=======  ===========================================  =========  =========  ========  =========
+
+A larger bank step narrows the overlap of bands 3 and 4 at slow_hot, where
+the varactor's range is least. A wider varactor keeps the overlap, but it
+raises the share of the frequency that follows the amplitude. The model
+takes the amplitude 12 % low at its check points at fast_cold, where the
+tank swings 0.6 V, so its frequency error grew past the model_frequency
+miss's 1.09 % by more than a tenth of the miss. Varactors up to twice as
+wide with coupling capacitors of the same size or 1.2 times larger gave
+1.16 to 1.23 %. The model's first figure of the unchanged tank is that of
+the CI run of commit 481abe5. None of the three tanks was kept, and band_low
+at fast_cold stands in the list of open items. The model's amplitude for
+the partly switched pair comes before another tank.

@@ -86,7 +86,7 @@ band-codes-check:
 # Each block's shortest bench once at the crossings of process, passives and
 # supplies, with make -k -j5 crossings, which goes on past a missed row. The
 # cal bench is the only one that loads the buffer, so it runs in band 0,
-# where the buffer's swing is least. The five targets run eight simulations
+# where the buffer's swing is least. The four targets run eight simulations
 # at most, because more than the cores held cal runs past sign-off's
 # 30-minute limit.
 
@@ -97,7 +97,9 @@ space            := $(empty) $(empty)
 CROSSINGS_CONFIG := signoff/crossings/lisvo_crossings.toml
 CROSSINGS_DIR    := build/crossings
 
-CROSSING_BENCHES := startup bands ampstep detstep cal
+# The bands bench holds calibrated codes of the locked corners only, so it
+# is not run at the crossings.
+CROSSING_BENCHES := startup ampstep detstep cal
 
 crossings: $(addprefix crossings-,$(CROSSING_BENCHES))
 

@@ -39,7 +39,7 @@ FIT_POINTS    = [(0, 0.2, FIT_CODE), (7, 1.2, FIT_CODE)]
 CHECK_POINTS  = [(1, 0.95, 36), (3, 0.45, 34), (4, 0.7, 38), (6, 0.3, 35)]
 
 CURVE_STEP    = 0.05                     # V, model's tuning curves
-CURVE_CODE    = 32                       # the bands bench's code, 100000
+CURVE_CODE    = 32                       # the first trial, 100000
 MODEL_SOURCES = ["rtl/lisvo_model.sv", "benches/model_sweep.sv"]
 ROWS          = "{deck}_rows.txt"         # each block deck's echoed rows
 WORKERS       = 4                        # simulations at once, one thread each

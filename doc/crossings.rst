@@ -300,3 +300,12 @@ This is the third attempt at the code step there. Band 7's largest step,
 0.30 V and the amplitude still rises steeply with the current. The step of
 one code is 2.2 % of the current at the bottom of either range, and a
 smaller one would shorten the range that slow_hot and fast_cold need.
+
+7 Bands at the calibrated codes
+===============================
+
+The bands bench now holds each band at the code that calibration ends on,
+from a table of the five locked corners (Design failures and their fixes,
+section 26). It finds no codes at the crossings and prints no band edges
+there, so the band edges above, all taken at code 32 with the bench's
+earlier integration, were not run again.

@@ -11,7 +11,8 @@ LISVO 60 GHz self-calibrating LC VCO
 
 LISVO is a 60 GHz LC VCO hard macro for the LO path of a short-range
 transceiver on IHP SG13G2. It covers 57 to 63 GHz in eight bands with a
-varactor over each, and it sets its own tail current at start-up. A
+varactor over each at every corner but fast_cold, where the lowest band
+stops at 57.70 GHz, and it sets its own tail current at start-up. A
 successive-approximation search on a 6-bit tail DAC, clocked at 250 MHz,
 stops at the code that brings the tank to 0.40 V peak, so that the tank is
 neither current-limited at the slow corners nor pushed toward breakdown at
@@ -109,7 +110,7 @@ in the Crossings document.
 5 Characteristics
 =================
 
-The characteristics below come from the CI run of commit 481abe5 on a clean
+The characteristics below come from the CI run of commit ebc84f0 on a clean
 clone, which ran ``signoff run`` whole on each configuration of
 ``signoff/`` at the five corners of section 4. The source column says
 whether a figure comes from transistors with the extracted core (the pair,
@@ -132,19 +133,19 @@ specification's.
      - Status
    * - band_low
      - at most 57 GHz
-     - 56.74 GHz
+     - 57.70 GHz
      - fast_cold
      - extracted
-     - met
+     - missed, listed
    * - band_high
      - at least 63 GHz
-     - 62.32 GHz
+     - 63.11 GHz
      - slow_hot
      - extracted
-     - missed, listed
+     - met
    * - band_overlap
      - at least 20 %
-     - 33.97 %
+     - 29.62 %
      - slow_hot
      - extracted
      - met
@@ -495,9 +496,13 @@ from the run folder named under the plot. The tank starts at the first code, 40,
 7 Tuning
 ========
 
-Each band tunes over vtune 0.2 to 1.2 V, and the bands of the CI run of
-section 5 are drawn at code 32, the first trial, below for the five corners by
-``tools/plot_bands.py``.
+Each band tunes over vtune 0.2 to 1.2 V. The bands of the CI run of section
+5 are drawn below for the five corners by ``tools/plot_bands.py``, each band
+at the code that calibration ends on at that corner, the cal bench's in
+bands 0 and 7 and that of the FSM on the model in bands 1 to 6. The tank's
+frequency rises as its swing falls, so a band is taken at its calibrated
+swing. At fast_cold band 7 reaches down to 57.70 GHz only, against the
+band_low row's 57.0 GHz, and the row stands in the open items (section 11).
 The real-number model gives each band's whole tuning curve, and its
 coverage is listed in the Real-number model document, section 4.
 
@@ -591,9 +596,10 @@ are met at the other corners, where rows of the project's own hold them.
      - 12.9 and 17.0 mV at the upper range's codes 32 to 33, where the tank
        swings 0.13 to 0.19 V
      - first attempt
-   * - band_high at slow_hot
-     - 62.32 GHz against 63.0 GHz
-     - the tank's span grows next; attempts as crossing_ss_bcs_band_low
+   * - band_low at fast_cold
+     - 57.70 GHz at the calibrated code against 57.0 GHz
+     - missed after three attempts; the model's amplitude for a partly
+       switched pair comes before another tank
    * - model_frequency at fast_cold
      - 1.09 % against 1 %
      - third attempt at the check points; the model's amplitude for a

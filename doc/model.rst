@@ -136,9 +136,12 @@ slow_hot   51.46 GHz     63.28 GHz      34.0 %
 fast_cold  56.06 GHz     68.67 GHz      45.6 %
 =========  ============  =============  ==============
 
-The model's highest band at slow_hot, 63.28 GHz, lies 0.96 GHz over the
-transistors' 62.32 GHz, because its curves are taken at the varactor's
-small swing while the bands bench reads the settled swing.
+The model's curves are taken at code 32, while the bands bench holds each
+band at its calibrated code and counts a settled swing with trapezoidal
+integration. The model's highest band at slow_hot, 63.28 GHz, lies
+0.17 GHz over the transistors' 63.11 GHz, and its lowest at fast_cold,
+56.06 GHz, 1.64 GHz under their 57.70 GHz (bands bench, CI run of commit
+ebc84f0), so these rows do not stand in for the band rows.
 
 The planted circuit fault ``tests/faults/varactor_width.patch`` draws the
 varactor with a ninth of its width. The model's bands then no longer

@@ -26,8 +26,8 @@ cap  = "bcs"
 """
 
 
-def write_cal(folder, corner, band, text):
-    run = folder / f"{corner}_band_{band}.0"
+def write_cal(folder, corner, band, text, suffix=".0"):
+    run = folder / f"{corner}_band_{band}{suffix}"
     run.mkdir(parents=True, exist_ok=True)
     (run / "run.log").write_text(text)
 
@@ -85,8 +85,20 @@ def test_bad_cal_log(tmp_path, text, message):
         codes.cal_code(tmp_path, "tt", 0)
 
 
+def test_cal_code_from_a_signoff_run_folder(tmp_path):
+    write_cal(tmp_path, "fast_cold", 0, "code = 4\n", suffix="")
+    assert codes.cal_code(tmp_path, "fast_cold", 0) == 4
+
+
 def test_missing_cal_run(tmp_path):
-    with pytest.raises(codes.CodeError, match="no cal run log"):
+    with pytest.raises(codes.CodeError, match="0 cal run logs"):
+        codes.cal_code(tmp_path, "slow", 0)
+
+
+def test_two_cal_runs_of_one_band(tmp_path):
+    write_cal(tmp_path, "slow", 0, "code = 30\n")
+    write_cal(tmp_path, "slow", 0, "code = 31\n", suffix="")
+    with pytest.raises(codes.CodeError, match="2 cal run logs"):
         codes.cal_code(tmp_path, "slow", 0)
 
 

@@ -64,9 +64,12 @@ def read_corners(path):
 
 def cal_code(folder, corner, band):
     """The code that the cal bench printed at one corner and band."""
-    log = Path(folder) / f"{corner}_band_{band}.0" / "run.log"
-    if not log.is_file():
-        raise CodeError(f"no cal run log {log}")
+    # signoff run names the folder CORNER_band_B, signoff sim CORNER_band_B.0
+    logs = [Path(folder) / f"{corner}_band_{band}{suffix}" / "run.log" for suffix in ("", ".0")]
+    found_logs = [log for log in logs if log.is_file()]
+    if len(found_logs) != 1:
+        raise CodeError(f"{len(found_logs)} cal run logs for {corner} band {band} in {folder}")
+    log = found_logs[0]
     found = CODE_LINE.findall(log.read_text(errors="replace"))
     if len(found) != 1:
         raise CodeError(f"{log}: 'code = N' printed {len(found)} times")

@@ -1,9 +1,10 @@
 # LISVO
 
 LISVO is a 60 GHz LC VCO hard macro for the LO path of a 60 GHz short-range
-transceiver on IHP SG13G2. It tunes from 57 to 63 GHz in eight bands, and it
-sets its own tail current at start-up, so that the tank settles at 0.40 V peak
-at every corner without a hand-picked code.
+transceiver on IHP SG13G2. It tunes from 57 to 63 GHz in eight bands at every
+corner but fast_cold, where the lowest band stops at 57.70 GHz, and it sets
+its own tail current at start-up, so that the tank settles at 0.40 V peak at
+every corner without a hand-picked code.
 
 ## 1 Design
 
@@ -81,7 +82,7 @@ The ports of `lisvo_top` are listed in the following table.
 
 ## 3 Results
 
-Every figure below was made by the CI run of commit 481abe5 on a clean
+Every figure below was made by the CI run of commit ebc84f0 on a clean
 clone (`bash .ci/run` with an empty HOME), which ran `signoff run` on each
 configuration of `signoff/` at the five locked corners: typical (tt,
 1.50 V, 27 C), slow (ss, 1.43 V, -40 C, worst-case passives and HBTs), fast
@@ -104,9 +105,9 @@ best-case passives and HBTs) come from `signoff/lisvo_crossing_rows.toml`.
 
 | Row | Limit | Worst value | Where | Source | Status |
 |---|---|---|---|---|---|
-| band_low | at most 57 GHz | 56.74 | fast_cold | extracted | met |
-| band_high | at least 63 GHz | 62.32 | slow_hot | extracted | missed, listed |
-| band_overlap | at least 20 % | 33.97 | slow_hot | extracted | met |
+| band_low | at most 57 GHz | 57.70 | fast_cold | extracted | missed, listed |
+| band_high | at least 63 GHz | 63.11 | slow_hot | extracted | met |
+| band_overlap | at least 20 % | 29.62 | slow_hot | extracted | met |
 | main_typical | 0.36 to 0.44 V | 0.389 | tt band 0 | extracted | met |
 | amplitude | 0.36 to 0.44 V | 0.420 | fast_cold band 7 | extracted | met |
 | cal_time | at most 40 ns | 36.17 | slow_hot band 0 | extracted | met |
@@ -158,7 +159,7 @@ corners where it is met. Those rows are listed in the following table.
 | Row | Limit | Worst value | Where | Source | Status |
 |---|---|---|---|---|---|
 | startup_four_corners | at most 3 ns | 1.942 | slow band 7 | extracted | met |
-| band_high_four_corners | at least 63 GHz | 64.13 | slow | extracted | met |
+| band_low_four_corners | at most 57 GHz | 56.79 | fast | extracted | met |
 | code_step_band3_four_corners | at most 12 mV | 10.55 | tt band 3 | extracted | met |
 | code_step_band7_four_corners | at most 12 mV | 10.69 | fast band 7 | extracted | met |
 | first_code_gain_band0_four_corners | at least 2 | 2.289 | tt band 0 | extracted | met |
@@ -189,7 +190,11 @@ swapped by the logic bench. In that run lisvo ended SIGNOFF OPEN, lisvo_core end
 
 The band coverage of the same run is plotted below by `tools/plot_bands.py`
 (`python3 tools/plot_bands.py build/signoff/lisvo/spec/bands doc/bands.png`),
-each band from vtune 0.2 V to 1.2 V at code 32, the first trial.
+each band from vtune 0.2 V to 1.2 V at the code that calibration ends on at
+that corner. Bands 0 and 7 take the cal bench's code and bands 1 to 6 the
+code of the FSM on the model, both from `benches/band_codes.inc`, which
+`tools/band_codes.py` writes (`make band-codes`). At fast_cold band 7 stops
+at 57.70 GHz, 0.70 GHz over the band_low row.
 
 ![Band coverage at the five corners](doc/bands.png)
 
@@ -229,7 +234,9 @@ make test
 FSM, draws and extracts the core, runs the Python tests (`tests/`), the FSM's
 Icarus bench and its ngspice co-simulation, prints `signoff/pending`, and runs
 `signoff run` whole on each configuration in `signoff/`, the macro's on
-every core and the others on one core each beside it. CI runs the same through `.ci/run`.
+every core and the others on one core each beside it, and then checks the
+bands bench's table of calibrated codes against the cal bench of that run.
+CI runs the same through `.ci/run`.
 While designing, one bench at one corner runs with
 `signoff sim signoff/lisvo.toml BENCH --corner tt`. `make -k -j5 crossings`
 runs each block's shortest bench at the crossings of the corners, outside CI
@@ -240,7 +247,10 @@ corners into `tests/cases/model`, where the logic bench reads them, and
 the corners and crossings (Real-number model document). `make tail-need`
 runs the tank's amplitude against an ideal added tail current at the five
 corners and prints the current that each corner and band needs (Tail range
-document).
+document). `make band-codes` runs the cal bench at the five corners in
+bands 0 and 7 and writes `benches/band_codes.inc`, the codes at which the
+bands bench holds each band, with the FSM on the model's codes in bands 1
+to 6.
 
 ## 6 Benches and run times
 
@@ -250,32 +260,33 @@ on 8 cores and the other configurations on one core each beside them.
 
 | Configuration | Bench | Kind | Runs | Minutes per run, mean | Minutes per run, longest |
 |---|---|---|---|---|---|
-| lisvo | cal | deck, whole macro with the FSM, 41 ns | 10 | 8.82 | 11.73 |
-| lisvo | startup | deck, supply ramp at the first code, 5.5 ns | 40 | 1.24 | 2.22 |
-| lisvo | pnoise | command, search, kicks, .noise, sensitivities | 10 | 3.34 | 4.11 |
-| lisvo | ampstep | deck, amplitude at 12 codes of one band | 15 | 2.43 | 3.28 |
-| lisvo | bands | deck, 8 bands at vtune 0.2 and 1.2 V | 5 | 5.61 | 7.02 |
-| lisvo | offset | deck, detector and comparator, mismatch | 30 | 0.42 | 0.52 |
-| lisvo | model | command, block simulations four at a time, fit, model, check | 5 | 0.90 | 1.17 |
-| lisvo | flow | command, OpenROAD flow and OpenSTA at two corners | 1 | 1.49 | 1.49 |
-| lisvo | logic | command, FSM on the model, five parameter sets | 1 | 2.12 | 2.12 |
+| lisvo | cal | deck, whole macro with the FSM, 41 ns | 10 | 5.52 | 6.94 |
+| lisvo | startup | deck, supply ramp at the first code, 5.5 ns | 40 | 0.70 | 1.19 |
+| lisvo | pnoise | command, search, kicks, .noise, sensitivities | 10 | 2.68 | 3.63 |
+| lisvo | ampstep | deck, amplitude at 12 codes of one band | 15 | 1.85 | 2.51 |
+| lisvo | bands | deck, 8 bands at vtune 0.2 and 1.2 V at their calibrated codes | 5 | 4.82 | 5.64 |
+| lisvo | offset | deck, detector and comparator, mismatch | 30 | 0.29 | 0.39 |
+| lisvo | model | command, block simulations four at a time, fit, model, check | 5 | 0.89 | 1.17 |
+| lisvo | flow | command, OpenROAD flow and OpenSTA at two corners | 1 | 1.33 | 1.33 |
+| lisvo | logic | command, FSM on the model, five parameter sets | 1 | 1.66 | 1.66 |
 | lisvo | loopgain | deck, admittances at the first code | 15 | 0.02 | 0.03 |
-| lisvo | detstep | deck, 0.2 V down-step of the amplitude | 5 | 0.24 | 0.28 |
-| lisvo_core | bank | deck, AC at 60 GHz, 4 states | 5 | 0.05 | 0.11 |
-| lisvo_core | dac | deck, 14 operating points, mismatch | 30 | 0.59 | 1.86 |
-| lisvo_core | pair | deck, AC at 60 GHz, DAC's first-code tail | 5 | 0.36 | 0.77 |
-| lisvo_crossing_rows | detstep | deck, 0.2 V down-step of the amplitude | 1 | 0.52 | 0.52 |
+| lisvo | detstep | deck, 0.2 V down-step of the amplitude | 5 | 0.28 | 0.30 |
+| lisvo_core | bank | deck, AC at 60 GHz, 4 states | 5 | 0.03 | 0.04 |
+| lisvo_core | dac | deck, 14 operating points, mismatch | 30 | 0.35 | 0.78 |
+| lisvo_core | pair | deck, AC at 60 GHz, DAC's first-code tail | 5 | 0.10 | 0.18 |
+| lisvo_crossing_rows | detstep | deck, 0.2 V down-step of the amplitude | 1 | 0.27 | 0.27 |
 
-The whole `.ci/run` took 35.6 minutes on 8 cores in that run, the macro's
-benches 33.6 minutes and its three planted faults 2 minutes after them.
-Two helper simulations shared the machine during that run. The two new
-corners add two thirds to the macro's runs, and the cal bench now runs
-41 ns for the sixth decision. The DAC bench builds each code's current from
-its bits' steps, 14 operating points a sample in place of 64, which keeps
-the core's 30 mismatch samples beside the macro's runs on one core. A cal
-step of 0.75 ps in place of 0.5 ps took 5.8 against 6.7 minutes at the
-typical corner in band 7 with the same code and 0.8 mV more amplitude, and
-was not taken. CI's time stays in the list of open items.
+The whole `.ci/run` took 25.6 minutes on 8 cores in that run, with nothing
+else running on the machine. The macro's benches took 23.6 minutes and its
+three planted faults 1.7 minutes after them. The run of commit 481abe5 took
+35.6 minutes with two other simulations beside it, and the same work has
+taken up to 80 % longer from one run to the next on this shared machine,
+so CI's time stays in the list of open items. The bands bench now runs 16
+transients of 1.55 ns at a 0.2 ps step a corner, where the first-trial bench
+ran 16 of 1.2 ns at 0.4 ps and took 3.0 minutes at fast_cold alone on this
+machine (`signoff sim`, outside CI). A cal step of 0.75 ps in place of 0.5 ps took 5.8
+against 6.7 minutes at the typical corner in band 7 with the same code and
+0.8 mV more amplitude, and was not taken.
 
 ## 7 Open items
 
@@ -287,9 +298,11 @@ and the datasheet lists it (Datasheet, section 11):
   first code, which fast_cold's peak VCE holds back while the DAC gives
   slow_hot less current than fast_cold at the same code,
 - the code step at slow_hot in bands 3 and 7, where the tank barely swings,
-- the top band at slow_hot, 0.7 GHz under 63 GHz, and the bank's Q and the
-  pair's conductance there,
-- the model's frequency at fast_cold, 1.09 % against 1 %.
+- the bank's Q and the pair's conductance at slow_hot,
+- the model's frequency at fast_cold, 1.09 % against 1 %,
+- the lowest band at fast_cold, 57.70 GHz at the calibrated code against
+  57 GHz, missed after three attempts on the tank (Design failures and
+  their fixes, section 26).
 Two crossings also miss: the lowest band at ss_bcs and the code step at
 ff_wcs. CI takes longer than its aim of 30 minutes, and that item stays in
 the list too. Review findings and their coverage are kept in the Design

@@ -104,9 +104,11 @@ end
 * Band edges
 * ----------------------------------------------------------------------------
 * Twenty periods are counted from the first crossing after 1.1 ns. The swing
-* from 0.8 to 1.1 ns and during the count must agree within 2 mV, which holds
-* the count within 7 MHz of a settled tank (3.5 MHz a mV in band 7). The
-* weakest tank takes about 0.8 ns to grow from the seed to its swing.
+* from 0.8 to 1.1 ns and during the count must agree within 2 mV, and band 7
+* moves 3.5 MHz a mV of swing. The weakest tank takes about 0.8 ns to grow
+* from the seed to its swing. Band 7 run to 6 ns at slow_hot read 12 MHz
+* over the count, at its calibrated code and vtune 0.2 V, and to 3 ns at
+* fast_cold 2 MHz over it.
 
 let lows   = vector(8) * 0
 let highs  = vector(8) * 0
@@ -140,8 +142,14 @@ while band < 8
     option klu
     tran 0.2p 1.55n 0 0.2p
 
-    let t_first = -1
-    let t_last  = -1
+* A failed meas keeps its previous value, so each result starts from a
+* value that fails the run.
+    let t_first       = -1
+    let t_last        = -1
+    let before_top    = -1
+    let before_bottom = 0
+    let during_top    = -1
+    let during_bottom = 0
     meas tran t_first when v(xdut.c1)=v(xdut.c2) rise=1  td=1.1n
     meas tran t_last  when v(xdut.c1)=v(xdut.c2) rise=21 td=1.1n
     let freq  = -1
@@ -149,13 +157,17 @@ while band < 8
     let drift = 1
     if t_first > 0
       if t_last > t_first
-        let freq = 20 / (t_last - t_first) / 1e9
         meas tran before_top    max v(xdut.c1) from=0.8n to=1.1n
         meas tran before_bottom min v(xdut.c1) from=0.8n to=1.1n
         meas tran during_top    max v(xdut.c1) from=1.1n to=$&t_last
         meas tran during_bottom min v(xdut.c1) from=1.1n to=$&t_last
-        let swing = (during_top - during_bottom) / 2
-        let drift = swing - (before_top - before_bottom) / 2
+        if before_top > before_bottom
+          if during_top > during_bottom
+            let freq  = 20 / (t_last - t_first) / 1e9
+            let swing = (during_top - during_bottom) / 2
+            let drift = swing - (before_top - before_bottom) / 2
+          end
+        end
       end
     end
     if abs(drift) > 2e-3

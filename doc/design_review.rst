@@ -291,16 +291,17 @@ Rows of the project's own configuration are named as ``bench.figure``.
        lowest band 58.02 GHz at the ss_bcs crossing.
      - serious
      - At the calibrated codes, with the bench's integration mended, the
-       top band reaches 63.11 GHz at slow_hot. The ss_bcs case stands in
-       the list of open items with its attempts.
+       top band reaches 63.11 GHz at slow_hot in the CI run of commit
+       ebc84f0. The ss_bcs case stands in the list of open items with its
+       attempts.
      - The band_high row at slow_hot.
    * - E5
      - At the code that the search ends on, band 7 at fast_cold reaches only
-       57.70 GHz.
+       57.70 GHz (CI run of commit ebc84f0).
      - moderate
      - Three tanks tried, none kept (Design failures and their fixes,
        section 26).
-     - band_low at the calibrated codes, and band-codes-check.
+     - band_low at the calibrated codes.
    * - F1
      - The strongest tank calibrated above the amplitude row, 0.505 V at
        code 0 in band 7 at fast_cold.

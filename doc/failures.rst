@@ -454,19 +454,25 @@ The same work found the bench's integration wrong. Each ``reset`` loads the
 header's options again, gear at reltol 1e-4 without KLU, so the deck's
 trapezoidal option applied to none of its runs. Gear's numerical dispersion
 at the 0.4 ps step read band 7 at fast_cold 0.42 GHz low, 57.31 against
-57.73 GHz in a run at a 0.05 ps step. The bench now sets its options after
+57.73 GHz in a run at a 0.05 ps step. These runs were the bench's deck of
+one ``signoff sim`` run, re-run by hand with a single transient at code 2,
+and were not kept. The bench now sets its options after
 each ``reset`` and steps at 0.2 ps, which reads 0.03 GHz low. Run with the
 right integration, code 32 does not sustain oscillation at slow_hot, so the
 first-trial bench had counted a decaying tank there. The band edges are now
-counted from 1.1 ns, with the swing settled to 2 mV. The ampstep and
+counted from 1.1 ns, with the swing settled to 2 mV. Band 7 at its
+calibrated code run by hand to 6 ns at slow_hot and to 3 ns at fast_cold
+read 12 and 2 MHz over the count. The ampstep and
 tailneed decks reset in the same way and were not changed, and the model and
 phase-noise benches run their short transients with gear at 0.25 ps.
 
-``signoff sim signoff/lisvo.toml bands`` at the five corners then gave the
-lowest band at 57.70 GHz at fast_cold against the band_low row's 57.0 GHz,
+``signoff sim signoff/lisvo.toml bands`` at the five corners on commit
+b50b9f6, and the CI run of commit ebc84f0, then gave the lowest band at
+57.70 GHz at fast_cold against the band_low row's 57.0 GHz,
 and the top band at 63.11 GHz at slow_hot, where the first-trial bench had
-read 62.32 GHz. Three tanks were tried outside CI. Each was drawn and
-extracted, and run with the bands bench at slow_hot and fast_cold at the
+read 62.32 GHz. Three tanks were tried outside CI, in copies of commit
+b50b9f6 whose folders were not kept. Each was drawn and extracted, and run
+with the bands bench at slow_hot and fast_cold at the
 codes of the unchanged tank and with the model bench at fast_cold. The
 following table gives the results.
 

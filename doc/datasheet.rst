@@ -69,8 +69,10 @@ Pin         Direction  Level                          Function
 ==========  =========  =============================  ==============================================
 vcc, gnd    supply     1.43 to 1.57 V                 analog supply
 vddl        supply     1.14 to 1.26 V                 logic, switch drivers, comparator output
-iref        in         100 uA into the macro          tail and detector reference
-vtune       in         0.2 to 1.2 V                   varactor control
+iref        in         100 uA into the macro          tail and detector reference, noiseless in
+                                                      the phase-noise figures (section 8)
+vtune       in         0.2 to 1.2 V, held at          varactor control
+                       0.7 V during calibration
 thn         in         vcc - 0.427 V                  detector follower bias
 thp         in         vcc - 0.1 V                    replica bias, which sets the threshold with thn
 band[2:0]   in         vddl CMOS                      band select, 0 is the highest band
@@ -470,6 +472,13 @@ range. The ranges overlap by 1.2 to 2.1 LSB, so no current between them is
 out of reach. done rises with the final code, and both are held until en
 falls. The third clock after en falls returns the code to 40.
 
+The search is run with vtune held at 0.7 V. A code found with vtune at one
+end of its range does not hold the amplitude row at the other end. The code
+sets the amplitude at the die temperature at which the search ran, so the
+search is run again, en low and then high, after the die temperature has
+moved. A code found at -40 C and held at 105 C leaves the amplitude and the
+buffer swing under their rows.
+
 6.2 Timing
 ----------
 
@@ -503,6 +512,8 @@ bands 0 and 7 and that of the FSM on the model in bands 1 to 6. The tank's
 frequency rises as its swing falls, so a band is taken at its calibrated
 swing. At fast_cold band 7 reaches down to 57.70 GHz only, against the
 band_low row's 57.0 GHz, and the row stands in the open items (section 11).
+Code 32, the search's first trial, swings the tank further and lowers the
+band, but it is held for one clock only.
 The real-number model gives each band's whole tuning curve, and its
 coverage is listed in the Real-number model document, section 4.
 
@@ -537,6 +548,21 @@ Varactor channel                             0.3 %     ISF
 vtune source (fm_vtune)                      0.2 %     frequency modulation
 Pair rest, buffer, other blocks              0.3 %     ISF
 ==========================================  =========  ==========================
+
+The estimate feeds iref from an ideal 100 uA source with 200 kohm beside it,
+so it takes iref as noiseless but for that resistor's 0.32 pA/rtHz. Noise on
+iref at 10 MHz reaches the tail multiplied by the DAC's gain and moves the
+frequency as the DAC's own noise does. In the worst run that gain, read from
+the resistor's share at the tail, is 45.5, while the tail carries 6.34 mA,
+63 times the reference.
+
+The worst estimate stays at -100 dBc/Hz for iref noise of up to 4.3 pA/rtHz
+at 10 MHz. This density is worked out by the formula of the Phase noise
+estimate, section 1, from the worst run's fm_tail term, -345.9 MHz/mA on
+1.061e-19 A²/Hz at the tail. The DAC's own noise at the tail, 326 pA/rtHz,
+is 7.2 pA/rtHz referred to iref. The term was read from the bench folder of
+``signoff sim signoff/lisvo.toml pnoise --corner slow_hot`` at commit
+4656d2a, which printed the CI run's estimate and shares again.
 
 9 Layout
 ========

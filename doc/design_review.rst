@@ -302,6 +302,12 @@ Rows of the project's own configuration are named as ``bench.figure``.
      - Three tanks tried, none kept (Design failures and their fixes,
        section 26).
      - band_low at the calibrated codes.
+   * - E6
+     - A code found with vtune at a rail, or at -40 C and then held at
+       105 C, leaves the amplitude row. iref's noise was unstated.
+     - moderate
+     - Stated in the datasheet's pins and sections 6.1 and 8.
+     - Documents only.
    * - F1
      - The strongest tank calibrated above the amplitude row, 0.505 V at
        code 0 in band 7 at fast_cold.

@@ -70,8 +70,8 @@ The ports of `lisvo_top` are listed in the following table.
 |---|---|---|---|
 | vcc, gnd | supply | 1.43 to 1.57 V | analog supply |
 | vddl | supply | 1.14 to 1.26 V | logic, switch drivers, comparator output |
-| iref | in | 100 uA | tail reference current from the chip bias |
-| vtune | in | 0.2 to 1.2 V | varactor control |
+| iref | in | 100 uA | tail reference current from the chip bias, noiseless in the phase-noise figures, which hold -100 dBc/Hz for up to 4.3 pA/rtHz on it at 10 MHz (datasheet section 8) |
+| vtune | in | 0.2 to 1.2 V, held at 0.7 V during calibration | varactor control |
 | thn, thp | in | vcc - 0.427 V, vcc - 0.1 V | detector bias and replica bias, whose difference sets the threshold |
 | band[2:0] | in | vddl logic | band select, 0 is the highest band |
 | clk | in | vddl logic | 250 MHz clock |
@@ -194,7 +194,9 @@ each band from vtune 0.2 V to 1.2 V at the code that calibration ends on at
 that corner. Bands 0 and 7 take the cal bench's code and bands 1 to 6 the
 code of the FSM on the model, both from `benches/band_codes.inc`, which
 `tools/band_codes.py` writes (`make band-codes`). At fast_cold band 7 stops
-at 57.70 GHz, 0.70 GHz over the band_low row.
+at 57.70 GHz, 0.70 GHz over the band_low row. Code 32, the search's first
+trial, swings the tank further and lowers the band, but it is held for one
+clock only.
 
 ![Band coverage at the five corners](doc/bands.png)
 

@@ -128,9 +128,10 @@ layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout \
 	    $(KLAYOUT) -zz -r layout/draw_core.py
 
-# The macro's benches take the bank and DAC with their parallel fingers
-# merged and their shorted dummies dropped, which runs them about three times
-# faster. The core's own rows keep every unit apart for its mismatch.
+# The macro's benches take the bank and DAC with their like parallel fingers
+# folded under m and their shorted dummies dropped, which runs them about
+# three times faster. The core's own rows keep every unit apart for its
+# mismatch.
 extract: layout
 	$(SIGNOFF) extract signoff/lisvo_core.toml core_pair band_bank tail_dac
 	@for cell in band_bank tail_dac; do \

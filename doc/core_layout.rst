@@ -143,14 +143,21 @@ Every bench of the macro simulates the drawn core from its extraction.
 Magic extracts each finger of the bank's switches and each unit of the DAC
 as a device of its own, and the DAC's 48 dummies too, which made the macro's
 benches about three times slower. ``make extract`` therefore runs
-``signoff extract`` and then ``tools/merge_devices.py``, which merges the
-fingers that share every terminal, length and flag into one device with
-their summed width, areas and perimeters, and drops devices whose four
-terminals are on one net. Every capacitor is kept. The macro's configuration
-takes these merged netlists for the bank and the DAC through their
-``extracted`` keys, where sign-off checks that they match the schematic and
-hold Magic's capacitance. The core's own rows use Magic's netlists, in which
-every unit of the DAC keeps its own mismatch.
+``signoff extract`` and then ``tools/merge_devices.py``, which folds the
+fingers that share every terminal, length, flag, width, area and perimeter
+into one device with the kit's multiplier m set to their count, and drops
+devices whose four terminals are on one net. Every capacitor is kept. The
+kit's sg13_lv model gives one device of summed width, areas and perimeters
+with ng set to the count less capacitance than the fingers that it
+replaces, so each folded device keeps one finger's geometry. The macro's
+configuration takes these merged netlists for the bank and the DAC through
+their ``extracted`` keys, where sign-off checks that they match the
+schematic and hold Magic's capacitance. The merge bench sets both netlists
+side by side in AC at 60 GHz, and three rows of the project's own hold the
+merged bank's differential capacitance in bands 0 and 7 and the merged
+DAC's capacitance at the tail within 0.5 % of Magic's netlists at every
+corner. The core's own rows use Magic's netlists, in which every unit of
+the DAC keeps its own mismatch.
 
 5 Planted fault
 ===============

@@ -500,3 +500,26 @@ wide with coupling capacitors of the same size or 1.2 times larger gave
 the CI run of commit 481abe5. None of the three tanks was kept, and band_low
 at fast_cold stands in the list of open items. The model's amplitude for
 the partly switched pair comes before another tank.
+
+27 Merged bank and DAC lighter than their extraction
+====================================================
+
+The macro's benches took the band bank and the tail DAC from
+``tools/merge_devices.py``, which made each group of parallel fingers one
+device with ng set to the count and w, ad, as, pd and ps summed. The kit's
+sg13_lv model does not give such a device the capacitance of the fingers
+that it replaces. The merge bench, set up for this, put the merged and the
+extracted netlists side by side in AC at 60 GHz at slow_hot. The merged
+bank's differential capacitance was 26.69 fF against 28.51 fF in band 0
+(6.4 % less) and 45.02 against 44.90 fF in band 7, and the merged DAC's
+capacitance at the tail at code 47 in band 0 was 129.8 against 156.2 fF
+(16.9 % less). Band 0's top edge at slow_hot was read about 1 GHz high, so
+band_high had been taken as met.
+
+The merge now folds the fingers that share every terminal, length, flag,
+width, area and perimeter into one device with the kit's multiplier m set to
+their count, each keeping one finger's geometry, with a turned finger's
+drain and source areas swapped to match the first. The same bench then
+gives both netlists the same capacitance to six digits, and three rows of
+the project's own hold them within 0.5 %. The bank now has 7 devices and
+the DAC 39, against 3 and 30 before and 35 and 313 in Magic's netlists.

@@ -31,22 +31,25 @@ def number(device, key):
 # Merging
 # ----------------------------------------------------------------------------
 
-def test_parallel_fingers_become_one_device():
+def test_like_fingers_fold_under_m():
     text, dropped = merger.merge((CASES / "fingers.spice").read_text())
     merged = devices(text)
-    assert set(merged) == {"X1", "X4", "X5"}
-    assert number(merged["X1"], "w") == pytest.approx(4e-6)
-    assert number(merged["X1"], "ng") == 2
+    assert set(merged) == {"X1", "X2", "X4", "X5"}
+    assert number(merged["X1"], "m") == 3
+    assert number(merged["X1"], "w") == pytest.approx(2e-6)
+    assert number(merged["X1"], "ng") == 1
     assert merged["X1"][6]["l"] == "0.13u"
     assert dropped == 1
 
 
-def test_turned_finger_adds_its_source_to_the_drain():
+def test_turned_finger_keeps_its_areas_on_the_first_drain():
     merged = devices(merger.merge((CASES / "fingers.spice").read_text())[0])
-    assert number(merged["X1"], "ad") == pytest.approx(0.5e-12 + 0.1e-12)
-    assert number(merged["X1"], "as") == pytest.approx(0.2e-12 + 0.7e-12)
-    assert number(merged["X1"], "pd") == pytest.approx(3e-6 + 0.5e-6)
-    assert number(merged["X1"], "ps") == pytest.approx(1e-6 + 4e-6)
+    assert merged["X2"][1:4] == ("a", "g", "b")
+    assert number(merged["X2"], "m") == 1
+    assert number(merged["X2"], "ad") == pytest.approx(0.1e-12)
+    assert number(merged["X2"], "as") == pytest.approx(0.7e-12)
+    assert number(merged["X2"], "pd") == pytest.approx(0.5e-6)
+    assert number(merged["X2"], "ps") == pytest.approx(4e-6)
 
 
 def test_other_length_and_continued_line_stay_apart():
@@ -90,4 +93,4 @@ def test_missing_file_fails(tmp_path, capsys):
 def test_command_writes_the_merged_netlist(tmp_path):
     target = tmp_path / "merged" / "cell.spice"
     assert merger.main([str(CASES / "fingers.spice"), str(target)]) == 0
-    assert len(devices(target.read_text())) == 3
+    assert len(devices(target.read_text())) == 4

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# merge_devices.py   parallel MOS fingers of an extracted netlist merged
+# merge_devices.py   like parallel MOS fingers of an extracted netlist folded
 # ----------------------------------------------------------------------------
 
 import re
@@ -9,7 +9,7 @@ from pathlib import Path
 
 
 MOS_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
-SUMMED     = ("w", "ad", "as", "pd", "ps")
+GEOMETRY     = ("w", "ad", "as", "pd", "ps")
 SCALE      = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3,
               "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 NUMBER     = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?$",
@@ -71,23 +71,43 @@ def mos_device(line):
 # Merging
 # ----------------------------------------------------------------------------
 
+def oriented(device, drain):
+    """A finger's parameters with its drain on the given node."""
+    parameters = dict(device[6])
+    if device[1] != drain:
+        # A finger turned round has its drain where the first has its source.
+        for one, other in (("ad", "as"), ("pd", "ps")):
+            parameters[one], parameters[other] = device[6].get(other, "0"), device[6].get(one, "0")
+    return parameters
+
+
 def merge_group(devices):
-    """One device for fingers that share every terminal, length and flag."""
-    name, drain, gate, source, bulk, model, first = devices[0]
-    totals = {key: 0.0 for key in SUMMED}
-    fingers = 0
-    for _, other_drain, _, _, _, _, parameters in devices:
-        flipped = other_drain != drain
-        for key in SUMMED:
-            # A finger turned round has its drain where the first has its source.
-            own = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}.get(key, key) if flipped else key
-            totals[key] += value(parameters.get(own, "0"))
-        fingers += int(value(parameters.get("ng", "1")))
-    kept = {key: text for key, text in first.items() if key not in SUMMED and key != "ng"}
-    words = [name, drain, gate, source, bulk, model]
-    words += [f"{key}={totals[key]:.6g}" for key in SUMMED]
-    words += [f"ng={fingers}"] + [f"{key}={text}" for key, text in kept.items()]
-    return " ".join(words)
+    """One device a set of like fingers that share every terminal, with m their count.
+
+    The kit's sg13_lv model does not give one device of summed widths, areas
+    and perimeters with ng set to the count the capacitance of the fingers
+    that it replaces, so the fingers keep their own geometry under m.
+    """
+    _, drain, gate, source, bulk, model, first = devices[0]
+    sets, order = {}, []
+    for device in devices:
+        parameters = oriented(device, drain)
+        shape = tuple(round(value(parameters.get(key, "0")), 21) for key in GEOMETRY)
+        shape += (int(value(parameters.get("ng", "1"))),)
+        if shape not in sets:
+            sets[shape] = []
+            order.append(shape)
+        sets[shape].append((device[0], parameters))
+    kept = {key: text for key, text in first.items() if key not in GEOMETRY + ("ng",)}
+    lines = []
+    for shape in order:
+        name, parameters = sets[shape][0]
+        words = [name, drain, gate, source, bulk, model]
+        words += [f"{key}={parameters.get(key, '0')}" for key in GEOMETRY]
+        words += [f"ng={shape[-1]}", f"m={len(sets[shape])}"]
+        words += [f"{key}={text}" for key, text in kept.items()]
+        lines.append(" ".join(words))
+    return lines
 
 
 def merge(text):
@@ -101,7 +121,7 @@ def merge(text):
 
     def flush():
         for key in order:
-            output.append(merge_group(groups[key]))
+            output.extend(merge_group(groups[key]))
         groups.clear()
         order.clear()
 
@@ -119,7 +139,7 @@ def merge(text):
         if "m" in parameters:
             raise NetlistError(f"a multiplier is not merged: {line!r}")
         others = tuple(sorted((key, text) for key, text in parameters.items()
-                              if key not in SUMMED and key != "ng"))
+                              if key not in GEOMETRY and key != "ng"))
         key = (model.lower(), tuple(sorted((drain, source))), gate, bulk, others)
         if key not in groups:
             groups[key] = []

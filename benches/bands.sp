@@ -138,7 +138,10 @@ while band < 8
 * so the deck's own are set after it. Gear's numerical dispersion read
 * band 7 at fast_cold 0.42 GHz low at a 0.4 ps step. Trapezoidal
 * integration at 0.2 ps reads it 0.03 GHz under a run at 0.05 ps.
-    option method=trap reltol=1e-3
+* KLU's operating point failed in band 7 at the fast corner with the default
+* gmin of 1e-12 S, where the default solver converges. gmin is set to
+* 1e-11 S, which gave that run the default solver's 56.78 GHz and 0.387 V.
+    option method=trap reltol=1e-3 gmin=1e-11
     option klu
     tran 0.2p 1.55n 0 0.2p
 

@@ -11,9 +11,9 @@ LISVO 60 GHz self-calibrating LC VCO
 
 LISVO is a 60 GHz LC VCO hard macro for the LO path of a short-range
 transceiver on IHP SG13G2. It covers 57 to 63 GHz in eight bands with a
-varactor over each at every corner but fast_cold, where the lowest band
-stops at 57.70 GHz, and it sets its own tail current at start-up. A
-successive-approximation search on a 6-bit tail DAC, clocked at 250 MHz,
+varactor over each at the tt, slow and fast corners. At fast_cold the
+lowest band stops at 57.66 GHz, and at slow_hot the top band at 61.99 GHz.
+It sets its own tail current at start-up. A successive-approximation search on a 6-bit tail DAC, clocked at 250 MHz,
 stops at the code that brings the tank to 0.40 V peak, so that the tank is
 neither current-limited at the slow corners nor pushed toward breakdown at
 the fast ones. The DAC's reference is scaled by band[2:0] with the tank's
@@ -112,7 +112,7 @@ in the Crossings document.
 5 Characteristics
 =================
 
-The characteristics below come from the CI run of commit ebc84f0 on a clean
+The characteristics below come from the CI run of commit 70059ff on a clean
 clone, which ran ``signoff run`` whole on each configuration of
 ``signoff/`` at the five corners of section 4. The source column says
 whether a figure comes from transistors with the extracted core (the pair,
@@ -135,31 +135,31 @@ specification's.
      - Status
    * - band_low
      - at most 57 GHz
-     - 57.70 GHz
+     - 57.66 GHz
      - fast_cold
      - extracted
      - missed, listed
    * - band_high
      - at least 63 GHz
-     - 63.11 GHz
+     - 61.99 GHz
      - slow_hot
      - extracted
-     - met
+     - missed, listed
    * - band_overlap
      - at least 20 %
-     - 29.62 %
+     - 37.69 %
      - slow_hot
      - extracted
      - met
    * - main_typical
      - 0.36 to 0.44 V
-     - 0.389 V
-     - tt, band 0
+     - 0.410 V
+     - tt, band 7
      - extracted
      - met
    * - amplitude
      - 0.36 to 0.44 V
-     - 0.420 V
+     - 0.417 V
      - fast_cold, band 7
      - extracted
      - met
@@ -171,19 +171,19 @@ specification's.
      - met
    * - vce_peak
      - at most 1.5 V
-     - 1.464 V
+     - 1.470 V
      - fast_cold, band 7
      - extracted
      - met
    * - buffer_swing
      - at least 300 mV
-     - 326.6 mV
+     - 330.8 mV
      - slow_hot, band 0
      - extracted
      - met
    * - power
      - at most 30 mW
-     - 19.86 mW
+     - 19.83 mW
      - tt, band 7
      - extracted
      - met
@@ -201,13 +201,13 @@ specification's.
      - met
    * - phase_noise
      - at most -100 dBc/Hz
-     - -101.1 dBc/Hz
+     - -101.6 dBc/Hz
      - slow_hot, band 7
      - extracted, estimate
      - met
    * - model_frequency
      - at most 1 %
-     - 1.091 %
+     - 1.004 %
      - fast_cold
      - model
      - missed, listed
@@ -243,13 +243,13 @@ specification's.
      - met
    * - amplitude_stretch
      - 0.38 to 0.42 V
-     - 0.420 V
+     - 0.417 V
      - fast_cold, band 7
      - extracted
      - stretch, met
    * - phase_noise_stretch
      - at most -106 dBc/Hz
-     - -101.1 dBc/Hz
+     - -101.6 dBc/Hz
      - slow_hot, band 7
      - extracted, estimate
      - stretch, missed
@@ -289,105 +289,123 @@ from the crossing of slow MOS with best-case passives.
      - met
    * - gate_line
      - at most 0.5 ns
-     - 0.434 ns
-     - slow_hot, band 7
+     - 0.478 ns
+     - slow_hot, band 0
      - extracted
      - met
    * - code_step_band0
      - at most 12 mV
-     - 10.35 mV
+     - 10.42 mV
      - slow_hot, band 0
      - extracted
      - met
    * - code_step_band7
      - at most 12 mV
-     - 17.01 mV
+     - 16.84 mV
      - slow_hot, band 7
      - extracted
      - missed, listed
    * - code0_amplitude
      - at most 0.4 V
-     - 0.346 V
+     - 0.342 V
      - fast_cold, band 0
      - extracted
      - met
    * - code0_amplitude_band7
      - at most 0.4 V
-     - 0.392 V
+     - 0.399 V
      - fast_cold, band 7
      - extracted
      - met
    * - code63_amplitude_band0
      - at least 0.4 V
-     - 0.468 V
+     - 0.466 V
      - slow_hot, band 0
      - extracted
      - met
    * - code63_amplitude_band7
      - at least 0.4 V
-     - 0.419 V
+     - 0.426 V
      - slow_hot, band 7
      - extracted
      - met
    * - code_step_band3
      - at most 12 mV
-     - 12.89 mV
+     - 12.87 mV
      - slow_hot, band 3
      - extracted
      - missed, listed
    * - code0_amplitude_band3
      - at most 0.4 V
-     - 0.366 V
+     - 0.367 V
      - fast_cold, band 3
      - extracted
      - met
    * - code63_amplitude_band3
      - at least 0.4 V
-     - 0.443 V
+     - 0.446 V
      - slow_hot, band 3
      - extracted
      - met
    * - vce_least_slow_hot
      - at least 0.3 V
-     - 0.351 V
+     - 0.350 V
      - slow_hot, band 0
      - extracted
      - met
    * - first_code_gain_band0
      - at least 2
-     - 1.447
+     - 1.436
      - slow_hot, band 0
      - extracted
      - missed, listed
    * - first_code_gain_band3
      - at least 2
-     - 1.260
+     - 1.265
      - slow_hot, band 3
      - extracted
      - missed, listed
    * - first_code_gain_band7
      - at least 2
-     - 1.160
+     - 1.166
      - slow_hot, band 7
      - extracted
      - missed, listed
    * - model_band_low
      - at most 57 GHz
-     - 56.06 GHz
+     - 56.02 GHz
      - fast_cold
      - model
      - met
    * - model_band_high
      - at least 63 GHz
-     - 63.28 GHz
+     - 62.17 GHz
+     - slow_hot
+     - model
+     - missed, listed
+   * - model_band_overlap
+     - at least 20 %
+     - 42.41 %
      - slow_hot
      - model
      - met
-   * - model_band_overlap
-     - at least 20 %
-     - 33.98 %
-     - slow_hot
-     - model
+   * - merged_bank_band0
+     - at most 0.5 %
+     - 0 %
+     - every corner
+     - extracted
+     - met
+   * - merged_bank_band7
+     - at most 0.5 %
+     - 0 %
+     - every corner
+     - extracted
+     - met
+   * - merged_dac_tail
+     - at most 0.5 %
+     - 0 %
+     - every corner
+     - extracted
      - met
    * - pair_conductance
      - at least 5 mS
@@ -436,7 +454,7 @@ A row that misses at some corners is held at the others by a row of the
 project's own on the same figure and limit (``signoff/lisvo.toml``,
 section Rows held where they are met), so those corners still gate.
 
-The phase noise of the same run is -107.9 and -105.8 dBc/Hz at tt, -109.5 and -108.6 dBc/Hz at slow, -107.5 and -109.0 dBc/Hz at fast, -104.6 and -101.1 dBc/Hz at slow_hot, -108.6 and -107.7 dBc/Hz at fast_cold, in bands 0 and 7. The FSM draws about 0.23 mW from vddl at the slow corner by the flow's
+The phase noise of the same run is -108.2 and -106.2 dBc/Hz at tt, -109.7 and -108.8 dBc/Hz at slow, -107.7 and -109.1 dBc/Hz at fast, -104.8 and -101.6 dBc/Hz at slow_hot, -108.9 and -108.4 dBc/Hz at fast_cold, in bands 0 and 7. The FSM draws about 0.23 mW from vddl at the slow corner by the flow's
 power report (``make flow``, default switching activity). The power row does
 not hold it, because the co-simulated FSM draws no current.
 
@@ -498,7 +516,7 @@ en falling to code 40                          8 ns        12 ns
 
 The calibration transient below is the cal bench at the typical corner in
 band 7 of the CI run of section 5, drawn by ``tools/plot_calibration.py``
-from the run folder named under the plot. The tank starts at the first code, 40, and the search settles at code 22 and 0.410 V.
+from the run folder named under the plot. The tank starts at the first code, 40, and the search settles at code 21 and 0.410 V.
 
 .. image:: calibration.png
 
@@ -510,8 +528,10 @@ Each band tunes over vtune 0.2 to 1.2 V. The bands of the CI run of section
 at the code that calibration ends on at that corner, the cal bench's in
 bands 0 and 7 and that of the FSM on the model in bands 1 to 6. The tank's
 frequency rises as its swing falls, so a band is taken at its calibrated
-swing. At fast_cold band 7 reaches down to 57.70 GHz only, against the
-band_low row's 57.0 GHz, and the row stands in the open items (section 11).
+swing. At fast_cold band 7 reaches down to 57.66 GHz only, against the
+band_low row's 57.0 GHz, and at slow_hot band 0 reaches up to 61.99 GHz
+only, against the band_high row's 63.0 GHz. Both rows stand in the open
+items (section 11).
 Code 32, the search's first trial, swings the tank further and lowers the
 band, but it is held for one clock only.
 The real-number model gives each band's whole tuning curve, and its
@@ -531,20 +551,20 @@ of section 5 is plotted below by ``tools/plot_phase_noise.py``.
 
 .. image:: phase_noise_shares.png
 
-The shares of the worst run, -101.1 dBc/Hz at slow_hot in band 7, are grouped in
+The shares of the worst run, -101.6 dBc/Hz at slow_hot in band 7, are grouped in
 the following table.
 
 ==========================================  =========  ==========================
 Source                                      Share      Path
 ==========================================  =========  ==========================
-Tail current at 10 MHz (fm_tail)            82.6 %     frequency modulation
-Varactor gate resistors (fm_gate1, 2)        3.6 %     frequency modulation
-Pair base resistances (rb_q1, rb_q2)         6.0 %     ISF
-Tail current near 2 f0 (tail)                2.5 %     ISF
+Tail current at 10 MHz (fm_tail)            81.8 %     frequency modulation
+Varactor gate resistors (fm_gate1, 2)        4.0 %     frequency modulation
+Pair base resistances (rb_q1, rb_q2)         5.8 %     ISF
+Tail current near 2 f0 (tail)                2.9 %     ISF
 Pair collector shot noise (ic_q1, ic_q2)     2.1 %     ISF
-Coils                                        1.5 %     ISF
+Coils                                        1.6 %     ISF
 Band bank                                    0.9 %     ISF
-Varactor channel                             0.3 %     ISF
+Varactor channel                             0.4 %     ISF
 vtune source (fm_vtune)                      0.2 %     frequency modulation
 Pair rest, buffer, other blocks              0.3 %     ISF
 ==========================================  =========  ==========================
@@ -553,16 +573,14 @@ The estimate feeds iref from an ideal 100 uA source with 200 kohm beside it,
 so it takes iref as noiseless but for that resistor's 0.32 pA/rtHz. Noise on
 iref at 10 MHz reaches the tail multiplied by the DAC's gain and moves the
 frequency as the DAC's own noise does. In the worst run that gain, read from
-the resistor's share at the tail, is 45.5, while the tail carries 6.34 mA,
-63 times the reference.
+the resistor's share at the tail, is 44.9, while the tail carries 6.25 mA,
+62 times the reference.
 
-The worst estimate stays at -100 dBc/Hz for iref noise of up to 4.3 pA/rtHz
+The worst estimate stays at -100 dBc/Hz for iref noise of up to 5.2 pA/rtHz
 at 10 MHz. This density is worked out by the formula of the Phase noise
-estimate, section 1, from the worst run's fm_tail term, -345.9 MHz/mA on
-1.061e-19 A²/Hz at the tail. The DAC's own noise at the tail, 326 pA/rtHz,
-is 7.2 pA/rtHz referred to iref. The term was read from the bench folder of
-``signoff sim signoff/lisvo.toml pnoise --corner slow_hot`` at commit
-4656d2a, which printed the CI run's estimate and shares again.
+estimate, section 1, from the worst run's fm_tail term, -332.0 MHz/mA on
+1.033e-19 A²/Hz at the tail, read from that run's bench folder. The DAC's
+own noise at the tail, 321 pA/rtHz, is 7.2 pA/rtHz referred to iref.
 
 9 Layout
 ========
@@ -593,7 +611,7 @@ comparator offsets and three clock phases with each of the five corners'
 parameter sets. The equations, parameters and records are in the
 Real-number model document. The model's amplitude takes the pair as fully
 switched, which the pair is not near the trip at slow_hot, and its
-frequency error reaches 1.09 % at fast_cold, where the check points swing
+frequency error reaches 1.00 % at fast_cold, where the check points swing
 0.55 to 0.65 V.
 
 11 Limits and open items
@@ -611,23 +629,30 @@ are met at the other corners, where rows of the project's own hold them.
      - Best figure
      - State
    * - startup at slow_hot
-     - bands 0 and 1 in 2.69 and 2.96 ns, bands 2 to 6 in 3.23 to
-       4.20 ns, band 7 not settled in 5.5 ns
+     - band 0 in 2.86 ns, bands 1 to 6 in 3.11 to 4.22 ns, band 7 not
+       settled in 5.5 ns
      - third attempt; the start code is held by fast_cold's peak VCE
    * - first_code_gain_band0, 3, 7
-     - 1.45, 1.26 and 1.16 at slow_hot, 1.94 at slow in band 3, 1.71 at
-       slow and 1.94 at tt in band 7
+     - 1.44, 1.26 and 1.17 at slow_hot, 1.94 at slow in band 3, 1.72 at
+       slow and 1.95 at tt in band 7
      - first attempt; as start-up
    * - code_step_band3, 7 at slow_hot
-     - 12.9 and 17.0 mV at the upper range's codes 32 to 33, where the tank
-       swings 0.13 to 0.19 V
+     - 12.9 and 16.8 mV at the upper range's codes 32 to 33, where the tank
+       swings 0.14 to 0.19 V
      - first attempt
    * - band_low at fast_cold
-     - 57.70 GHz at the calibrated code against 57.0 GHz
+     - 57.66 GHz at the calibrated code against 57.0 GHz
      - missed after three attempts; the model's amplitude for a partly
        switched pair comes before another tank
+   * - band_high at slow_hot
+     - 61.99 GHz at the calibrated code against 63.0 GHz
+     - missed after three attempts; both band rows need a tuning span of
+       about 1.24 where the tank has 1.21
+   * - model_band_high at slow_hot
+     - 62.17 GHz against 63.0 GHz
+     - follows band_high
    * - model_frequency at fast_cold
-     - 1.09 % against 1 %
+     - 1.00 % against 1 %
      - third attempt at the check points; the model's amplitude for a
        partly switched pair is next
    * - pair_conductance at slow_hot
@@ -650,8 +675,8 @@ are met at the other corners, where rows of the project's own hold them.
      - third attempt
 
 Calibration itself holds at every corner. At slow_hot the core starts at
-the first code within 3 ns only in bands 0 and 1, with a loop gain of 1.16
-to 1.45, because the start code is set by fast_cold's peak VCE and the DAC
+the first code within 3 ns only in band 0, with a loop gain of 1.17 to
+1.44, because the start code is set by fast_cold's peak VCE and the DAC
 gives slow_hot 0.82 times fast_cold's current at the same code (Tail range,
 section 3). The code steps over 12 mV lie at codes where the tank swings
 less than 0.2 V, far from the trip.

@@ -290,14 +290,14 @@ Rows of the project's own configuration are named as ``bench.figure``.
      - Found with E1. The top band reached 62.55 GHz at slow_hot, and the
        lowest band 58.02 GHz at the ss_bcs crossing.
      - serious
-     - At the calibrated codes, with the bench's integration mended, the
-       top band reaches 63.11 GHz at slow_hot in the CI run of commit
-       ebc84f0. The ss_bcs case stands in the list of open items with its
+     - Not mended. At the calibrated codes on the folded bank and DAC the
+       top band reaches 61.99 GHz at slow_hot in the CI run of commit
+       70059ff. Both cases stand in the list of open items with their
        attempts.
      - The band_high row at slow_hot.
    * - E5
      - At the code that the search ends on, band 7 at fast_cold reaches only
-       57.70 GHz (CI run of commit ebc84f0).
+       57.66 GHz (CI run of commit 70059ff).
      - moderate
      - Three tanks tried, none kept (Design failures and their fixes,
        section 26).
@@ -308,6 +308,12 @@ Rows of the project's own configuration are named as ``bench.figure``.
      - moderate
      - Stated in the datasheet's pins and sections 6.1 and 8.
      - Documents only.
+   * - E7
+     - The merged bank and DAC carried 6 % and 17 % less capacitance than
+       their extraction, so band_high at slow_hot read met.
+     - moderate
+     - Like fingers folded under m.
+     - The merged_bank_band0, merged_bank_band7 and merged_dac_tail rows.
    * - F1
      - The strongest tank calibrated above the amplitude row, 0.505 V at
        code 0 in band 7 at fast_cold.

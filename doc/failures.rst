@@ -501,6 +501,10 @@ the CI run of commit 481abe5. None of the three tanks was kept, and band_low
 at fast_cold stands in the list of open items. The model's amplitude for
 the partly switched pair comes before another tank.
 
+The figures of this section were taken on the bank and DAC merged into one
+device each of summed geometry, which section 27 found lighter than their
+extraction, and at the codes found on that netlist.
+
 27 Merged bank and DAC lighter than their extraction
 ====================================================
 
@@ -523,3 +527,23 @@ drain and source areas swapped to match the first. The same bench then
 gives both netlists the same capacitance to six digits, and three rows of
 the project's own hold them within 0.5 %. The bank now has 7 devices and
 the DAC 39, against 3 and 30 before and 35 and 313 in Magic's netlists.
+
+On the folded netlists ``make model-cases`` and ``make band-codes`` were run
+again, and the codes that calibration ends on moved by up to 2. The bands
+bench then reads the top band at slow_hot at 61.99 GHz, band 0 at code 48,
+against the band_high row's 63.0 GHz, and the lowest band at fast_cold at
+57.66 GHz (``signoff sim signoff/lisvo.toml bands`` at slow_hot and
+fast_cold on commit 469422b). The model's top band at slow_hot fell from
+63.28 to 62.17 GHz. band_high stands in the list of open items again, after
+the three attempts that it had before slow_hot was a corner, and the model's
+band_high row stands beside it.
+
+The CI run of commit 469422b then failed on the bands bench at the fast
+corner, where KLU found no operating point in band 7 at code 11 and vtune
+0.2 V. The default solver converged there, at 1.8 times KLU's time, and so
+did KLU with gmin raised from 1e-12 to 1e-11 S, which gave the same
+56.78 GHz and 0.387 V. The bench now sets that gmin after each reset, and
+the CI run of commit 70059ff gave every band figure of the other corners as
+before to 1 uV of swing. In that run the heavier tail also slowed the
+start-up at slow_hot, where band 1 now starts in 3.11 ns against 2.96 ns
+on the merged DAC.

@@ -89,21 +89,22 @@ last ten periods.
 The model is checked at four points that the fit does not use, at other
 bands and vtunes and at codes 34 to 38 of the DAC's upper range. The
 following table gives the worst frequency error at each corner, from the CI
-run of commit 481abe5, which runs the model bench at the five corners. The
+run of commit 70059ff, which runs the model bench at the five corners. The
 amplitude error is printed by the bench and gates nothing.
 
 =========  ==================  ===================  ==============  ==============
 Corner     Frequency error     Amplitude error      C_0             tau
 =========  ==================  ===================  ==============  ==============
-tt         0.63 %              4.7 %                16.8 fF         0.41 fF/mA
-slow       0.24 %              2.2 %                18.5 fF         0.17 fF/mA
-fast       0.83 %              8.6 %                15.0 fF         0.88 fF/mA
-slow_hot   0.41 %              11.0 %               18.2 fF         1.24 fF/mA
-fast_cold  1.09 %              11.4 %               13.7 fF         0.80 fF/mA
+tt         0.63 %              4.7 %                16.5 fF         0.51 fF/mA
+slow       0.19 %              1.9 %                18.6 fF         0.17 fF/mA
+fast       0.78 %              8.5 %                14.8 fF         0.96 fF/mA
+slow_hot   0.37 %              11.1 %               18.3 fF         1.22 fF/mA
+fast_cold  1.00 %              11.0 %               13.4 fF         0.88 fF/mA
 =========  ==================  ===================  ==============  ==============
 
 The model_frequency row holds the frequency error to 1 % at every corner,
-and it misses at fast_cold, where it stands in the list of open items. The
+and it misses at fast_cold by 0.004 %, where it stands in the list of open
+items. The
 check points there swing 0.55 to 0.65 V, and the model's amplitude, which
 takes the pair as switching its tail fully, is 11 % off, which moves the
 varactor's large-signal capacitance. Check points at codes 40 to 56 gave
@@ -129,19 +130,20 @@ rows' limits. From the same CI run:
 =========  ============  =============  ==============
 Corner     Lowest        Highest        Least overlap
 =========  ============  =============  ==============
-tt         54.20 GHz     66.30 GHz      44.4 %
-slow       52.60 GHz     64.54 GHz      40.4 %
-fast       55.53 GHz     67.49 GHz      44.3 %
-slow_hot   51.46 GHz     63.28 GHz      34.0 %
-fast_cold  56.06 GHz     68.67 GHz      45.6 %
+tt         54.15 GHz     65.14 GHz      51.3 %
+slow       52.61 GHz     63.36 GHz      48.4 %
+fast       55.49 GHz     66.38 GHz      51.3 %
+slow_hot   51.50 GHz     62.17 GHz      42.4 %
+fast_cold  56.02 GHz     67.51 GHz      52.1 %
 =========  ============  =============  ==============
 
 The model's curves are taken at code 32, while the bands bench holds each
 band at its calibrated code and counts a settled swing with trapezoidal
-integration. The model's highest band at slow_hot, 63.28 GHz, lies
-0.17 GHz over the transistors' 63.11 GHz, and its lowest at fast_cold,
-56.06 GHz, 1.64 GHz under their 57.70 GHz (bands bench, CI run of commit
-ebc84f0), so these rows do not stand in for the band rows.
+integration. The model's highest band at slow_hot, 62.17 GHz, lies
+0.18 GHz over the transistors' 61.99 GHz, and both miss the band_high row.
+Its lowest band at fast_cold, 56.02 GHz, lies 1.64 GHz under their
+57.66 GHz (bands bench, same CI run), so these rows do not stand in for the
+band rows.
 
 The planted circuit fault ``tests/faults/varactor_width.patch`` draws the
 varactor with a ninth of its width. The model's bands then no longer

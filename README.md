@@ -1,10 +1,11 @@
 # LISVO
 
 LISVO is a 60 GHz LC VCO hard macro for the LO path of a 60 GHz short-range
-transceiver on IHP SG13G2. It tunes from 57 to 63 GHz in eight bands at every
-corner but fast_cold, where the lowest band stops at 57.70 GHz, and it sets
-its own tail current at start-up, so that the tank settles at 0.40 V peak at
-every corner without a hand-picked code.
+transceiver on IHP SG13G2. It tunes from 57 to 63 GHz in eight bands at the
+tt, slow and fast corners. At fast_cold the lowest band stops at 57.66 GHz,
+and at slow_hot the top band at 61.99 GHz. It sets its own tail current at
+start-up, so that the tank settles at 0.40 V peak at every corner without a
+hand-picked code.
 
 ## 1 Design
 
@@ -70,7 +71,7 @@ The ports of `lisvo_top` are listed in the following table.
 |---|---|---|---|
 | vcc, gnd | supply | 1.43 to 1.57 V | analog supply |
 | vddl | supply | 1.14 to 1.26 V | logic, switch drivers, comparator output |
-| iref | in | 100 uA | tail reference current from the chip bias, noiseless in the phase-noise figures, which hold -100 dBc/Hz for up to 4.3 pA/rtHz on it at 10 MHz (datasheet section 8) |
+| iref | in | 100 uA | tail reference current from the chip bias, noiseless in the phase-noise figures, which hold -100 dBc/Hz for up to 5.2 pA/rtHz on it at 10 MHz (datasheet section 8) |
 | vtune | in | 0.2 to 1.2 V, held at 0.7 V during calibration | varactor control |
 | thn, thp | in | vcc - 0.427 V, vcc - 0.1 V | detector bias and replica bias, whose difference sets the threshold |
 | band[2:0] | in | vddl logic | band select, 0 is the highest band |
@@ -82,7 +83,7 @@ The ports of `lisvo_top` are listed in the following table.
 
 ## 3 Results
 
-Every figure below was made by the CI run of commit ebc84f0 on a clean
+Every figure below was made by the CI run of commit 70059ff on a clean
 clone (`bash .ci/run` with an empty HOME), which ran `signoff run` on each
 configuration of `signoff/` at the five locked corners: typical (tt,
 1.50 V, 27 C), slow (ss, 1.43 V, -40 C, worst-case passives and HBTs), fast
@@ -99,25 +100,25 @@ corner, and logic rows from Icarus and the OpenROAD flow. The table gives
 each row's worst value over the corners and the bands it is run at. Rows
 listed as missed stand in `signoff/pending` with their figures and
 attempts. The rows named `detector_*`, `gate_line`, `code_*`,
-`first_code_gain_*`, `vce_least_slow_hot` and `model_band_*` are the
-project's own, and the two rows at the ss_bcs crossing (ss, 1.43 V, -40 C,
+`first_code_gain_*`, `vce_least_slow_hot`, `model_band_*` and `merged_*` are
+the project's own, and the two rows at the ss_bcs crossing (ss, 1.43 V, -40 C,
 best-case passives and HBTs) come from `signoff/lisvo_crossing_rows.toml`.
 
 | Row | Limit | Worst value | Where | Source | Status |
 |---|---|---|---|---|---|
-| band_low | at most 57 GHz | 57.70 | fast_cold | extracted | missed, listed |
-| band_high | at least 63 GHz | 63.11 | slow_hot | extracted | met |
-| band_overlap | at least 20 % | 29.62 | slow_hot | extracted | met |
-| main_typical | 0.36 to 0.44 V | 0.389 | tt band 0 | extracted | met |
-| amplitude | 0.36 to 0.44 V | 0.420 | fast_cold band 7 | extracted | met |
+| band_low | at most 57 GHz | 57.66 | fast_cold | extracted | missed, listed |
+| band_high | at least 63 GHz | 61.99 | slow_hot | extracted | missed, listed |
+| band_overlap | at least 20 % | 37.69 | slow_hot | extracted | met |
+| main_typical | 0.36 to 0.44 V | 0.410 | tt band 7 | extracted | met |
+| amplitude | 0.36 to 0.44 V | 0.417 | fast_cold band 7 | extracted | met |
 | cal_time | at most 40 ns | 36.17 | slow_hot band 0 | extracted | met |
-| vce_peak | at most 1.5 V | 1.464 | fast_cold band 7 | extracted | met |
-| buffer_swing | at least 300 mV | 326.6 | slow_hot band 0 | extracted | met |
-| power | at most 30 mW | 19.86 | tt band 7 | extracted | met |
+| vce_peak | at most 1.5 V | 1.470 | fast_cold band 7 | extracted | met |
+| buffer_swing | at least 300 mV | 330.8 | slow_hot band 0 | extracted | met |
+| power | at most 30 mW | 19.83 | tt band 7 | extracted | met |
 | startup | at most 3 ns | none, swing still moving at 5.5 ns | slow_hot band 7 | extracted | missed, listed |
 | offset | at most 4 mV | 2.073 | tt, sigma of 30 samples | schematic | met |
-| phase_noise | at most -100 dBc/Hz | -101.1 | slow_hot band 7 | extracted, estimate | met |
-| model_frequency | at most 1 % | 1.091 | fast_cold | model | missed, listed |
+| phase_noise | at most -100 dBc/Hz | -101.6 | slow_hot band 7 | extracted, estimate | met |
+| model_frequency | at most 1 % | 1.004 | fast_cold | model | missed, listed |
 | logic_bench | at most 0 | 0 | tt | Icarus | met |
 | logic_reset | at most 0 | 0 | tt | Icarus | met |
 | logic_setup | at least 0 ns | 0.0554 | tt | OpenROAD | met |
@@ -126,31 +127,34 @@ best-case passives and HBTs) come from `signoff/lisvo_crossing_rows.toml`.
 | detector_headroom | at least 0.4 V | 0.464 | slow | schematic | met |
 | detector_settle | at most 2.5 ns | 1.067 | slow_hot | schematic | met |
 | detector_decision | at most 2 ns | 1.805 | fast_cold | schematic | met |
-| gate_line | at most 0.5 ns | 0.434 | slow_hot band 7 | extracted | met |
-| code_step_band0 | at most 12 mV | 10.35 | slow_hot band 0 | extracted | met |
-| code_step_band7 | at most 12 mV | 17.01 | slow_hot band 7 | extracted | missed, listed |
-| code0_amplitude | at most 0.4 V | 0.346 | fast_cold band 0 | extracted | met |
-| code0_amplitude_band7 | at most 0.4 V | 0.392 | fast_cold band 7 | extracted | met |
-| code63_amplitude_band0 | at least 0.4 V | 0.468 | slow_hot band 0 | extracted | met |
-| code63_amplitude_band7 | at least 0.4 V | 0.419 | slow_hot band 7 | extracted | met |
-| code_step_band3 | at most 12 mV | 12.89 | slow_hot band 3 | extracted | missed, listed |
-| code0_amplitude_band3 | at most 0.4 V | 0.366 | fast_cold band 3 | extracted | met |
-| code63_amplitude_band3 | at least 0.4 V | 0.443 | slow_hot band 3 | extracted | met |
-| vce_least_slow_hot | at least 0.3 V | 0.351 | slow_hot band 0 | extracted | met |
-| first_code_gain_band0 | at least 2 | 1.447 | slow_hot band 0 | extracted | missed, listed |
-| first_code_gain_band3 | at least 2 | 1.260 | slow_hot band 3 | extracted | missed, listed |
-| first_code_gain_band7 | at least 2 | 1.160 | slow_hot band 7 | extracted | missed, listed |
-| model_band_low | at most 57 GHz | 56.06 | fast_cold | model | met |
-| model_band_high | at least 63 GHz | 63.28 | slow_hot | model | met |
-| model_band_overlap | at least 20 % | 33.98 | slow_hot | model | met |
-| amplitude_stretch | 0.38 to 0.42 V | 0.420 | fast_cold band 7 | extracted | stretch, met |
-| phase_noise_stretch | at most -106 dBc/Hz | -101.1 | slow_hot band 7 | extracted, estimate | stretch, missed |
+| gate_line | at most 0.5 ns | 0.478 | slow_hot band 0 | extracted | met |
+| code_step_band0 | at most 12 mV | 10.42 | slow_hot band 0 | extracted | met |
+| code_step_band7 | at most 12 mV | 16.84 | slow_hot band 7 | extracted | missed, listed |
+| code0_amplitude | at most 0.4 V | 0.342 | fast_cold band 0 | extracted | met |
+| code0_amplitude_band7 | at most 0.4 V | 0.399 | fast_cold band 7 | extracted | met |
+| code63_amplitude_band0 | at least 0.4 V | 0.466 | slow_hot band 0 | extracted | met |
+| code63_amplitude_band7 | at least 0.4 V | 0.426 | slow_hot band 7 | extracted | met |
+| code_step_band3 | at most 12 mV | 12.87 | slow_hot band 3 | extracted | missed, listed |
+| code0_amplitude_band3 | at most 0.4 V | 0.367 | fast_cold band 3 | extracted | met |
+| code63_amplitude_band3 | at least 0.4 V | 0.446 | slow_hot band 3 | extracted | met |
+| vce_least_slow_hot | at least 0.3 V | 0.350 | slow_hot band 0 | extracted | met |
+| first_code_gain_band0 | at least 2 | 1.436 | slow_hot band 0 | extracted | missed, listed |
+| first_code_gain_band3 | at least 2 | 1.265 | slow_hot band 3 | extracted | missed, listed |
+| first_code_gain_band7 | at least 2 | 1.166 | slow_hot band 7 | extracted | missed, listed |
+| model_band_low | at most 57 GHz | 56.02 | fast_cold | model | met |
+| model_band_high | at least 63 GHz | 62.17 | slow_hot | model | missed, listed |
+| model_band_overlap | at least 20 % | 42.41 | slow_hot | model | met |
+| merged_bank_band0 | at most 0.5 % | 0 | every corner | extracted | met |
+| merged_bank_band7 | at most 0.5 % | 0 | every corner | extracted | met |
+| merged_dac_tail | at most 0.5 % | 0 | every corner | extracted | met |
+| amplitude_stretch | 0.38 to 0.42 V | 0.417 | fast_cold band 7 | extracted | stretch, met |
+| phase_noise_stretch | at most -106 dBc/Hz | -101.6 | slow_hot band 7 | extracted, estimate | stretch, missed |
 | detector_decision_ss_bcs | at most 2 ns | 1.626 | ss_bcs | schematic | met |
 | detector_settle_ss_bcs | at most 2.5 ns | 0.347 | ss_bcs | schematic | met |
 
 The phase noise is an estimate from .noise densities and an impulse
 sensitivity function taken from transient (Phase noise estimate, section 1).
-The same run gave -107.9 and -105.8 dBc/Hz at tt, -109.5 and -108.6 dBc/Hz at slow, -107.5 and -109.0 dBc/Hz at fast, -104.6 and -101.1 dBc/Hz at slow_hot, -108.6 and -107.7 dBc/Hz at fast_cold, in bands 0 and 7.
+The same run gave -108.2 and -106.2 dBc/Hz at tt, -109.7 and -108.8 dBc/Hz at slow, -107.7 and -109.1 dBc/Hz at fast, -104.8 and -101.6 dBc/Hz at slow_hot, -108.9 and -108.4 dBc/Hz at fast_cold, in bands 0 and 7.
 
 Each row that misses at some corners stands in `signoff/pending` beside a
 row of the project's own that holds the same figure and limit at the
@@ -158,14 +162,16 @@ corners where it is met. Those rows are listed in the following table.
 
 | Row | Limit | Worst value | Where | Source | Status |
 |---|---|---|---|---|---|
-| startup_four_corners | at most 3 ns | 1.942 | slow band 7 | extracted | met |
-| band_low_four_corners | at most 57 GHz | 56.79 | fast | extracted | met |
-| code_step_band3_four_corners | at most 12 mV | 10.55 | tt band 3 | extracted | met |
-| code_step_band7_four_corners | at most 12 mV | 10.69 | fast band 7 | extracted | met |
-| first_code_gain_band0_four_corners | at least 2 | 2.289 | tt band 0 | extracted | met |
-| first_code_gain_band3_three_corners | at least 2 | 2.075 | tt band 3 | extracted | met |
-| first_code_gain_band7_two_corners | at least 2 | 2.106 | fast band 7 | extracted | met |
-| model_frequency_four_corners | at most 1 % | 0.833 | fast | model | met |
+| startup_four_corners | at most 3 ns | 1.967 | slow band 7 | extracted | met |
+| band_low_four_corners | at most 57 GHz | 56.78 | fast | extracted | met |
+| band_high_four_corners | at least 63 GHz | 63.48 | slow | extracted | met |
+| model_band_high_four_corners | at least 63 GHz | 63.35 | slow | model | met |
+| code_step_band3_four_corners | at most 12 mV | 10.32 | tt band 3 | extracted | met |
+| code_step_band7_four_corners | at most 12 mV | 10.90 | fast band 7 | extracted | met |
+| first_code_gain_band0_four_corners | at least 2 | 2.261 | tt band 0 | extracted | met |
+| first_code_gain_band3_three_corners | at least 2 | 2.073 | tt band 3 | extracted | met |
+| first_code_gain_band7_two_corners | at least 2 | 2.113 | fast band 7 | extracted | met |
+| model_frequency_four_corners | at most 1 % | 0.775 | fast | model | met |
 
 The drawn core's own rows come from `signoff/lisvo_core.toml` in the same
 run, on Magic's extraction of each cell. They are listed in the following
@@ -194,7 +200,8 @@ each band from vtune 0.2 V to 1.2 V at the code that calibration ends on at
 that corner. Bands 0 and 7 take the cal bench's code and bands 1 to 6 the
 code of the FSM on the model, both from `benches/band_codes.inc`, which
 `tools/band_codes.py` writes (`make band-codes`). At fast_cold band 7 stops
-at 57.70 GHz, 0.70 GHz over the band_low row. Code 32, the search's first
+at 57.66 GHz, 0.66 GHz over the band_low row, and at slow_hot band 0 stops
+at 61.99 GHz, 1.01 GHz under the band_high row. Code 32, the search's first
 trial, swings the tank further and lowers the band, but it is held for one
 clock only.
 
@@ -262,28 +269,30 @@ on 8 cores and the other configurations on one core each beside them.
 
 | Configuration | Bench | Kind | Runs | Minutes per run, mean | Minutes per run, longest |
 |---|---|---|---|---|---|
-| lisvo | cal | deck, whole macro with the FSM, 41 ns | 10 | 5.52 | 6.94 |
-| lisvo | startup | deck, supply ramp at the first code, 5.5 ns | 40 | 0.70 | 1.19 |
-| lisvo | pnoise | command, search, kicks, .noise, sensitivities | 10 | 2.68 | 3.63 |
-| lisvo | ampstep | deck, amplitude at 12 codes of one band | 15 | 1.85 | 2.51 |
-| lisvo | bands | deck, 8 bands at vtune 0.2 and 1.2 V at their calibrated codes | 5 | 4.82 | 5.64 |
-| lisvo | offset | deck, detector and comparator, mismatch | 30 | 0.29 | 0.39 |
-| lisvo | model | command, block simulations four at a time, fit, model, check | 5 | 0.89 | 1.17 |
-| lisvo | flow | command, OpenROAD flow and OpenSTA at two corners | 1 | 1.33 | 1.33 |
-| lisvo | logic | command, FSM on the model, five parameter sets | 1 | 1.66 | 1.66 |
-| lisvo | loopgain | deck, admittances at the first code | 15 | 0.02 | 0.03 |
-| lisvo | detstep | deck, 0.2 V down-step of the amplitude | 5 | 0.28 | 0.30 |
-| lisvo_core | bank | deck, AC at 60 GHz, 4 states | 5 | 0.03 | 0.04 |
-| lisvo_core | dac | deck, 14 operating points, mismatch | 30 | 0.35 | 0.78 |
-| lisvo_core | pair | deck, AC at 60 GHz, DAC's first-code tail | 5 | 0.10 | 0.18 |
-| lisvo_crossing_rows | detstep | deck, 0.2 V down-step of the amplitude | 1 | 0.27 | 0.27 |
+| lisvo | cal | deck, whole macro with the FSM, 41 ns | 10 | 10.18 | 13.93 |
+| lisvo | startup | deck, supply ramp at the first code, 5.5 ns | 40 | 1.40 | 2.65 |
+| lisvo | pnoise | command, search, kicks, .noise, sensitivities | 10 | 4.82 | 5.78 |
+| lisvo | ampstep | deck, amplitude at 12 codes of one band | 15 | 2.96 | 4.17 |
+| lisvo | bands | deck, 8 bands at vtune 0.2 and 1.2 V at their calibrated codes | 5 | 8.47 | 9.58 |
+| lisvo | offset | deck, detector and comparator, mismatch | 30 | 0.44 | 0.57 |
+| lisvo | model | command, block simulations four at a time, fit, model, check | 5 | 1.44 | 1.94 |
+| lisvo | flow | command, OpenROAD flow and OpenSTA at two corners | 1 | 2.05 | 2.05 |
+| lisvo | logic | command, FSM on the model, five parameter sets | 1 | 3.02 | 3.02 |
+| lisvo | loopgain | deck, admittances at the first code | 15 | 0.03 | 0.04 |
+| lisvo | detstep | deck, 0.2 V down-step of the amplitude | 5 | 0.43 | 0.49 |
+| lisvo | merge | command, AC of the folded and extracted bank and DAC at 60 GHz | 5 | 0.10 | 0.14 |
+| lisvo_core | bank | deck, AC at 60 GHz, 4 states | 5 | 0.04 | 0.08 |
+| lisvo_core | dac | deck, 14 operating points, mismatch | 30 | 0.58 | 0.98 |
+| lisvo_core | pair | deck, AC at 60 GHz, DAC's first-code tail | 5 | 0.21 | 0.36 |
+| lisvo_crossing_rows | detstep | deck, 0.2 V down-step of the amplitude | 1 | 0.47 | 0.47 |
 
-The whole `.ci/run` took 25.6 minutes on 8 cores in that run, with nothing
-else running on the machine. The macro's benches took 23.6 minutes and its
-three planted faults 1.7 minutes after them. The run of commit 481abe5 took
-35.6 minutes with two other simulations beside it, and the same work has
-taken up to 80 % longer from one run to the next on this shared machine,
-so CI's time stays in the list of open items. The bands bench now runs 16
+The whole `.ci/run` took 44.6 minutes on 8 cores in that run, with no
+other simulation on the machine. The macro's benches took 41.7 minutes and
+its three planted faults 2.3 minutes after them. The run of commit ebc84f0
+took 25.6 minutes with nothing beside it, and that of commit 5463d9b,
+whose circuit and benches were those of ebc84f0, 40.5 minutes with two
+bench runs of 14 seconds beside it. The same work thus takes up to 80 % longer from one run to the next
+on this shared machine, and CI's time stays in the list of open items. The bands bench now runs 16
 transients of 1.55 ns at a 0.2 ps step a corner, where the first-trial bench
 ran 16 of 1.2 ns at 0.4 ps and took 3.0 minutes at fast_cold alone on this
 machine (`signoff sim`, outside CI). A cal step of 0.75 ps in place of 0.5 ps took 5.8
@@ -296,15 +305,18 @@ The DAC's two ranges bring calibration inside the range at every corner,
 slow_hot and fast_cold included. What does not hold yet at the operating
 range's corners stands in `signoff/pending` with its figures and attempts,
 and the datasheet lists it (Datasheet, section 11):
-- the start-up at slow_hot in bands 2 to 7 and the loop gain of 2 at the
+- the start-up at slow_hot in bands 1 to 7 and the loop gain of 2 at the
   first code, which fast_cold's peak VCE holds back while the DAC gives
   slow_hot less current than fast_cold at the same code,
 - the code step at slow_hot in bands 3 and 7, where the tank barely swings,
 - the bank's Q and the pair's conductance at slow_hot,
-- the model's frequency at fast_cold, 1.09 % against 1 %,
-- the lowest band at fast_cold, 57.70 GHz at the calibrated code against
+- the model's frequency at fast_cold, 1.00 % against 1 %,
+- the lowest band at fast_cold, 57.66 GHz at the calibrated code against
   57 GHz, missed after three attempts on the tank (Design failures and
-  their fixes, section 26).
+  their fixes, section 26),
+- the top band at slow_hot, 61.99 GHz at the calibrated code against
+  63 GHz, and the model's top band there, 62.17 GHz (Design failures and
+  their fixes, section 27).
 Two crossings also miss: the lowest band at ss_bcs and the code step at
 ff_wcs. CI takes longer than its aim of 30 minutes, and that item stays in
 the list too. Review findings and their coverage are kept in the Design

@@ -21,7 +21,7 @@ import pnoise
 FREQUENCY = 60e9                 # Hz
 BANDS     = [0, 7]               # all switches open, all closed
 DAC_BAND  = 0
-DAC_CODE  = 47                   # band 0's calibrated code at slow_hot
+DAC_CODE  = 47                   # band 0 near the trip at slow_hot
 EXTRACTED = ROOT / "build" / "extracted"
 CELLS     = ["band_bank", "tail_dac"]
 SUFFIX    = "_extracted"
@@ -125,14 +125,15 @@ def deck(header, netlist, extracted):
 
     # Differential capacitance
     # With the sides driven at +0.5 and -0.5 V, the current into c1 over
-    # 1 V is what a coil across c1 and c2 sees.
+    # 1 V is what a coil across c1 and c2 sees. Each figure takes a vector of
+    # its own, so that a failed one cannot print another copy's value.
     for band in BANDS:
         for label, name in ((f"m{band}", "merged"), (f"x{band}", "extracted")):
-            lines += [f"let c = imag(-i(vc1_{label})) / omega * 1e15",
-                      f"echo \"bank_b{band}_{name}_ff = $&c\" >> {RESULTS}"]
+            lines += [f"let c_{label} = imag(-i(vc1_{label})) / omega * 1e15",
+                      f"echo \"bank_b{band}_{name}_ff = $&c_{label}\" >> {RESULTS}"]
     for label, name in (("m", "merged"), ("x", "extracted")):
-        lines += [f"let c = imag(-i(vtail_{label})) / omega * 1e15",
-                  f"echo \"dac_tail_{name}_ff = $&c\" >> {RESULTS}"]
+        lines += [f"let c_tail_{label} = imag(-i(vtail_{label})) / omega * 1e15",
+                  f"echo \"dac_tail_{name}_ff = $&c_tail_{label}\" >> {RESULTS}"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -143,8 +144,8 @@ def deck(header, netlist, extracted):
 
 def departure(values, key):
     merged, extracted = values[f"{key}_merged_ff"], values[f"{key}_extracted_ff"]
-    if extracted <= 0:
-        raise pnoise.BenchError(f"{key}: the extracted netlist gives {extracted} fF")
+    if merged <= 0 or extracted <= 0:
+        raise pnoise.BenchError(f"{key}: {merged} fF merged, {extracted} fF extracted")
     return 100.0 * abs(merged / extracted - 1.0)
 
 

@@ -309,8 +309,9 @@ Rows of the project's own configuration are named as ``bench.figure``.
      - Stated in the datasheet's pins and sections 6.1 and 8.
      - Documents only.
    * - E7
-     - The merged bank and DAC carried 6 % and 17 % less capacitance than
-       their extraction, so band_high at slow_hot read met.
+     - The merged bank and DAC carried less capacitance than their
+       extraction (Design failures and their fixes, section 27), so
+       band_high at slow_hot read met.
      - moderate
      - Like fingers folded under m.
      - The merged_bank_band0, merged_bank_band7 and merged_dac_tail rows.

@@ -513,7 +513,8 @@ The macro's benches took the band bank and the tail DAC from
 device with ng set to the count and w, ad, as, pd and ps summed. The kit's
 sg13_lv model does not give such a device the capacitance of the fingers
 that it replaces. The merge bench, set up for this, put the merged and the
-extracted netlists side by side in AC at 60 GHz at slow_hot. The merged
+extracted netlists side by side in AC at 60 GHz at slow_hot (``signoff sim
+signoff/lisvo.toml merge --corner slow_hot`` on commit 2a97721). The merged
 bank's differential capacitance was 26.69 fF against 28.51 fF in band 0
 (6.4 % less) and 45.02 against 44.90 fF in band 7, and the merged DAC's
 capacitance at the tail at code 47 in band 0 was 129.8 against 156.2 fF
@@ -524,8 +525,9 @@ The merge now folds the fingers that share every terminal, length, flag,
 width, area and perimeter into one device with the kit's multiplier m set to
 their count, each keeping one finger's geometry, with a turned finger's
 drain and source areas swapped to match the first. The same bench then
-gives both netlists the same capacitance to six digits, and three rows of
-the project's own hold them within 0.5 %. The bank now has 7 devices and
+gives both netlists the same capacitance to six digits at every corner in
+the CI run of commit 70059ff, and three rows of the project's own hold them
+within 0.5 %. The bank now has 7 devices and
 the DAC 39, against 3 and 30 before and 35 and 313 in Magic's netlists.
 
 On the folded netlists ``make model-cases`` and ``make band-codes`` were run

@@ -16,7 +16,7 @@ KLAYOUT   ?= klayout
 COSIM_DIR := build/cosim
 FLOW_DIR  := build/flow
 
-.PHONY: setup main test test-python signoff pending rtl layout extract crossings test-rtl test-cosim synth-check flow
+.PHONY: setup main test test-python signoff pending rtl layout layout-rules extract crossings test-rtl test-cosim synth-check flow
 .PHONY: model-cases model-crossings model-records tail-need band-codes band-codes-check
 
 # ----------------------------------------------------------------------------
@@ -30,7 +30,7 @@ setup:
 main: setup rtl extract
 	$(SIGNOFF) sim signoff/lisvo.toml cal --corner tt
 
-test: setup rtl extract test-python test-rtl test-cosim pending signoff band-codes-check
+test: setup rtl extract layout-rules test-python test-rtl test-cosim pending signoff band-codes-check
 
 test-python:
 	$(PYTHON) -m pytest -q tests
@@ -127,6 +127,12 @@ layout:
 	mkdir -p $(LAYOUT_DIR)
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout \
 	    $(KLAYOUT) -zz -r layout/draw_core.py
+
+# The kit's deck checks the space beside a wide line (M1.e, Mn.e and the like)
+# with shielding, which hides the wide line's neighbour, so hold the drawn
+# cells to those rules here without it.
+layout-rules: layout
+	$(PYTHON) tools/wide_space.py $(LAYOUT_DIR)/core_pair.gds $(LAYOUT_DIR)/band_bank.gds $(LAYOUT_DIR)/tail_dac.gds
 
 # The macro's benches take the bank and DAC with their like parallel fingers
 # folded under m and their shorted dummies dropped, which runs them about

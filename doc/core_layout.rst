@@ -41,8 +41,10 @@ axes through the centre unit, which is leg 0's single unit. Each row holds
 at most four of the legs whose drains need a track. R needs none. Its gates
 join the gate line, and its drains form the node dref, which a Metal3 line
 inside each row's own units carries to a Metal4 bus over the right column
-of dummies. The script checks each leg's count and centroid whenever it
-runs.
+of dummies. The other legs' drains run right on Metal3 tracks 0.37 um wide
+at a 0.61 um pitch, which keeps the 0.24 um space that Mn.e sets beside a
+line wider than 0.39 um. The script checks each leg's count and centroid
+whenever it runs.
 
 ::
 
@@ -83,7 +85,12 @@ the channel tracks move down by 0.5 um, and the cell measures 47.29 by
 
 ``signoff run signoff/lisvo_core.toml`` runs the kit's KLayout DRC deck,
 LVS against each cell's schematic and a capacitance-only extraction, and
-simulates the extracted netlists in the core's own benches. The figures
+simulates the extracted netlists in the core's own benches. The kit's deck
+checks the space beside a wide line with shielding, which hides the wide
+line's neighbour, so ``make layout-rules`` runs ``tools/wide_space.py`` on
+the three cells, with ``make test``. It checks M1.e and M1.f, Mn.e and Mn.f
+on Metal2 to Metal5, and TM2.bR without shielding, at the values of the
+kit's rule table, and fails on any place under the space. The figures
 are from the CI run of commit 481abe5 and are listed in the following
 table.
 

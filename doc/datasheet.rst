@@ -591,8 +591,9 @@ symmetric about the tank's axis, the bank is mirrored side for side, and the
 DAC's units form a common-centroid array with dummies, with the range leg,
 its switch and the reference diode's replica switch in its reference part.
 The cells measure 23.60 by 7.68 um (pair), 16.96 by 35.44 um (bank) and
-47.29 by 53.37 um (DAC), and each is DRC clean and matches its schematic in
-LVS (Drawn core document, section 2). The coils, the detector, the
+47.29 by 53.37 um (DAC). Each is clean in the kit's DRC deck and in the
+project's check of the space beside wide lines, and matches its schematic
+in LVS (Drawn core document, section 2). The coils, the detector, the
 comparator, the buffer and the logic are not drawn.
 
 .. image:: core_layout.png

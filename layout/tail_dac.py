@@ -44,7 +44,7 @@ UNIT_W       = 2.1
 UNIT_L       = 0.40
 UNIT_PITCH   = UNIT_L + 0.90        # Activ space 0.22
 GATE_PAD     = max(UNIT_L, 0.30)    # Cont 0.16 enclosed by 0.07
-TRACK_W      = 0.40
+TRACK_W      = 0.37                 # Mn.e 0.24 space beside a line over 0.39
 TRACK_PITCH  = 0.61
 STRIP_W      = 0.16
 STRIP_OFFSET = 0.07
@@ -228,8 +228,9 @@ def array_rows():
     nets = [[leg for leg in LEG_ORDER if leg in row] for row in rows]
 
     # Every row faces its gates up at one pitch, so that the map's centroids are
-    # the silicon's. A row's highest track clears the next row's risers by 0.21 um,
-    # and its gate line clears the next row's gnd rail by 0.22 um (M1.e).
+    # the silicon's. A row's highest track clears the next row's risers by at
+    # least 0.21 um, and its gate line clears the next row's gnd rail by 0.22 um
+    # (M1.e).
     most = max(len(row_nets) for row_nets in nets)
     gap = kit.snap(max((most - 1) * TRACK_PITCH + 0.21 - 0.15, 0.46 + 0.22 + 0.90))
     bottoms = [kit.snap(index * (UNIT_W + gap)) for index in range(len(rows))]

@@ -187,7 +187,9 @@ table.
 | pair_conductance_four_corners | at least 5 mS | 5.918 | slow | met |
 | bank_q_four_corners | at least 3 | 3.640 | slow | met |
 
-The core's DRC found no violation in any cell and LVS matched all three.
+The kit's DRC deck and the project's wide-line space check (`make
+layout-rules`, Drawn core document, section 2) found no violation in any
+cell, and LVS matched all three.
 Each of the four planted faults was caught: the detector's hold tail at a
 tenth of its width by detector_settle, the varactor at a ninth of its width
 by model_band_overlap (the model's bands then leave gaps), bank bit 2 drawn
@@ -240,7 +242,8 @@ make test
 ```
 
 `make test` installs the Python packages of `requirements.txt`, builds the
-FSM, draws and extracts the core, runs the Python tests (`tests/`), the FSM's
+FSM, draws and extracts the core, checks the space beside its wide metal
+lines, runs the Python tests (`tests/`), the FSM's
 Icarus bench and its ngspice co-simulation, prints `signoff/pending`, and runs
 `signoff run` whole on each configuration in `signoff/`, the macro's on
 every core and the others on one core each beside it, and then checks the

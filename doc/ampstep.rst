@@ -64,12 +64,12 @@ Band 0:
 ========= ======== ======== ======== ======== =========
 Codes     tt       slow     fast     slow_hot fast_cold
 ========= ======== ======== ======== ======== =========
-0 to 1    8.4      6.7      9.8      3.9      9.0
-15 to 16  7.1      6.1      7.9      9.2      8.2
-30 to 31  6.3      5.7      4.6      6.3      4.4
-32 to 33  10.1     9.4      8.0      10.4     7.7
-47 to 48  3.8      6.9      3.5      7.4      2.8
-62 to 63  2.4      3.3      2.4      4.0      2.0
+0 to 1    8.4      6.6      9.8      3.4      8.9
+15 to 16  7.1      5.9      7.8      9.2      8.2
+30 to 31  6.1      5.7      4.6      6.3      4.6
+32 to 33  10.1     9.3      8.0      10.4     8.0
+47 to 48  3.9      7.3      3.6      7.4      3.9
+62 to 63  2.7      3.4      3.0      4.1      1.4
 ========= ======== ======== ======== ======== =========
 
 Band 3:
@@ -77,12 +77,12 @@ Band 3:
 ========= ======== ======== ======== ======== =========
 Codes     tt       slow     fast     slow_hot fast_cold
 ========= ======== ======== ======== ======== =========
-0 to 1    8.8      7.0      10.4     0.9      9.7
-15 to 16  7.6      6.1      8.2      7.2      8.1
-30 to 31  6.4      5.8      4.1      7.9      3.8
-32 to 33  10.5     9.5      7.3      12.9     6.6
-47 to 48  4.8      7.2      3.5      8.5      3.0
-62 to 63  2.5      2.8      2.0      4.5      1.7
+0 to 1    8.9      7.1      10.3     1.0      9.6
+15 to 16  7.6      6.2      8.2      7.5      8.2
+30 to 31  6.4      5.8      4.2      7.8      3.6
+32 to 33  10.3     9.7      7.0      12.9     6.6
+47 to 48  4.4      7.3      3.5      8.4      3.1
+62 to 63  3.0      3.3      2.1      4.4      1.6
 ========= ======== ======== ======== ======== =========
 
 Band 7:
@@ -90,12 +90,12 @@ Band 7:
 ========= ======== ======== ======== ======== =========
 Codes     tt       slow     fast     slow_hot fast_cold
 ========= ======== ======== ======== ======== =========
-0 to 1    9.0      7.3      10.7     0.4      10.3
-15 to 16  8.0      6.2      8.0      4.0      6.9
-30 to 31  6.1      5.8      4.4      10.1     3.3
-32 to 33  10.0     9.6      6.8      17.0     5.5
-47 to 48  4.5      7.6      3.4      9.1      2.8
-62 to 63  2.2      3.3      2.1      4.8      1.7
+0 to 1    9.2      7.4      10.9     0.4      10.8
+15 to 16  8.1      6.3      7.8      4.3      6.0
+30 to 31  6.0      6.0      4.7      10.0     3.4
+32 to 33  9.6      9.8      6.4      16.8     5.5
+47 to 48  3.8      6.6      3.2      9.2      2.7
+62 to 63  2.2      3.0      2.2      4.6      1.7
 ========= ======== ======== ======== ======== =========
 
 The amplitudes at the ends of the search and at its first trial are listed
@@ -104,28 +104,28 @@ in the following table, in V.
 ========= ======== ======== ======== ======== =========
 Code      tt       slow     fast     slow_hot fast_cold
 ========= ======== ======== ======== ======== =========
-0, b0     0.229    0.205    0.253    0.020    0.346
-32, b0    0.438    0.389    0.469    0.245    0.567
-63, b0    0.604    0.596    0.596    0.468    0.684
-0, b3     0.220    0.178    0.257    0.004    0.366
-32, b3    0.446    0.366    0.484    0.185    0.585
-63, b3    0.604    0.578    0.604    0.443    0.689
-0, b7     0.224    0.167    0.271    0.002    0.392
-32, b7    0.460    0.354    0.500    0.128    0.604
-63, b7    0.609    0.573    0.615    0.419    0.697
+0, b0     0.225    0.201    0.250    0.020    0.342
+32, b0    0.433    0.383    0.468    0.241    0.564
+63, b0    0.603    0.593    0.596    0.466    0.684
+0, b3     0.221    0.178    0.260    0.005    0.367
+32, b3    0.447    0.366    0.486    0.190    0.585
+63, b3    0.604    0.579    0.606    0.446    0.690
+0, b7     0.229    0.171    0.277    0.002    0.399
+32, b7    0.467    0.362    0.503    0.137    0.606
+63, b7    0.610    0.576    0.616    0.426    0.697
 ========= ======== ======== ======== ======== =========
 
 4 Reading
 =========
 
-One code moves the amplitude by at most 10.7 mV at the typical, slow, fast
+One code moves the amplitude by at most 10.9 mV at the typical, slow, fast
 and fast_cold corners. At slow_hot it moves it by 12.9 mV in band 3 and
-17.0 mV in band 7 at the upper range's codes 32 to 33, where the tank swings
-only 0.13 to 0.19 V and the amplitude rises steeply with the current, far
+16.8 mV in band 7 at the upper range's codes 32 to 33, where the tank swings
+only 0.14 to 0.19 V and the amplitude rises steeply with the current, far
 under the trip. Those two rows stand in the list of open items. The ends of
 the search bracket the target at every corner. The closest ends are band
-7's code 0 at fast_cold, 0.392 V, 8 mV under the trip, and band 7's code 63
-at slow_hot, 0.419 V, 19 mV over it.
+7's code 0 at fast_cold, 0.3985 V, 1.5 mV under the trip, and band 7's code
+63 at slow_hot, 0.426 V, 26 mV over it.
 
 5 Time step
 ===========

@@ -91,7 +91,7 @@ line's neighbour, so ``make layout-rules`` runs ``tools/wide_space.py`` on
 the three cells, with ``make test``. It checks M1.e and M1.f, Mn.e and Mn.f
 on Metal2 to Metal5, and TM2.bR without shielding, at the values of the
 kit's rule table, and fails on any place under the space. The figures
-are from the CI run of commit 481abe5 and are listed in the following
+are from the CI run of commit b0b9490 and are listed in the following
 table.
 
 ==========  ==============  =========  ======  ========================  ==============
@@ -99,7 +99,7 @@ Cell        Size (um)       Area       DRC     LVS                       Wiring
 ==========  ==============  =========  ======  ========================  ==============
 core_pair   23.60 x 7.68    181 um2    clean   2 devices, 6 ports        14.3 fF
 band_bank   16.96 x 35.44   601 um2    clean   17 devices, 9 ports       60.8 fF
-tail_dac    47.29 x 53.37   2524 um2   clean   30 devices, 15 ports      463.4 fF
+tail_dac    47.29 x 53.37   2524 um2   clean   30 devices, 15 ports      449.5 fF
 ==========  ==============  =========  ======  ========================  ==============
 
 Each collector of the pair carries 4.4 fF of wiring, 2.8 fF of it to

@@ -112,7 +112,7 @@ in the Crossings document.
 5 Characteristics
 =================
 
-The characteristics below come from the CI run of commit 70059ff on a clean
+The characteristics below come from the CI run of commit b0b9490 on a clean
 clone, which ran ``signoff run`` whole on each configuration of
 ``signoff/`` at the five corners of section 4. The source column says
 whether a figure comes from transistors with the extracted core (the pair,
@@ -147,7 +147,7 @@ specification's.
      - missed, listed
    * - band_overlap
      - at least 20 %
-     - 37.69 %
+     - 37.70 %
      - slow_hot
      - extracted
      - met
@@ -177,7 +177,7 @@ specification's.
      - met
    * - buffer_swing
      - at least 300 mV
-     - 330.8 mV
+     - 330.7 mV
      - slow_hot, band 0
      - extracted
      - met
@@ -289,7 +289,7 @@ from the crossing of slow MOS with best-case passives.
      - met
    * - gate_line
      - at most 0.5 ns
-     - 0.478 ns
+     - 0.476 ns
      - slow_hot, band 0
      - extracted
      - met
@@ -573,12 +573,12 @@ The estimate feeds iref from an ideal 100 uA source with 200 kohm beside it,
 so it takes iref as noiseless but for that resistor's 0.32 pA/rtHz. Noise on
 iref at 10 MHz reaches the tail multiplied by the DAC's gain and moves the
 frequency as the DAC's own noise does. In the worst run that gain, read from
-the resistor's share at the tail, is 44.9, while the tail carries 6.25 mA,
-62 times the reference.
+the resistor's share at the tail, is 44.9, while the pair's collectors
+carry 6.32 mA at the bench's operating point, 63 times the reference.
 
 The worst estimate stays at -100 dBc/Hz for iref noise of up to 5.2 pA/rtHz
 at 10 MHz. This density is worked out by the formula of the Phase noise
-estimate, section 1, from the worst run's fm_tail term, -332.0 MHz/mA on
+estimate, section 1, from the worst run's fm_tail term, -331.9 MHz/mA on
 1.033e-19 A²/Hz at the tail, read from that run's bench folder. The DAC's
 own noise at the tail, 321 pA/rtHz, is 7.2 pA/rtHz referred to iref.
 
@@ -630,7 +630,7 @@ are met at the other corners, where rows of the project's own hold them.
      - Best figure
      - State
    * - startup at slow_hot
-     - band 0 in 2.86 ns, bands 1 to 6 in 3.11 to 4.22 ns, band 7 not
+     - band 0 in 2.84 ns, bands 1 to 6 in 3.08 to 4.22 ns, band 7 not
        settled in 5.5 ns
      - third attempt; the start code is held by fast_cold's peak VCE
    * - first_code_gain_band0, 3, 7

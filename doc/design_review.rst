@@ -292,12 +292,12 @@ Rows of the project's own configuration are named as ``bench.figure``.
      - serious
      - Not mended. At the calibrated codes on the folded bank and DAC the
        top band reaches 61.99 GHz at slow_hot in the CI run of commit
-       70059ff. Both cases stand in the list of open items with their
+       b0b9490. Both cases stand in the list of open items with their
        attempts.
      - The band_high row at slow_hot.
    * - E5
      - At the code that the search ends on, band 7 at fast_cold reaches only
-       57.66 GHz (CI run of commit 70059ff).
+       57.66 GHz (CI run of commit b0b9490).
      - moderate
      - Three tanks tried, none kept (Design failures and their fixes,
        section 26).

@@ -547,5 +547,5 @@ did KLU with gmin raised from 1e-12 to 1e-11 S, which gave the same
 56.78 GHz and 0.387 V. The bench now sets that gmin after each reset, and
 the CI run of commit 70059ff gave every band figure of the other corners as
 before to 1 uV of swing. In that run the heavier tail also slowed the
-start-up at slow_hot, where band 1 now starts in 3.11 ns against 2.96 ns
+start-up at slow_hot, where band 1 started in 3.11 ns against 2.96 ns
 on the merged DAC.

@@ -89,7 +89,7 @@ last ten periods.
 The model is checked at four points that the fit does not use, at other
 bands and vtunes and at codes 34 to 38 of the DAC's upper range. The
 following table gives the worst frequency error at each corner, from the CI
-run of commit 70059ff, which runs the model bench at the five corners. The
+run of commit b0b9490, which runs the model bench at the five corners. The
 amplitude error is printed by the bench and gates nothing.
 
 =========  ==================  ===================  ==============  ==============

@@ -83,7 +83,7 @@ The ports of `lisvo_top` are listed in the following table.
 
 ## 3 Results
 
-Every figure below was made by the CI run of commit 70059ff on a clean
+Every figure below was made by the CI run of commit b0b9490 on a clean
 clone (`bash .ci/run` with an empty HOME), which ran `signoff run` on each
 configuration of `signoff/` at the five locked corners: typical (tt,
 1.50 V, 27 C), slow (ss, 1.43 V, -40 C, worst-case passives and HBTs), fast
@@ -108,12 +108,12 @@ best-case passives and HBTs) come from `signoff/lisvo_crossing_rows.toml`.
 |---|---|---|---|---|---|
 | band_low | at most 57 GHz | 57.66 | fast_cold | extracted | missed, listed |
 | band_high | at least 63 GHz | 61.99 | slow_hot | extracted | missed, listed |
-| band_overlap | at least 20 % | 37.69 | slow_hot | extracted | met |
+| band_overlap | at least 20 % | 37.70 | slow_hot | extracted | met |
 | main_typical | 0.36 to 0.44 V | 0.410 | tt band 7 | extracted | met |
 | amplitude | 0.36 to 0.44 V | 0.417 | fast_cold band 7 | extracted | met |
 | cal_time | at most 40 ns | 36.17 | slow_hot band 0 | extracted | met |
 | vce_peak | at most 1.5 V | 1.470 | fast_cold band 7 | extracted | met |
-| buffer_swing | at least 300 mV | 330.8 | slow_hot band 0 | extracted | met |
+| buffer_swing | at least 300 mV | 330.7 | slow_hot band 0 | extracted | met |
 | power | at most 30 mW | 19.83 | tt band 7 | extracted | met |
 | startup | at most 3 ns | none, swing still moving at 5.5 ns | slow_hot band 7 | extracted | missed, listed |
 | offset | at most 4 mV | 2.073 | tt, sigma of 30 samples | schematic | met |
@@ -127,7 +127,7 @@ best-case passives and HBTs) come from `signoff/lisvo_crossing_rows.toml`.
 | detector_headroom | at least 0.4 V | 0.464 | slow | schematic | met |
 | detector_settle | at most 2.5 ns | 1.067 | slow_hot | schematic | met |
 | detector_decision | at most 2 ns | 1.805 | fast_cold | schematic | met |
-| gate_line | at most 0.5 ns | 0.478 | slow_hot band 0 | extracted | met |
+| gate_line | at most 0.5 ns | 0.476 | slow_hot band 0 | extracted | met |
 | code_step_band0 | at most 12 mV | 10.42 | slow_hot band 0 | extracted | met |
 | code_step_band7 | at most 12 mV | 16.84 | slow_hot band 7 | extracted | missed, listed |
 | code0_amplitude | at most 0.4 V | 0.342 | fast_cold band 0 | extracted | met |
@@ -162,7 +162,7 @@ corners where it is met. Those rows are listed in the following table.
 
 | Row | Limit | Worst value | Where | Source | Status |
 |---|---|---|---|---|---|
-| startup_four_corners | at most 3 ns | 1.967 | slow band 7 | extracted | met |
+| startup_four_corners | at most 3 ns | 1.992 | slow band 7 | extracted | met |
 | band_low_four_corners | at most 57 GHz | 56.78 | fast | extracted | met |
 | band_high_four_corners | at least 63 GHz | 63.48 | slow | extracted | met |
 | model_band_high_four_corners | at least 63 GHz | 63.35 | slow | model | met |
@@ -272,30 +272,32 @@ on 8 cores and the other configurations on one core each beside them.
 
 | Configuration | Bench | Kind | Runs | Minutes per run, mean | Minutes per run, longest |
 |---|---|---|---|---|---|
-| lisvo | cal | deck, whole macro with the FSM, 41 ns | 10 | 10.18 | 13.93 |
-| lisvo | startup | deck, supply ramp at the first code, 5.5 ns | 40 | 1.40 | 2.65 |
-| lisvo | pnoise | command, search, kicks, .noise, sensitivities | 10 | 4.82 | 5.78 |
-| lisvo | ampstep | deck, amplitude at 12 codes of one band | 15 | 2.96 | 4.17 |
-| lisvo | bands | deck, 8 bands at vtune 0.2 and 1.2 V at their calibrated codes | 5 | 8.47 | 9.58 |
-| lisvo | offset | deck, detector and comparator, mismatch | 30 | 0.44 | 0.57 |
-| lisvo | model | command, block simulations four at a time, fit, model, check | 5 | 1.44 | 1.94 |
-| lisvo | flow | command, OpenROAD flow and OpenSTA at two corners | 1 | 2.05 | 2.05 |
-| lisvo | logic | command, FSM on the model, five parameter sets | 1 | 3.02 | 3.02 |
-| lisvo | loopgain | deck, admittances at the first code | 15 | 0.03 | 0.04 |
-| lisvo | detstep | deck, 0.2 V down-step of the amplitude | 5 | 0.43 | 0.49 |
-| lisvo | merge | command, AC of the folded and extracted bank and DAC at 60 GHz | 5 | 0.10 | 0.14 |
-| lisvo_core | bank | deck, AC at 60 GHz, 4 states | 5 | 0.04 | 0.08 |
-| lisvo_core | dac | deck, 14 operating points, mismatch | 30 | 0.58 | 0.98 |
-| lisvo_core | pair | deck, AC at 60 GHz, DAC's first-code tail | 5 | 0.21 | 0.36 |
-| lisvo_crossing_rows | detstep | deck, 0.2 V down-step of the amplitude | 1 | 0.47 | 0.47 |
+| lisvo | cal | deck, whole macro with the FSM, 41 ns | 10 | 6.14 | 8.05 |
+| lisvo | startup | deck, supply ramp at the first code, 5.5 ns | 40 | 0.76 | 1.15 |
+| lisvo | pnoise | command, search, kicks, .noise, sensitivities | 10 | 2.99 | 3.74 |
+| lisvo | ampstep | deck, amplitude at 12 codes of one band | 15 | 1.97 | 2.63 |
+| lisvo | bands | deck, 8 bands at vtune 0.2 and 1.2 V at their calibrated codes | 5 | 5.24 | 6.00 |
+| lisvo | offset | deck, detector and comparator, mismatch | 30 | 0.26 | 0.33 |
+| lisvo | model | command, block simulations four at a time, fit, model, check | 5 | 0.76 | 1.17 |
+| lisvo | flow | command, OpenROAD flow and OpenSTA at two corners | 1 | 1.35 | 1.35 |
+| lisvo | logic | command, FSM on the model, five parameter sets | 1 | 1.69 | 1.69 |
+| lisvo | loopgain | deck, admittances at the first code | 15 | 0.02 | 0.03 |
+| lisvo | detstep | deck, 0.2 V down-step of the amplitude | 5 | 0.25 | 0.30 |
+| lisvo | merge | command, AC of the folded and extracted bank and DAC at 60 GHz | 5 | 0.07 | 0.09 |
+| lisvo_core | bank | deck, AC at 60 GHz, 4 states | 5 | 0.11 | 0.41 |
+| lisvo_core | dac | deck, 14 operating points, mismatch | 30 | 0.32 | 0.53 |
+| lisvo_core | pair | deck, AC at 60 GHz, DAC's first-code tail | 5 | 0.18 | 0.39 |
+| lisvo_crossing_rows | detstep | deck, 0.2 V down-step of the amplitude | 1 | 0.48 | 0.48 |
 
-The whole `.ci/run` took 44.6 minutes on 8 cores in that run, with no
-other simulation on the machine. The macro's benches took 41.7 minutes and
-its three planted faults 2.3 minutes after them. The run of commit ebc84f0
-took 25.6 minutes with nothing beside it, and that of commit 5463d9b,
-whose circuit and benches were those of ebc84f0, 40.5 minutes with two
-bench runs of 14 seconds beside it. The same work thus takes up to 80 % longer from one run to the next
-on this shared machine, and CI's time stays in the list of open items. The bands bench now runs 16
+The whole `.ci/run` took 28.0 minutes on 8 cores in that run, with no
+other simulation on the machine. The macro's benches took 25.8 minutes and
+its three planted faults 1.6 minutes after them. The run of commit ebc84f0
+took 25.6 minutes with nothing beside it, that of commit 5463d9b, whose
+circuit and benches were those of ebc84f0, 40.5 minutes with two bench
+runs of 14 seconds beside it, and that of commit 70059ff, with the same
+benches, 44.6 minutes. The same work thus takes up to 80 % longer from
+one run to the next on this shared machine, and CI's time stays in the
+list of open items. The bands bench now runs 16
 transients of 1.55 ns at a 0.2 ps step a corner, where the first-trial bench
 ran 16 of 1.2 ns at 0.4 ps and took 3.0 minutes at fast_cold alone on this
 machine (`signoff sim`, outside CI). A cal step of 0.75 ps in place of 0.5 ps took 5.8

@@ -43,7 +43,7 @@ join the gate line, and its drains form the node dref, which a Metal3 line
 inside each row's own units carries to a Metal4 bus over the right column
 of dummies. The other legs' drains run right on Metal3 tracks 0.37 um wide
 at a 0.61 um pitch, which keeps the 0.24 um space that Mn.e sets beside a
-line wider than 0.39 um. The script checks each leg's count and centroid
+line wider than 0.39 um (Design failures and their fixes, section 28). The script checks each leg's count and centroid
 whenever it runs.
 
 ::

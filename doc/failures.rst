@@ -549,3 +549,19 @@ the CI run of commit 70059ff gave every band figure of the other corners as
 before to 1 uV of swing. In that run the heavier tail also slowed the
 start-up at slow_hot, where band 1 started in 3.11 ns against 2.96 ns
 on the merged DAC.
+
+28 DAC tracks under the wide-line space
+=======================================
+
+The DAC's Metal3 tracks were drawn 0.40 um wide at a 0.61 um pitch, which
+left 0.21 um between lines wider than 0.39 um over runs of 3.5 to 21 um.
+M3.e asks 0.24 um there, and 20 places were under it. The kit's KLayout
+deck runs M3.e between Metal3 and its own wide part with shielding, so a
+wide line's own edge hides its neighbour, and the deck reported none
+(``run_drc.py`` on the cell in deep and flat mode).
+
+The tracks are now 0.37 um wide at the same pitch, which keeps 0.24 um and
+the cell's size. ``tools/wide_space.py`` (``make layout-rules``) runs the
+wide-line space rules without shielding, and reports the 20 places on the
+former tracks and none on the drawn cells (CI run of commit b0b9490, where
+the DAC's wiring reads 449.5 fF).

@@ -69,4 +69,3 @@ def test_narrow_line_beside_wide_bus_fails(tmp_path, values):
     boxes = [(METAL2, 0.0, 0.0, 8.0, 1.2), (METAL2, 0.0, 1.42, 8.0, 1.62)]
     path = drawn(tmp_path / "bus.gds", boxes)
     assert wide_space.check(path, values) == 1
-
